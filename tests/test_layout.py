@@ -88,3 +88,13 @@ def test_lef_pins_and_size():
     for port in ("CLK", "A", "Y", "VDD", "VSS"):
         assert f"  PIN {port}\n" in text
     assert "  OBS\n" in text
+
+
+def test_the_pcell_library_refuses_under_act_a():
+    with pytest.raises(LayoutError, match="N3 .*Act_a"):
+        pcells.produce(_or2(N3=0.149))
+
+
+def test_the_pcell_library_draws_at_act_a():
+    layout, top = pcells.produce(_or2(N3=0.15))
+    assert top.name == "ANT_OR2_X1" and not top.bbox().empty()
