@@ -1,7 +1,7 @@
 PYTHON ?= python3
 USHER = $(PYTHON) -m usher.cli
 
-.PHONY: cells test signoff views clean
+.PHONY: cells test signoff views clean review
 
 # the module form runs the usher of this tree, also in signoff's fault copies
 cells:
@@ -19,3 +19,10 @@ views: cells
 
 clean:
 	rm -rf build
+
+# decks of the second plan review, on the extracted cells
+review: cells
+	signoff extract signoff/usher.toml ANT_BUF_X1 ANT_OR2_X1 --to build/extracted --out build/signoff-extract
+	mkdir -p build/review
+	cp benches/review/*.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	cd build/review && for deck in *.sp; do PDK=ihp-sg13g2 ngspice -b $$deck > $${deck%.sp}.log 2>&1 || exit 1; done

@@ -110,3 +110,89 @@ First review
      - signoff's drc and abutment pass for all five cells in CI's ``signoff run``. The AntGate
        also draws series devices at the contacted pitch, so that both input contacts fit; the
        0.31 um uncontacted pitch is not used yet.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases, S1 to S5. Each was run in the shortest ngspice deck
+that shows it, on netlists that ``signoff extract`` wrote from the seed layouts, with one thread and
+two clock cycles before any measurement. The decks are in ``benches/review``, and every figure below
+is from ``make review`` on the layouts of the commit that added this section. All five held. None of the parts that would carry the fix is built yet, so each rule
+below belongs to that part and the case stands in ``signoff/pending`` until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 8 30 25
+
+   * - id
+     - finding
+     - measured
+     - severity
+     - rule for the part
+     - covered by
+   * - S1
+     - A rising input is captured while CLK is still high, so the hold time that matters is taken
+       against the closing (falling) edge, which Liberty's hold_rising never sees.
+     - ANT_BUF_X1, tt, 100 ps edges, 5 fF: A rising 125 ps before CLK's falling 50 % point or
+       earlier leaves Y at a wrong 1 (1.17 V and up), held while Y floats. At 100 ps before, Y
+       floats at 0.54 V; from 75 ps before on, Y stays under 0.02 V.
+     - high
+     - Characterisation gives every ANT data pin a hold_falling constraint for rising data,
+       taken against CLK's falling edge, beside hold_rising for falling data. The block's STA
+       checks it for both clock phases, so that two ANT cells on one clock cannot race.
+     - Not covered yet; ``case1_closing_edge.sp`` shows the case.
+   * - S2
+     - CO leaves half a cycle before the sum. C_n is a phase-3 output and is not retimed, so it
+       changes at the CLK edge that opens phase 5 while S of the same addition is still held.
+     - No adder exists to simulate. As a stand-in, ANT_BUF_X1's Y starts to fall 36 ps (5 fF) and
+       23 ps (1 fF) after CLK's 50 % point when it passes twice in a row, which is all the hold
+       margin that a reader of CO at the end of phase 4 has.
+     - high
+     - C_n passes through an ANT_BUF on CLKB in phase 4, so that CO and S leave together. The
+       adder bench reads S and CO together during the following CLK-high phase, with another
+       addition behind them.
+     - Not covered yet; it comes with the adder block.
+   * - S3
+     - The wide ORs that the adder needs have no spread or droop row.
+     - The locked limits hold rows for BUF, OR2, AND2, OR3, OR4, XOR2 and AO21 (spread and droop)
+       and INV_X1 and CLKBUF_X4 (spread), none for ANT_OR5_X1 to ANT_OR9_X1.
+     - high
+     - Each of ANT_OR5_X1 to ANT_OR9_X1 comes with spread and droop rows (max 10, tt and ss) in
+       ``signoff/usher.toml``; the locked file stays as it is.
+     - Not covered yet; the rows come with the cells.
+   * - S4
+     - Nothing bounds the CLK low time, so an incomplete precharge passes timing.
+     - ANT_OR2_X1, 30 ps edges, 5 fF, a stop after a pass, low phases of 50 to 500 ps: Y goes to
+       a wrong 1 at 50 ps (tt) and 70 ps (ss), and is right from 60 ps (tt) and 100 ps (ss). dyn
+       stays at or above 0.9 VDD through the stop only from 100 ps (tt) and 150 ps (ss).
+     - medium
+     - Characterisation measures the shortest CLK low time that restores dyn to 0.9 VDD after a
+       pass, in the worst state and at the slowest clock edge of the grid, and writes it as
+       min_pulse_width_low at each corner. The sizing loop judges candidates at that figure too.
+     - Not covered yet; ``case4_precharge_low.sp`` and ``case4_precharge_low_ss.sp`` show the
+       case.
+   * - S5
+     - Droop, dip and hold time are measured at 5 fF, while Liberty's grid and the adder's
+       retiming chains load Y with about 1 fF.
+     - ANT_BUF_X1 at the seed sizing. At tt and 100 ps edges, the dip of Y in a pass after a pass
+       is 33 % at 5 fF but 74 % at 1 fF (Y at 0.31 V, under VDD/2). At ff, 1.32 V and 125 C, Y
+       floating low rises 85 mV (6.4 %) in 50 ns at 5 fF and 231 mV (17.5 %) at 1 fF.
+     - high
+     - The edge bench, the sizing loop's function judge and the ff hold run take 1 fF as well as
+       5 fF and report the worse figure to the rows, the loop and the datasheet. The seed sizing
+       fails the dip rule at 1 fF, so the loop has to size for it.
+     - Not covered yet; ``case5_light_load.sp`` and ``case5_light_load_ff.sp`` show the case,
+       and the failure at the seed sizing is a row of ``signoff/pending``.
+
+Layout findings
+---------------
+
+Drawing the first cells turned up rules that the plan does not name:
+
+- The kit's pSD.i asks 0.30 um of pSD around each PFET gate. pSD therefore runs to the top
+  edge and merges with the flipped row above, and the TAP keeps its NWell tie 0.105 um inside its
+  edges so that it stays clear of that pSD (pSD.d1).
+- A TAP one site wide leaves too little pSD for pSD.b between two TAPs and for pSD.d beside a
+  logic cell, so the TAP is two sites wide, with its substrate tie's pSD 0.155 um inside the edges.
+- The kit models sg13_lv_nmos and sg13_lv_pmos as subcircuits, so the netlister writes each
+  transistor as an X line; ngspice then simulates the schematic as it is, and LVS reads it too.

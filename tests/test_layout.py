@@ -36,9 +36,9 @@ def test_command_draws_at_act_a(usher, tmp_path):
 
 
 def test_one_finger_limit():
-    draw.build(_or2(N4=0.59))
+    draw.build(_or2(N4=0.88))
     with pytest.raises(LayoutError, match="N4 .* one finger"):
-        draw.build(_or2(N4=0.595))
+        draw.build(_or2(N4=0.885))
 
 
 def test_block_without_an_unbroken_walk_is_refused():

@@ -144,14 +144,17 @@ def ant_gate(sizing, rules=None):
     section_limit = plan.section_top - r.Gat_b // 2 - r.Gat_c
     p_limit = plan.p_top - plan.p_bottom
     limits = {"N1": plan.n_top - plan.n1_bottom, "N2": plan.n_top - plan.stack_bottom,
-              "N4": plan.bridge_dyn[0] - r.Gat_b - r.Gat_c - plan.stack_bottom,
+              "N4": plan.bridge_dyn[0] - r.Gat_b - r.Gat_c - plan.n1_bottom,
               "P1": p_limit, "P2": p_limit, "P3": p_limit, "N3": section_limit}
     limits |= {f"N{pin}": section_limit for pin in inputs}
     w = {device: width_nm(r, sizing, device, limit) for device, limit in limits.items()}
 
     # devices, vertically
-    n4 = Device("N4", "CLK", 0, plan.stack_bottom, plan.stack_bottom + w["N4"])
     n2 = Device("N2", "dyn", 0, plan.stack_bottom, plan.stack_bottom + w["N2"])
+    # N4's gate is CLK like the bridge under it, so N4 may reach down past N2 to the bridge
+    n4_top = min(n2.high, plan.n1_bottom + limits["N4"])
+    n4_low = max(plan.n1_bottom, n4_top - w["N4"])
+    n4 = Device("N4", "CLK", 0, n4_low, n4_low + w["N4"])
     n1 = Device("N1", "CLK", 0, plan.n1_bottom, plan.n1_bottom + w["N1"])
     p2 = Device("P2", "dyn", 0, plan.p_bottom, plan.p_bottom + w["P2"])
     p1 = Device("P1", "CLK", 0, plan.p_bottom, plan.p_bottom + w["P1"])
@@ -165,21 +168,30 @@ def ant_gate(sizing, rules=None):
         section.append((walk[index + 1], block[walk[index]]))
 
     # contacts
-    lowest_vdd = plan.dyn_line[1] + r.M1_b + r.M1_c1
-    y_n = contact_stack(r, n4.low + r.Cnt_c, n4.high - r.Cnt_c, from_top=True)[:1]
-    fb_n = contact_stack(r, max(n4.low, n2.low) + r.Cnt_c, min(n4.high, n2.high) - r.Cnt_c, from_top=True)[:1]
-    vss = contact_stack(r, max(n2.low, n1.low) + r.Cnt_c, min(n2.high, n1.high) - r.Cnt_c)
-    vss = [b for b in vss if b + r.Cnt_a + r.M1_c1 + r.M1_b <= plan.fb_contact] or vss[:1]
-    foot_n1 = [max(plan.foot_contact, n1.low + r.Cnt_c)]
-    vdd_p2 = contact_stack(r, p2.low + r.Cnt_c, p2.high - r.Cnt_c)
-    y_p = vdd_p2
-    fb_p = contact_stack(r, p3.low + r.Cnt_c, p3.high - r.Cnt_c, from_top=True)[:1]
-    vdd_p1 = [b for b in contact_stack(r, max(p3.low, p1.low) + r.Cnt_c, min(p3.high, p1.high) - r.Cnt_c,
-                                       from_top=True) if b >= lowest_vdd]
-    dyn_p = contact_stack(r, p1.low + r.Cnt_c, p1.high - r.Cnt_c)
-    for name, found in (("Y", y_n), ("fb", fb_n), ("VSS", vss), ("VDD", vdd_p1), ("dyn", dyn_p), ("fb", fb_p)):
+    def pick(devices, from_top=False, floor=None, ceiling=None, count=None):
+        """Contact bottoms inside every device, or else one contact that reaches past them, so that its
+        column steps wide. ceiling is the highest contact top; the diffusion's own side bounds it too."""
+        side = plan.n_top if devices[0].low < plan.well else plan.p_top
+        ceiling = min(ceiling or side, side) - r.Cnt_c
+        low = max([device.low + r.Cnt_c for device in devices] + ([floor] if floor else []))
+        high = min([device.high - r.Cnt_c for device in devices] + [ceiling])
+        found = contact_stack(r, low, high, from_top)
         if not found:
-            raise LayoutError(f"{sizing.cell}: no room for a {name} contact at these widths")
+            bottom = max([min(device.low for device in devices) + r.Cnt_c] + ([floor] if floor else []))
+            found = [min(bottom, ceiling - r.Cnt_a)]
+        return found[:count] if count else found
+
+    n_floor = t.rail // 2 + r.M1_b + r.M1_c1
+    p_ceiling = t.height - t.rail // 2 - r.M1_b - r.M1_c1
+    y_n = pick([n4], from_top=True, floor=n_floor, count=1)
+    fb_n = pick([n4, n2], from_top=True, floor=n_floor, count=1)
+    vss = pick([n2, n1], ceiling=plan.fb_contact - r.M1_b - r.M1_c1)
+    foot_n1 = pick([n1], floor=plan.foot_contact, count=1)
+    vdd_p2 = pick([p2])
+    y_p = pick([p2], ceiling=p_ceiling)
+    fb_p = pick([p3], from_top=True, ceiling=p_ceiling, count=1)
+    vdd_p1 = pick([p3, p1], from_top=True, floor=plan.dyn_line[1] + r.M1_b + r.M1_c1)
+    dyn_p = pick([p1], ceiling=p_ceiling)
 
     def section_contacts(net, neighbours):
         wide = [device for device in neighbours if device.high - device.low >= r.Cnt_a + 2 * r.Cnt_c]

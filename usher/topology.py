@@ -7,7 +7,7 @@ from .kit import LENGTH_UM, NMOS, PMOS
 
 
 def _device(name, drain, gate, source, bulk, model, width):
-    return f"M{name} {drain} {gate} {source} {bulk} {model} m=1 w={width:.3f}u l={LENGTH_UM:.3f}u ng=1"
+    return f"XM{name} {drain} {gate} {source} {bulk} {model} w={width:.3f}u l={LENGTH_UM:.3f}u ng=1 m=1"
 
 
 def ant_gate_devices(sizing):
