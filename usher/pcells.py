@@ -34,13 +34,8 @@ class _Family(db.PCellDeclarationHelper):
         return f"{self.pcell}({self.name or self.function})"
 
     def produce_impl(self):
-        # KLayout reports an exception here and leaves the variant empty, so produce() re-raises it
         sizing = Sizing(self.name, self.pcell, self.function, parse_widths(self.widths), self.sites)
-        try:
-            draw.build(sizing).write(self.layout, self.cell)
-        except Exception as err:
-            _failures[self.name] = err
-            raise
+        draw.build(sizing).write(self.layout, self.cell)
 
 
 class AntGate(_Family):
@@ -66,7 +61,6 @@ class UsherLibrary(db.Library):
 
 
 _library = None
-_failures = {}
 
 
 def library():
@@ -79,16 +73,16 @@ def library():
 def produce(sizing):
     """A layout holding one flat top cell named after the sizing, drawn through the library."""
     library()
+    # KLayout only prints an exception raised inside a PCell and leaves the variant empty, so the
+    # drawing runs once here first to raise a refused width or a crowded floor plan to the caller
+    draw.build(sizing)
     layout = db.Layout()
     layout.dbu = 0.001
     parameters = {"name": sizing.cell, "function": sizing.function,
                   "widths": widths_text(sizing.widths), "sites": sizing.sites or 1}
-    _failures.pop(sizing.cell, None)
     variant = layout.create_cell(sizing.pcell, LIBRARY, parameters)
     if variant is None:
         raise RuntimeError(f"the usher library has no PCell {sizing.pcell}")
-    if sizing.cell in _failures:
-        raise _failures.pop(sizing.cell)
     if variant.is_empty():
         raise RuntimeError(f"the {sizing.pcell} PCell drew nothing for {sizing.cell}")
     top = layout.create_cell(sizing.cell)
