@@ -196,3 +196,98 @@ Drawing the first cells turned up rules that the plan does not name:
   logic cell, so the TAP is two sites wide, with its substrate tie's pSD 0.155 um inside the edges.
 - The kit models sg13_lv_nmos and sg13_lv_pmos as subcircuits, so the netlister writes each
   transistor as an X line; ngspice then simulates the schematic as it is, and LVS reads it too.
+
+Review of the plan changes
+--------------------------
+
+The changes listed in "Changes to the plan" went to one reviewer who had only the requirements and
+the changed plan. The reviewer simulated nothing; the failing cases below are the reviewer's
+estimates. The fixes adopted are now part of "Changes to the plan", each for the part that will
+carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case (estimate)
+     - severity
+     - disposition
+     - covered by
+   * - C1
+     - Judging candidates at 1 fF may end the sizing of every ANT cell at its first step, because
+       one step on one width cannot clear the dip and the finger limits cap the cure.
+     - At the seed, Y dips 0.41 V with about 7 fF on it at 5 fF; with about 3 fF at 1 fF the drop
+       tends to 0.96 V, against 0.6 V allowed.
+     - high
+     - Adopted. The loop opens with a feasibility phase that raises the worst function margin
+       until a candidate works, clips a step at a width bound instead of dropping it, and runs
+       the seeds at 1 fF before any search.
+     - Not covered yet; a loop test with a seed two steps from working comes with the loop.
+   * - C2
+     - Inputs rising while CLK is low share dyn's charge with the discharged foot and can lift a
+       held 0 on Y through P2; neither hold_falling nor the droop figure sees it.
+     - ANT_OR9_X1 after a stop, all inputs rising just after CLK falls: dyn may drop 0.3 to
+       0.4 V, enough to turn P2 on and lift Y on 3 fF.
+     - high
+     - Adopted. The edge bench gets a state in which every input rises together, from 0 to
+       100 ps after CLK falls, at 1 fF, judged by the droop row and the loop; hold_falling is
+       defined by Y staying within 10 % of its rail through the float.
+     - Not covered yet; comes with the edge bench.
+   * - C3
+     - STA checks hold_falling only where launch and closing edges coincide, and nothing shows
+       that it catches a race.
+     - Two ANT cells in series on one clock: single-cycle hold pairs the second cell with the
+       CLK fall half a period early and reports about 500 ps of slack.
+     - high
+     - Adopted. The generator feeds every ANT data pin, through static cells only, from an ANT
+       cell of the other clock or from a primary input of its phase, and refuses any other
+       netlist.
+     - Not covered yet; a netlist with two CLK cells in series (refused) and an SDC that delays
+       CLKB by 100 ps (negative hold slack) come with the block.
+   * - C4
+     - Judging each candidate at its own shortest low time lets the loop trade low time for
+       energy until the 1 ns period fails.
+     - Narrowing P1 passes at each step while the stated low time creeps towards 500 ps.
+     - medium
+     - Adopted. The loop judges every candidate at a fixed low-time target of 400 ps, and the
+       characterised min_pulse_width_low must stay within it.
+     - Not covered yet; a judge test at the target and a row on the characterised figure come
+       with the loop and characterisation.
+   * - C5
+     - min_pulse_width_low defined as dyn back at 0.9 VDD is a state that the function judge
+       rejects, and the slowest clock edge need not be the worst.
+     - At exactly 0.9 VDD, coupling from Y's fall takes dyn under the line in the next stop.
+     - medium
+     - Adopted. It is the shortest low time, 50 % to 50 %, after which a stop meets the whole
+       function judge at 1 fF and 5 fF, taken as the worst over the five clock slews.
+     - Not covered yet; a bisection test with direct runs at the figure and 30 % short of it
+       comes with characterisation.
+   * - C6
+     - No sign-off row reads dip_pct, so a deep dip at 1 fF can pass sign-off.
+     - ANT_OR9_X1 with one input high discharges twice the BUF's dyn capacitance through one
+       device, and its dip roughly doubles.
+     - medium
+     - Adopted. Every ANT cell gets a dip row (max 50, the worse of 1 fF and 5 fF, tt and ss)
+       in ``signoff/usher.toml`` when the edge bench exists.
+     - Not covered yet; a planted case that doubles N4 and N2 comes with the rows.
+   * - C7
+     - The new constraints and loads add transients without a new count, against a budget that
+       is already tight.
+     - hold_falling on a 3 by 3 grid with about ten bisection runs adds about 9,700 transients
+       for the whole library.
+     - medium
+     - Adopted. hold_falling is taken at the three clock slews and one data slew with one full
+       grid point checked, wide ORs are characterised at both ends and the middle of their walk
+       with a check that the other pins agree, and the characterisation prints its count for
+       each kind of constraint and fails over the stated count.
+     - Not covered yet; comes with characterisation.
+   * - C8
+     - The TAP's substrate pSD corner may come within pSD.b of a logic cell's pSD.
+     - A gap of 0.21 um under the well line would give 0.26 um corner to corner.
+     - low
+     - Already handled. The TAP's substrate pSD ends about 1 um under the well line, and
+       signoff's abutment check, which meets every cell with a TAP beside it in every flip,
+       passes.
+     - signoff abutment in CI's ``signoff run``.

@@ -40,17 +40,32 @@ Characterisation
   0.9 VDD after a pass, in the worst state and at the slowest clock edge of the grid (S4).
 - Droop, dip and the hold run are measured at 1 fF as well as 5 fF, and the worse figure is
   reported (S5).
+- hold_falling is the earliest rise, before CLK falls, after which Y stays within 10 % of its rail
+  through the float and the next evaluation is right (C2). min_pulse_width_low is the shortest low
+  time, 50 % to 50 %, after which a stop meets the whole function judge at 1 fF and 5 fF, taken as
+  the worst over the five clock slews (C5).
+- hold_falling is taken at the three clock slews and one data slew, with one full grid point
+  checked. Wide ORs are characterised at both ends and the middle of their walk, with a check
+  that the other pins agree. The characteriser prints its transient count for each kind of
+  constraint and fails over the stated count (C7).
 
 Sizing loop
 -----------
 
-- The function judge takes each candidate at 1 fF and at 5 fF, and at the low time that
-  characterisation will state (S4, S5).
+- The function judge takes each candidate at 1 fF and at 5 fF, and at a fixed CLK low time of
+  400 ps; the characterised min_pulse_width_low must stay within that target (S4, S5, C4).
+- The search opens with a feasibility phase that raises the worst function margin until a
+  candidate works, and only a stalled feasibility phase ends as a listed miss. A step that would
+  pass a width bound is clipped at the bound. The seeds are run at 1 fF before any search (C1).
+- The edge bench has a state in which every input rises together, from 0 to 100 ps after CLK
+  falls, at 1 fF; the droop row and the loop judge it (C2).
 
 Adder block
 -----------
 
 - C_n passes through an ANT_BUF on CLKB in phase 4, so that CO leaves with the sum (S2).
+- Every ANT data pin is fed, through static cells only, by an ANT cell of the other clock or by a
+  primary input of its phase; the generator refuses any other netlist (C3).
 - The block's STA checks hold_falling for both clock phases (S1).
 - The function bench reads S and CO together during the CLK-high phase that follows phase 4,
   with the next addition behind them (S2).
@@ -60,3 +75,5 @@ Sign-off
 
 - ANT_OR5_X1 to ANT_OR9_X1 each come with spread and droop rows (max 10, tt and ss) in
   ``signoff/usher.toml`` (S3).
+- Every ANT cell gets a dip row (max 50, the worse of 1 fF and 5 fF, tt and ss) in
+  ``signoff/usher.toml`` when the edge bench exists (C6).
