@@ -166,9 +166,8 @@ below belongs to that part and the case stands in ``signoff/pending`` until the 
        a wrong 1 at 50 ps (tt) and 70 ps (ss), and is right from 60 ps (tt) and 100 ps (ss). dyn
        stays at or above 0.9 VDD through the stop only from 100 ps (tt) and 150 ps (ss).
      - medium
-     - Characterisation measures the shortest CLK low time that restores dyn to 0.9 VDD after a
-       pass, in the worst state and at the slowest clock edge of the grid, and writes it as
-       min_pulse_width_low at each corner. The sizing loop judges candidates at that figure too.
+     - Characterisation writes min_pulse_width_low for CLK at each corner, as C5 below defines
+       it, and the sizing loop judges its candidates at a fixed low time (C4).
      - Not covered yet; ``case4_precharge_low.sp`` and ``case4_precharge_low_ss.sp`` show the
        case.
    * - S5

@@ -36,8 +36,7 @@ Characterisation
 - Every ANT data pin gets a hold_falling constraint for rising data, taken against CLK's falling
   edge, beside setup_rising and hold_rising. A rising input that arrives before CLK falls is
   captured (second review, S1).
-- CLK gets min_pulse_width_low at each corner: the shortest low time that brings dyn back to
-  0.9 VDD after a pass, in the worst state and at the slowest clock edge of the grid (S4).
+- CLK gets min_pulse_width_low at each corner, defined below (S4).
 - Droop, dip and the hold run are measured at 1 fF as well as 5 fF, and the worse figure is
   reported (S5).
 - hold_falling is the earliest rise, before CLK falls, after which Y stays within 10 % of its rail
