@@ -108,6 +108,12 @@ def _pin_box(d, plan, net, core, track, patch):
             if left < edge or right > d.width - edge:
                 continue
             if d.clear_of("m1", db.Box(left, low, right, high), net, r.M1_b):
+                # a second Metal2 track under the pin, where there is room, gives the router a choice
+                for other in (x - d.template.site, x + d.template.site):
+                    wider = (min(left, other - plan.via_reach), max(right, other + plan.via_reach))
+                    if wider[0] >= edge and wider[1] <= d.width - edge and \
+                            d.clear_of("m1", db.Box(wider[0], low, wider[1], high), net, r.M1_b):
+                        return (wider[0], low, wider[1], high, x)
                 return (left, low, right, high, x)
     return None
 
@@ -127,6 +133,38 @@ def contact_clear(d, x, bottom):
     half = r.Cnt_a // 2
     shape = db.Box(x - half, bottom, x + half, bottom + r.Cnt_a).enlarged(r.Cnt_e - 1, r.Cnt_e - 1)
     return not any(shape.overlaps(other) for other in d.boxes("active"))
+
+
+def place_on_track(plan, left, right, column):
+    """Offset and site count for content from left to right; within the sites' slack, the offset
+    brings column as near to a Metal2 track as it goes."""
+    r, t = plan.rules, plan.template
+    margin = r.Act_b // 2
+    sites = -(-(right - left + 2 * margin) // t.site)
+    low, high = margin - left, sites * t.site - margin - right
+    def miss(offset):
+        return abs((offset + column - t.metal2_offset + t.site // 2) % t.site - t.site // 2)
+    centre = (low + high) // 2
+    offsets = range(low - low % r.grid, high + 1, r.grid)
+    return min(offsets, key=lambda offset: (miss(offset), abs(offset - centre))), sites
+
+
+def output_strip(d, plan, x, bottoms, tracks):
+    """Y over its contacts. Where there is room it widens over the nearest Metal2 track, so that
+    every pin track it crosses is an access point; else a pin pad reaches over a track."""
+    import klayout.db as db
+    r, t = d.rules, d.template
+    low, high = min(bottoms) - r.M1_c1, max(bottoms) + r.Cnt_a + r.M1_c1
+    track = min(metal2_tracks(d), key=lambda track: abs(track - x))
+    wide = (min(x - r.Cnt_a // 2, track - plan.via_pad), low, max(x + r.Cnt_a // 2, track + plan.via_pad), high)
+    if d.clear_of("m1", db.Box(*wide), "Y", r.M1_b):
+        d.add("m1", *wide, "Y")
+        d.add("pin", *wide, "Y")
+        d.label("Y", track, plan.pad_track)
+        return
+    d.add("m1", x - r.Cnt_a // 2, low, x + r.Cnt_a // 2, high, "Y")
+    if not any(pin_pad(d, plan, "Y", (x - r.Cnt_a // 2, x + r.Cnt_a // 2), track) for track in tracks):
+        raise LayoutError(f"{d.name}: no Metal2 track reaches the Y pin")
 
 
 def ant_gate(sizing, rules=None):
@@ -227,9 +265,7 @@ def ant_gate(sizing, rules=None):
 
     right = columns[-1][0] + plan.column
     left = x["cm2"] - plan.column
-    margin = r.Act_b // 2
-    sites = -(-(right - left + 2 * margin) // t.site)
-    offset = margin - left + (sites * t.site - (right - left + 2 * margin)) // 2 // r.grid * r.grid
+    offset, sites = place_on_track(plan, left, right, x["cm1"])
     for key in x:
         x[key] += offset
     columns = [(cx + offset, net, bottoms, neighbours) for cx, net, bottoms, neighbours in columns]
@@ -283,7 +319,7 @@ def ant_gate(sizing, rules=None):
     d.add("m1", x["c1"] - m, 0, x["c1"] + m, max(vss) + r.Cnt_a + r.M1_c1, "VSS")
     m1_pad(d, "VDD", x["cm2"], vdd_p2, high=t.height)
     m1_pad(d, "VDD", x["c1"], vdd_p1, high=t.height)
-    m1_pad(d, "Y", x["cm1"], y_n + y_p)
+    output_strip(d, plan, x["cm1"], y_n + y_p, (plan.pad_track, t.pin_tracks[1]))
     m1_pad(d, "fb", x["c0"], fb_n + fb_p)
     d.add("m1", x["c0"] - m, plan.fb_contact, fb_pad + m, plan.fb_contact + r.Cnt_a, "fb")
     d.add("m1", fb_pad - m, plan.fb_contact - r.M1_c1, fb_pad + m, plan.fb_contact + r.Cnt_a + r.M1_c1, "fb")
@@ -303,8 +339,6 @@ def ant_gate(sizing, rules=None):
     # pins
     if not pin_pad(d, plan, "CLK", (clk_pad - m, clk_pad + m), plan.pad_track, contact=clk_pad):
         raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the CLK pin")
-    if not any(pin_pad(d, plan, "Y", (x["cm1"] - m, x["cm1"] + m), track) for track in (plan.pad_track, t.pin_tracks[1])):
-        raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the Y pin")
     place_inputs(d, plan, sizing, gates[1:], columns, t)
     d.shapes.sort(key=lambda shape: shape.layer)
     return d
@@ -372,9 +406,8 @@ def inverter(sizing, rules=None):
 
     left = -plan.column
     right = 2 * plan.step + plan.column
-    margin = r.Act_b // 2
-    sites = -(-(right - left + 2 * margin) // t.site)
-    c0 = margin + plan.column + (sites * t.site - (right - left + 2 * margin)) // 2 // r.grid * r.grid
+    offset, sites = place_on_track(plan, left, right, 2 * plan.step)
+    c0 = offset
     gx = c0 + plan.step
     c1 = gx + plan.step
     n.x = p.x = gx
@@ -388,16 +421,16 @@ def inverter(sizing, rules=None):
     m = r.Cnt_a // 2
     m1_pad(d, "VSS", c0, n_contacts, low=0)
     m1_pad(d, "VDD", c0, vdd, high=t.height)
-    m1_pad(d, "Y", c1, y_n + y_p)
 
+    # no gate stands left of A, so its contact sits over the rail column, clear of Y
     half = r.Gat_a // 2
-    pad = gx - plan.pad_offset
+    pad = c0
     d.add("poly", gx - half, n.low - r.Gat_c, gx + half, p.high + r.Gat_c, "A")
     draw_poly_contact(d, pad, plan.pad_contact, "A")
+    d.add("poly", pad, plan.poly_pad[0], gx, plan.poly_pad[1], "A")
     if not pin_pad(d, plan, "A", (pad - m, pad + m), plan.pad_track, contact=pad):
         raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the A pin")
-    if not pin_pad(d, plan, "Y", (c1 - m, c1 + m), t.pin_tracks[1]):
-        raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the Y pin")
+    output_strip(d, plan, c1, y_n + y_p, (t.pin_tracks[1],))
     d.shapes.sort(key=lambda shape: shape.layer)
     return d
 
