@@ -117,7 +117,7 @@ Second review
 A second reading of the plan raised five cases, S1 to S5. Each was run in the shortest ngspice deck
 that shows it, on netlists that ``signoff extract`` wrote from the seed layouts, with one thread and
 two clock cycles before any measurement. The decks are in ``benches/review``, and every figure below
-is from ``make review`` on the layouts of the commit that added this section. All five held. None of the parts that would carry the fix is built yet, so each rule
+is from ``make review`` on the layouts of the commit that last changed this section. All five held. None of the parts that would carry the fix is built yet, so each rule
 below belongs to that part and the case stands in ``signoff/pending`` until the part exists.
 
 .. list-table::
@@ -175,7 +175,7 @@ below belongs to that part and the case stands in ``signoff/pending`` until the 
        retiming chains load Y with about 1 fF.
      - ANT_BUF_X1 at the seed sizing. At tt and 100 ps edges, the dip of Y in a pass after a pass
        is 33 % at 5 fF but 74 % at 1 fF (Y at 0.31 V, under VDD/2). At ff, 1.32 V and 125 C, Y
-       floating low rises 85 mV (6.4 %) in 50 ns at 5 fF and 231 mV (17.5 %) at 1 fF.
+       floating low rises 85 mV (6.4 %) in 50 ns at 5 fF and 230 mV (17.4 %) at 1 fF.
      - high
      - The edge bench, the sizing loop's function judge and the ff hold run take 1 fF as well as
        5 fF and report the worse figure to the rows, the loop and the datasheet. The seed sizing
