@@ -117,7 +117,8 @@ Second review
 A second reading of the plan raised five cases, S1 to S5. Each was run in the shortest ngspice deck
 that shows it, on netlists that ``signoff extract`` wrote from the seed layouts, with one thread and
 two clock cycles before any measurement. The decks are in ``benches/review``, and every figure below
-is from ``make review`` on the layouts of the commit that last changed this section. All five held. None of the parts that would carry the fix is built yet, so each rule
+is from ``make review`` on the layouts of the commit that last changed this section. All five held.
+None of the parts that would carry the fix is built yet, so each rule
 below belongs to that part and the case stands in ``signoff/pending`` until the part exists.
 
 .. list-table::
@@ -135,7 +136,7 @@ below belongs to that part and the case stands in ``signoff/pending`` until the 
        against the closing (falling) edge, which Liberty's hold_rising never sees.
      - ANT_BUF_X1, tt, 100 ps edges, 5 fF: A rising 125 ps before CLK's falling 50 % point or
        earlier leaves Y at a wrong 1 (1.17 V and up), held while Y floats. At 100 ps before, Y
-       floats at 0.54 V; from 75 ps before on, Y stays under 0.02 V.
+       floats at 0.53 V; from 75 ps before on, Y stays under 0.02 V.
      - high
      - Characterisation gives every ANT data pin a hold_falling constraint for rising data,
        taken against CLK's falling edge, beside hold_rising for falling data. The block's STA
