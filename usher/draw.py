@@ -10,6 +10,8 @@ strip, so foot and dyn never cross."""
 import itertools
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from . import nblock
 from .layout import Drawing, LayoutError, Plan, Rules, Template, contact_stack, draw_contacts, draw_poly_contact, template, width_nm
 
@@ -93,7 +95,6 @@ def pin_pad(d, plan, net, core, track, contact=None):
 
 
 def _pin_box(d, plan, net, core, track, patch):
-    import klayout.db as db
     r = d.rules
     low, high = track - plan.via_pad, track + plan.via_pad
     edge = r.M1_b // 2 + r.M1_b % 2
@@ -119,7 +120,6 @@ def _pin_box(d, plan, net, core, track, patch):
 
 
 def poly_clear(d, box, net):
-    import klayout.db as db
     r = d.rules
     shape = db.Box(*box)
     if not d.clear_of("poly", shape, net, r.Gat_b):
@@ -128,7 +128,6 @@ def poly_clear(d, box, net):
 
 
 def contact_clear(d, x, bottom):
-    import klayout.db as db
     r = d.rules
     half = r.Cnt_a // 2
     shape = db.Box(x - half, bottom, x + half, bottom + r.Cnt_a).enlarged(r.Cnt_e - 1, r.Cnt_e - 1)
@@ -152,7 +151,6 @@ def place_on_track(plan, left, right, column):
 def output_strip(d, plan, x, bottoms, tracks):
     """Y over its contacts. Where there is room it widens over the nearest Metal2 track, so that
     every pin track it crosses is an access point; else a pin pad reaches over a track."""
-    import klayout.db as db
     r, t = d.rules, d.template
     low, high = min(bottoms) - r.M1_c1, max(bottoms) + r.Cnt_a + r.M1_c1
     track = min(metal2_tracks(d), key=lambda track: abs(track - x))
@@ -241,12 +239,11 @@ def ant_gate(sizing, rules=None):
         return []
 
     # x placement, gate to column steps
-    s = plan.step
     x = {"cm2": 0}
     x["gm1"] = x["cm2"] + gap(plan, vdd_p2, p2)
     x["cm1"] = x["gm1"] + gap(plan, y_p, p2)
     x["g0"] = x["cm1"] + gap(plan, y_n, n4)
-    x["c0"] = x["g0"] + max(gap(plan, fb_n, n4), s)
+    x["c0"] = x["g0"] + gap(plan, fb_n, n4)
     x["g1"] = x["c0"] + max(gap(plan, fb_n, n2), gap(plan, fb_p, p3))
     x["c1"] = x["g1"] + max(gap(plan, vss, n2), gap(plan, vdd_p1, p3))
     x["g2"] = x["c1"] + max(gap(plan, vss, n1), gap(plan, vdd_p1, p1))
@@ -383,7 +380,6 @@ def _nearest(columns, gx, side):
 
 
 def _riser_clear(d, riser, net):
-    import klayout.db as db
     r = d.rules
     return d.clear_of("poly", db.Box(*riser), net, r.Gat_b)
 

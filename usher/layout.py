@@ -3,12 +3,10 @@
 Coordinates are integers in nm (the layout's database unit is 1 nm). Every rule comes from
 the kit through Rules; the template's own numbers (height, site, tracks) are in Template."""
 
-import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import nblock
 from .kit import default_kit
 
 
