@@ -22,9 +22,12 @@ plan's seed (Table I rescaled so that P2 is 1.12 um) until the sizing loop repla
 
 The row is 3.36 um high on the site `UsherSite` (0.48 by 3.36 um, `lef/usher_site.lef`). VDD and VSS
 are 0.36 um Metal1 rails centred on the cell edges, the NWell and pSD edge lies at y = 1.59 um in
-every cell, and pins are Metal1 on the inner tracks 0.84 to 2.52 um, each over a Metal2 track
-(x = 0.24 um plus a multiple of 0.48 um). Logic cells have no ties, so a block places TAP cells at
-the kit's latch-up spacing. Metal2 and above are left to the router.
+every cell, and pins are Metal1 on the inner tracks 0.84 to 2.52 um, each over at least one Metal2
+track (x = 0.24 um plus a multiple of 0.48 um; a block must set this offset, because the kit's
+track file puts Metal2 at 0). The output Y is a strip over a Metal2 track, so every pin track it
+crosses is an access point. Logic cells have no ties, so a block places TAP cells at the kit's
+latch-up spacing. Metal2 and above are left to the router. Changes from the plan are listed in
+`doc/plan_changes.rst`, and the review tables in `doc/design_review.rst`.
 
 ## Use
 
@@ -33,7 +36,8 @@ Set up once, then build the cells and run the sign-off:
     python3 -m pip install -e '.[test]'
     make signoff
 
-The tests run with `make test`. `usher cell NAME --w N3=0.2 --out build` draws one cell with other
+The tests run with `make test`. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
+of the second plan review in `benches/review` (about half a CPU-minute). `usher cell NAME --w N3=0.2 --out build` draws one cell with other
 widths and writes `build/gds/NAME.gds`, `build/cdl/NAME.cdl` and `build/lef/NAME.lef`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off), KLayout, Magic, Netgen
