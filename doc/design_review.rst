@@ -196,6 +196,11 @@ Drawing the first cells turned up rules that the plan does not name:
   logic cell, so the TAP is two sites wide, with its substrate tie's pSD 0.155 um inside the edges.
 - The kit models sg13_lv_nmos and sg13_lv_pmos as subcircuits, so the netlister writes each
   transistor as an X line; ngspice then simulates the schematic as it is, and LVS reads it too.
+- A trial place and route in OpenROAD, outside the project, of 20 cells and of every abutted pair
+  found access to every pin and ended with no routing violation, but each input pin then had a
+  single on-track access point. Outputs are now strips over a Metal2 track and input pads reach
+  over a second track where there is room. That trial used the router's own checks only; the
+  kit's DRC of a routed block comes with the block.
 
 Review of the plan changes
 --------------------------

@@ -62,6 +62,8 @@ Sizing loop
 Adder block
 -----------
 
+- The OpenROAD script makes Metal2 tracks at x offset 0.24 um, where every pin has its access
+  points; the kit's own track file puts Metal2 at 0.
 - C_n passes through an ANT_BUF on CLKB in phase 4, so that CO leaves with the sum (S2).
 - Every ANT data pin is fed, through static cells only, by an ANT cell of the other clock or by a
   primary input of its phase; the generator refuses any other netlist (C3).
