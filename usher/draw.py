@@ -151,7 +151,7 @@ def place_on_track(plan, left, right, column):
 def output_strip(d, plan, x, bottoms, tracks):
     """Y over its contacts. Where there is room it widens over the nearest Metal2 track, so that
     every pin track it crosses is an access point; else a pin pad reaches over a track."""
-    r, t = d.rules, d.template
+    r = d.rules
     low, high = min(bottoms) - r.M1_c1, max(bottoms) + r.Cnt_a + r.M1_c1
     track = min(metal2_tracks(d), key=lambda track: abs(track - x))
     wide = (min(x - r.Cnt_a // 2, track - plan.via_pad), low, max(x + r.Cnt_a // 2, track + plan.via_pad), high)
