@@ -1,7 +1,7 @@
 PYTHON ?= python3
 USHER = $(PYTHON) -m usher.cli
 
-.PHONY: cells test signoff views clean review
+.PHONY: cells test signoff views clean review variants
 
 # the module form runs the usher of this tree, also in signoff's fault copies
 cells:
@@ -12,6 +12,11 @@ test:
 
 signoff: cells
 	signoff run signoff/usher.toml
+
+# width variants of the PCells, with a TAP for the DRC rows; not library cells
+variants:
+	$(USHER) cell --all --cells tests/cases/variants --out build/variants
+	$(USHER) cell TAP --out build/variants
 
 views: cells
 	cp build/cdl/*.cdl cdl/

@@ -296,3 +296,98 @@ carry it.
        signoff's abutment check, which meets every cell with a TAP beside it in every flip,
        passes.
      - signoff abutment in CI's ``signoff run``.
+
+Review of the fingered floor plan
+---------------------------------
+
+The fingered floor plan and the split of devices into fingers and stacks went to one fresh
+reviewer who had only the issue that asked for fingers, the plan's sections on the cells, row
+template and layout, and the new text of "Changes to the plan". The reviewer did not read the
+code. F3 was checked with the kit's DRC on a two-device scratch layout and F5 with ngspice on a
+scratch schematic of ANT_AND2_X1 with the reviewer's own diffusion estimates; the other cases are
+worked by hand from the plan. Where the code already did what a finding asks, the plan text did
+not say so, and the rule is now stated in "Changes to the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 8 30 30
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The plan does not say what happens when neighbouring finger groups end on different nets.
+     - N4 in two or four fingers ends on Y, and N2 in an even count ends on fb, so neither can
+       share its last column with the next group.
+     - high
+     - Already drawn so; now stated. Groups share a column only where their end nets agree and
+       are split by a diffusion break otherwise, and P3 and N2 start on the net that makes them
+       end on VDD and VSS.
+     - The variants with N4 in two, three and four fingers and N2 in two and four fingers pass
+       signoff's drc, lvs and lef in CI.
+   * - F2
+     - The joins of Y and fb between the strips could cross if the P strip grows longer than the
+       N strip.
+     - ANT_BUF_X1 with P3 at 4.64 um, read as if the strips were aligned on the dyn contact.
+     - high
+     - Already drawn so; now stated. The N strip starts under P2's first Y column and P3 follows
+       P2, so fb joins right of Y however long the P strip is.
+     - The variants with P3 at its bound, and with P2 and P3 at their bound over N4 and N2 at
+       the seed, in CI.
+   * - F3
+     - A contact column beside a finger under 0.30 um breaks Gat.d at the 0.51 um pitch.
+     - Every device at Act_a; NB of ANT_AND2_X1 in four fingers of 0.15 um.
+     - medium
+     - Already drawn so; now stated. A column whose active reaches past the device stands
+       0.285 um from the gate. A random probe also found the case of a column stretched past a
+       taller neighbour to a shorter one, which is now handled by the same rule.
+     - The Act_a variants, the four-stack chain with NB fingers at 0.15 um, and the two probe
+       cases kept as variants, in CI.
+   * - F4
+     - The schematic writes a fingered device as one wide finger, so ngspice takes the wrong
+       diffusion before layout.
+     - N1 at 3.96 um: the model takes 1.35 um² a side for one finger, against about 0.75 um²
+       drawn on the foot side.
+     - medium
+     - Adopted. The netlister writes ``ng`` with the finger count, and the kit's model then
+       computes the diffusion of each finger. Stack rows keep ``ng=1``.
+     - ``tests/test_fingers.py`` checks the written row; signoff's lvs passes with ``ng`` on
+       every variant.
+   * - F5
+     - Charge sharing from the inner nodes of a wide series chain can pull dyn under 0.9 VDD.
+     - ANT_AND2_X1 with NA and NB at 3.0 um (four stacks) and a lean dyn load, ss, A rising
+       0.5 ns into evaluation with B low: dyn at 87.0 % of VDD (100 ps edges) in the reviewer's
+       schematic, 94.2 % with two stacks, 100.2 % with one.
+     - medium
+     - Adopted as a rule for the sizing loop and the edge bench: a charge-sharing state for
+       every series chain at ss. Drawing equal chains at the 0.31 um uncontacted pitch, which
+       shortens the inner node, is left for later.
+     - Not covered yet; comes with the sizing loop (``plan:review:F5_charge_sharing``).
+   * - F6
+     - The Inverter plan covers one stage, not CLKBUF_X4's two.
+     - The kit's sg13g2_buf_4 takes N 0.74 and P 1.68 um in the first stage and N 2.96 and
+       P 4.48 um in the second, near the P bound of 4.64 um.
+     - medium
+     - Adopted as a rule for CLKBUF_X4: a stage plan and variants at those widths and at the
+       bound.
+     - Not covered yet; comes with CLKBUF_X4 (``plan:cell:CLKBUF_X4``).
+   * - F7
+     - The rounding of a finger width to the grid is not stated, and two roundings would split
+       LVS.
+     - N2 at 0.705 um gives 2 × 0.350 or 2 × 0.355 um depending on how halves round.
+     - low
+     - Adopted. One function gives the split to the PCell and the netlister, and each finger
+       rounds down, so the drawn width never exceeds the request.
+     - ``tests/test_fingers.py`` (N4 at 0.885 um draws and netlists 2 × 0.440 um).
+
+A random probe of 136 cells (OR2, AND2, BUF, OR4, AO21, XOR2 and inverters at widths drawn with
+a fixed seed, outside the repository) through signoff's drc, lvs and lef found five failing
+cells with three causes: the stretched column of F3, a notch between P3's last gate and the dyn
+poly contact, and an inverter whose A pin found no Metal2 track at the first offset. All are
+fixed, and their widths are kept as variants (names ending in STRETCHED, DYN_NOTCH, SHORT_P and
+WIDE_P, the last for the inverter's strips, which now line up on their first Y columns). Signoff's abutment check on the variants, which is not part of their gate,
+found a pSD.a neck where two cells' pSD overhangs meet corner to corner across a row edge beside
+a TAP. The library cells have it too. It is listed as ``plan:template:psd_corner``.

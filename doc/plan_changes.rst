@@ -18,17 +18,101 @@ Cells and layout
 - TAP. Two sites wide (0.96 um), with the substrate tie's pSD 0.155 um inside every edge, so that
   two TAPs side by side keep pSD.b and a logic cell beside it keeps pSD.d. The block's tap pitch
   formula takes this width.
-- AntGate floor plan. From the left, the N strip is Y-N4-fb-N2-VSS-N1-foot, then, after a
-  diffusion break, N3 and the N-block in the order of the N-block's Euler walk. N4 and N1 share
-  CLK through a poly bridge under the strip, the gates of P2 and P3 share dyn through a poly bridge
-  in the channel, fb reaches N3 on a Metal1 line in the channel, dyn is collected on a Metal1 line
-  along the bottom of the P strip, and the foot columns of the N-block are tied on a Metal1 line
-  under it. Series N-block devices sit at the contacted pitch, so that each input has room for its
-  own poly contact.
-- Fingers. Until the PCells split a device into fingers, a width over one finger's room is
-  refused with an error that names the device and the room (N1 0.99, N2 0.70, N4 0.88, N3 and the
-  N-block 0.75, P1 to P3 1.16 um). The sizing loop treats these as upper bounds, as it treats Act_a
-  as the lower one.
+- AntGate floor plan. The P strip holds P2, P3 and P1 from the left, and the N strip N4, N2 and
+  N1, then after a diffusion break the section of N3 and the N-block in the order of its Euler
+  walk. Each strip is placed on its own, so a device's fingers need not line up with those across
+  the channel. Every dyn gate (P2, P3, N2) lies left of the dyn poly contact and every CLK gate of
+  P1 and N1 right of it, which keeps the dyn bar and the CLK bar in the channel apart. P3 ends on a
+  VDD column and N2 on a VSS column, which P1 and N1 share across that contact. N4 and N1 also
+  share CLK through a poly bar under the N strip. Columns of one net meet on horizontal Metal1
+  lines, listed below. Series N-block devices sit at the contacted pitch, so that each input has
+  room for its own poly contact.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - line (y, um)
+       - nets
+     * - outer, 0.40 to 0.56
+       - N4's Y columns; N1's and the section's foot columns
+     * - inner, 0.79 to 0.95
+       - N1's VSS columns after its first; the section's dyn columns
+     * - fb, 1.16 to 1.32
+       - N4's and N2's fb columns, on to N3's poly contact
+     * - P, 1.97 to 2.13
+       - P2's Y, P3's fb and P1's dyn columns, each on its own stretch
+
+  The N strip starts under P2's first Y column, where Y joins the strips. P3 follows P2, so P3's
+  first fb column, where fb joins the strips, lies right of that join however long the P strip
+  grows. dyn joins at the dyn poly contact and at the section's first dyn column. Rail columns
+  reach their rail directly. N1's first VSS column reaches both the rail and the inner line, so
+  the foot line never crosses a rail column.
+
+  Neighbouring finger groups share a column where their end nets agree and are split by a
+  diffusion break (0.51 um) where they do not. P3 and N2 start on whichever net makes them end
+  on VDD and VSS. P2 starts on VDD or Y, whichever gives the narrower cell. A contact column whose
+  active reaches past a device's diffusion, as it does beside a finger under 0.30 um or where it
+  is stretched to meet a shorter neighbour, stands 0.285 um from that gate instead of 0.255 um,
+  so that it clears the gate's endcap by Gat_d. A cell is placed at the offset that brings Y
+  nearest a Metal2 track, and at the next best offsets and up to two sites wider when a pin
+  finds no track there.
+- Fingers. Every device of AntGate and Inverter takes a total width. The PCell draws the fewest
+  equal fingers that fit the device's room, each rounded down to the kit grid, so the drawn width
+  is the finger count times the finger width and never exceeds the request (N4 at 0.885 um draws
+  two fingers of 0.440 um). One function gives the split to both the PCell and the netlister,
+  which writes the drawn width with ``ng`` set to the finger count, so that the kit's model takes
+  the diffusion of each finger. The finger limit is four, and a width over four rooms is refused
+  with an error that names the device, the width and the bound. A device under Act_a is refused
+  as before.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - device
+       - room (one finger), um
+       - upper bound, um
+     * - N1
+       - 0.99
+       - 3.96
+     * - N2
+       - 0.70
+       - 2.80
+     * - N4
+       - 0.88
+       - 3.52
+     * - N3, each N-block device
+       - 0.75
+       - 3.00
+     * - P1, P2, P3
+       - 1.16
+       - 4.64
+     * - Inverter N
+       - 0.99
+       - 3.96
+     * - Inverter P
+       - 1.16
+       - 4.64
+
+- Series chains. A series chain of the N-block (the two devices of ANT_AND2_X1, a branch of
+  ANT_XOR2_X1 or ANT_AO21_X1) is repeated whole, as one stack a finger, with the finger count of
+  its widest device. Alternate stacks are mirrored so that they share dyn and foot diffusion,
+  and the inner nodes of the stacks are not joined. The netlister writes one row a device a stack
+  (``XMNA_1``, ``XMNB_1``, ``XMNA_2``, ...) with ``ng=1``, so that LVS compares like with like. A narrower
+  device of the chain is split as finely as the widest, and the PCell refuses the chain when that
+  finger falls under Act_a (for example NA at 3.0 um with NB at 0.56 um gives NB four fingers of
+  0.14 um). The sizing loop must keep every device of a chain above the chain's finger count
+  times Act_a. Parallel fingers of one device are one row of their drawn width.
+- Section wiring. The section's dyn columns meet on the inner line, and only the first dyn column
+  after N3 rises to the P line. The channel over the N-block is then free of Metal1 but the input
+  pins, so an input with several fingers takes a poly contact on each and joins them on its pin.
+  N3's fingers meet on a poly bar through its fb contact.
+- CLKBUF_X4 comes with a plan for its two stages in the Inverter PCell (the stage boundary on
+  each strip, where the middle net reaches the second stage's gates) and variants at the kit's
+  sg13g2_buf_4 widths and at its bound, whose P (4.48 um there) is near the 4.64 um bound (F6).
+- Inverter. N and P fingers start from a rail column at the left. The gates meet on a bar in the
+  channel, A's contact sits in the channel over the first rail column from which its pin reaches
+  a Metal2 track, and extra Y columns meet on a line at 1.21 to 1.37 um above the N strip and on
+  the P line.
 
 Characterisation
 ----------------
@@ -58,6 +142,11 @@ Sizing loop
   pass a width bound is clipped at the bound. The seeds are run at 1 fF before any search (C1).
 - The edge bench has a state in which every input rises together, from 0 to 100 ps after CLK
   falls, at 1 fF; the droop row and the loop judge it (C2).
+- The loop's width bounds are the PCell's (Act_a and four rooms), and a device of a series chain
+  stays above the chain's finger count times Act_a. The loop reads back the drawn widths.
+- The function judge and the edge bench have a charge-sharing state for every series chain: the
+  device nearest dyn rises late in evaluation with the others low, after a cycle that discharged
+  the chain's inner nodes, at ss (F5).
 
 Adder block
 -----------

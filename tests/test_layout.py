@@ -35,12 +35,6 @@ def test_command_draws_at_act_a(usher, tmp_path):
     assert (tmp_path / "build/gds/ANT_OR2_X1.gds").stat().st_size > 0
 
 
-def test_one_finger_limit():
-    draw.build(_or2(N4=0.88))
-    with pytest.raises(LayoutError, match="N4 .* one finger"):
-        draw.build(_or2(N4=0.885))
-
-
 def test_block_without_an_unbroken_walk_is_refused():
     broken = sizing.Sizing("ANT_X", "AntGate", "(A // B) - C",
                            dict(N1=0.84, N2=0.56, N3=0.17, N4=0.56, P1=1.12, P2=1.12, P3=0.34,

@@ -58,7 +58,7 @@ def cmd_cell(args):
     outputs = [(out / "lef" / "usher_site.lef", lef.site("usher cell", Template()))]
     for name in names:
         cell_sizing = sizing.load_cell(name, args.cells).with_widths(overrides)
-        command = f"usher cell {name}" + "".join(f" --w {item}" for item in args.w or [])
+        command = f"usher cell {name}" + (" --w " + " ".join(args.w) if args.w else "")
         outputs += build_cell(cell_sizing, out, command)
     _write_all(outputs)
     for name in names:
@@ -72,7 +72,7 @@ def main(argv=None):
     cell = commands.add_parser("cell", help="draw cells and write their GDS, CDL and LEF")
     cell.add_argument("names", nargs="*", metavar="NAME")
     cell.add_argument("--all", action="store_true", help="every cell with a sizing file")
-    cell.add_argument("--w", action="append", metavar="DEVICE=WIDTH", help="a device width in um")
+    cell.add_argument("--w", action="extend", nargs="+", metavar="DEVICE=WIDTH", help="device widths in um")
     cell.add_argument("--out", default="build", help="output folder (default build)")
     cell.add_argument("--cells", default="cells", help="folder of sizing files (default cells)")
     args = parser.parse_args(argv)

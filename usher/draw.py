@@ -1,434 +1,433 @@
 """Floor plans of the usher cells: AntGate, Inverter and Tap on the row template.
 
-The AntGate is one N strip and one P strip. From the left the N strip holds Y-N4-fb-N2-VSS-N1-foot,
-then, after a diffusion break, the section of N3 and the N-block in the order of its Euler walk.
-N4 and N1 share CLK through a poly bridge under the strip, the dyn gates of P2 and P3/N2 share a
-poly bridge in the channel, fb reaches N3 on a Metal1 line in the channel, and dyn is collected on
-a Metal1 line along the bottom of the P strip. Section foot columns are tied on a line under the
-strip, so foot and dyn never cross."""
+The AntGate is a P strip over an N strip, each a chain of finger groups. From the left the P strip
+holds P2, P3 and P1, and the N strip N4, N2 and N1, then after a break the section of N3 and the
+N-block in the order of its Euler walk. Columns of one net are joined on horizontal Metal1 lines:
+N4's Y and every foot on the outer line above VSS, N1's extra VSS and the section's dyn on the
+inner line, fb on the line above the N strip, and Y, fb and dyn in turn on the line along the
+bottom of the P strip. Every dyn gate (P2, P3, N2) sits left of the dyn pad and every CLK gate of
+P1 and N1 right of it, so that the dyn and CLK poly bridges in the channel never cross."""
 
 import itertools
-from dataclasses import dataclass
-
-import klayout.db as db
 
 from . import nblock
-from .layout import Drawing, LayoutError, Plan, Rules, Template, contact_stack, draw_contacts, draw_poly_contact, template, width_nm
+from .layout import Drawing, LayoutError, Plan, Rules, Template, draw_contacts, draw_poly_contact, template
+from .strip import (Gate, Strip, bridge, column_metal, contact_clear, draw_strip, gate_poly, line, next_run, output_strip,
+                    pick, pin_pad, place_run, placements, poly_clear, shift)
 
 
-@dataclass
-class Device:
-    name: str
-    gate: str
-    x: int
-    low: int
-    high: int
+class AntFloor:
+    """One floor plan of an AntGate; p2_start is the net of P2's leftmost column."""
+
+    def __init__(self, plan, sizing, split, p2_start):
+        self.plan, self.rules, self.sizing, self.split = plan, plan.rules, sizing, split
+        self.device_plan()
+        self.build_strips(p2_start)
+        self.contacts()
+        self.place()
+
+    # device plan: each device's finger height and where it is anchored
+    def device_plan(self):
+        plan, split = self.plan, self.split
+        self.span = {}
+        for device in ("N1", "N4"):
+            self.span[device] = (plan.n1_bottom, plan.n1_bottom + split[device].finger)
+        self.span["N2"] = (plan.stack_bottom, plan.stack_bottom + split["N2"].finger)
+        for device in ("P1", "P2", "P3"):
+            self.span[device] = (plan.p_bottom, plan.p_bottom + split[device].finger)
+        for device in split:
+            if device == "N3" or device not in self.span:
+                self.span[device] = (plan.section_top - split[device].finger, plan.section_top)
+
+    def fingers(self, strip, device, net, nets, share=True):
+        return strip.fingers(device, net, nets, self.split[device].count, *self.span[device], share=share)
+
+    # strips: the order of columns and gates
+    def build_strips(self, p2_start):
+        split = self.split
+        p = self.p = Strip()
+        other = {"VDD": "Y", "Y": "VDD"}
+        self.p2 = self.fingers(p, "P2", "dyn", (p2_start, other[p2_start]))
+        # P3 ends on VDD and N2 on VSS, which P1 and N1 share across the dyn pad
+        p3_start = "VDD" if split["P3"].count % 2 == 0 else "fb"
+        self.p3 = self.fingers(p, "P3", "dyn", (p3_start, "fb" if p3_start == "VDD" else "VDD"))
+        self.p1 = self.fingers(p, "P1", "CLK", ("VDD", "dyn"))
+
+        n = self.n = Strip()
+        self.n4 = self.fingers(n, "N4", "CLK", ("Y", "fb"))
+        n2_start = "VSS" if split["N2"].count % 2 == 0 else "fb"
+        self.n2 = self.fingers(n, "N2", "dyn", (n2_start, "fb" if n2_start == "VSS" else "VSS"))
+        self.n1 = self.fingers(n, "N1", "CLK", ("VSS", "foot"))
+        self.section = n.walk(self.walk(), self.section_gate)
+
+    def walk(self):
+        tree = nblock.parse(self.sizing.function)
+        branches = [nblock.Leaf("fb")] * self.split["N3"].count
+        for part in nblock.parts(tree):
+            branches += [part] * self.split[f"N{nblock.leaves(part)[0]}"].count
+        counter = itertools.count(1)
+        path = nblock.euler_path(nblock.repeated(branches), "dyn", "foot", lambda: f"s{next(counter)}", from_top=False)
+        if path is None:
+            raise LayoutError(f"{self.sizing.cell}: the N-block {self.sizing.function!r} has no unbroken diffusion walk")
+        return path
+
+    def section_gate(self, pin):
+        device = "N3" if pin == "fb" else f"N{pin}"
+        return Gate(device, pin, *self.span[device])
+
+    # contacts: each column's rows, and where its Metal1 runs
+    def contacts(self):
+        plan, r = self.plan, self.rules
+        n_ceiling = plan.n_top - r.Cnt_c
+        p_top = plan.p_top - r.Cnt_c
+        self.n1_vss = [column for column in self.n.columns("VSS") if any(g.device == "N1" for g in column.gates)]
+        for column in self.n.columns():
+            devices = {gate.device for gate in column.gates}
+            if column.net == "Y":
+                column.bottoms = pick(r, column.gates, plan.outer_line[0], plan.under_fb)
+                column.low = plan.outer_line[0]
+            elif column.net == "fb":
+                floor = plan.over_outer if "N4" in devices else plan.n_floor
+                column.bottoms = pick(r, column.gates, floor, n_ceiling, from_top=True)
+                column.high = plan.fb_line[1]
+            elif column.net == "VSS" and column is self.n1_vss[0]:
+                column.bottoms = pick(r, column.gates, 0, plan.under_fb)
+                column.low = 0
+                if len(self.n1_vss) > 1:
+                    column.high = plan.inner_line[1]
+            elif column.net == "VSS" and column in self.n1_vss:
+                column.bottoms = self.on_line(column, plan.inner_line)
+            elif column.net == "VSS":
+                column.bottoms = pick(r, column.gates, 0, plan.under_fb)
+                column.low = 0
+            elif column.net == "foot":
+                column.bottoms = self.on_line(column, plan.outer_line)
+            elif column.net == "dyn":
+                column.bottoms = self.on_line(column, plan.inner_line)
+        for column in self.p.columns():
+            if column.net == "VDD":
+                column.bottoms = pick(r, column.gates, plan.vdd_floor, p_top)
+                column.high = plan.template.height
+            else:
+                column.bottoms = pick(r, column.gates, plan.p_line[0], plan.p_ceiling)
+                column.low = plan.p_line[0]
+
+    def on_line(self, column, level):
+        """One contact under a line; the line is its Metal1."""
+        bottoms = pick(self.rules, column.gates, level[0], level[1], count=1)
+        column.low, column.high = level
+        return bottoms
+
+    # x placement
+    def place(self):
+        plan = self.plan
+        self.place_strips(None)
+        x_dyn = max(gate.x for gate in self.p3 + self.n2)
+        clock = x_dyn + 2 * plan.step
+        self.place_strips(lambda gate: clock if gate.device in ("P1", "N1") else 0)
+        self.dyn_pad = x_dyn + plan.pad_offset
+        self.clk_pad = clock + plan.pad_offset
+        self.place_section()
+
+        columns = self.p.columns() + self.n.columns()
+        self.left = min(column.x for column in columns) - plan.column
+        self.right = max(column.x for column in columns) + plan.column
+
+    def place_strips(self, least):
+        plan = self.plan
+        x = 0
+        for run in self.p.runs:
+            x = next_run(plan, place_run(plan, run, x, least))
+        self.y_column = next(column for column in self.p.columns("Y") if self.p2[0] in column.gates)
+        x = self.y_column.x
+        for run in self.n.runs[:-1]:
+            x = next_run(plan, place_run(plan, run, x, least))
+        self.n_end = x
+
+    def place_section(self):
+        """The section follows N1 across a break, with N3's fb pad clear of the CLK bridge and every
+        input's poly clear of P1's diffusion."""
+        plan, r = self.plan, self.rules
+        last_clock = max(gate.x for gate in self.p1 + self.n1)
+        n3_least = last_clock + r.Gat_a // 2 + r.Gat_b + plan.pad_offset + r.Cnt_a // 2 + r.Cnt_d
+        input_least = self.p.end().x + plan.column + r.Gat_d + r.Gat_a // 2
+        place_run(plan, self.section, self.n_end)
+        lack = 0
+        for gate in self.section[1::2]:
+            least = n3_least if gate.device == "N3" else input_least
+            lack = max(lack, least - gate.x)
+        if lack > 0:
+            place_run(plan, self.section, self.n_end + -(-lack // r.grid) * r.grid)
+
+    # drawing
+    def draw(self, offset, sites):
+        plan, r, t = self.plan, self.rules, self.plan.template
+        self.move(offset)
+        try:
+            d = self.d = Drawing(self.sizing.cell, r, t)
+            template(d, sites, plan.well)
+            draw_strip(d, plan, self.p)
+            draw_strip(d, plan, self.n)
+            self.draw_poly()
+            self.draw_metal()
+            self.draw_pins()
+        finally:
+            self.move(-offset)
+        d.shapes.sort(key=lambda shape: shape.layer)
+        return d
+
+    def move(self, dx):
+        shift(self.p, dx)
+        shift(self.n, dx)
+        self.dyn_pad += dx
+        self.clk_pad += dx
+
+    def draw_poly(self):
+        plan, r, d = self.plan, self.rules, self.d
+        for gate in self.n4:
+            gate_poly(d, gate, plan.bridge[0], gate.high + r.Gat_c)
+        for gate in self.n2:
+            gate_poly(d, gate, gate.low - r.Gat_c, plan.bridge_dyn[1])
+        for gate in self.n1:
+            gate_poly(d, gate, plan.bridge[0], plan.clk_bridge[1])
+        for gate in self.p2 + self.p3:
+            gate_poly(d, gate, plan.bridge_dyn[0], gate.high + r.Gat_c)
+        for gate in self.p1:
+            gate_poly(d, gate, plan.clk_bridge[0], gate.high + r.Gat_c)
+        bridge(d, self.n4 + self.n1, plan.bridge, "CLK")
+        bridge(d, self.p2 + self.p3 + self.n2, plan.bridge_dyn, "dyn", right=self.dyn_pad)
+        draw_poly_contact(d, self.dyn_pad, plan.pad_contact, "dyn")
+        # a P gate just short of the dyn pad would leave a notch above the bridge; poly fills it
+        pad_left = self.dyn_pad - r.Cnt_a // 2 - r.Cnt_d
+        half = r.Gat_a // 2
+        near = [gate.x for gate in self.p2 + self.p3 if 0 < pad_left - gate.x - half < r.Gat_b]
+        if near:
+            d.add("poly", min(near) - half, plan.poly_pad[0], pad_left, plan.poly_pad[1], "dyn")
+        bridge(d, self.p1 + self.n1, plan.clk_bridge, "CLK")
+        draw_poly_contact(d, self.clk_pad, plan.pad_contact, "CLK")
+
+        # N3's gates meet on a bar through the fb pad
+        n3 = [gate for gate in self.section[1::2] if gate.device == "N3"]
+        self.fb_pad = n3[0].x - plan.pad_offset
+        pad_top = plan.fb_contact + r.Cnt_a + r.Cnt_d
+        for gate in n3:
+            gate_poly(d, gate, gate.low - r.Gat_c, pad_top)
+        draw_poly_contact(d, self.fb_pad, plan.fb_contact, "fb")
+        if len(n3) > 1:
+            bridge(d, n3, (plan.fb_contact - r.Cnt_d, plan.fb_contact - r.Cnt_d + r.Gat_a), "fb")
+
+    def draw_metal(self):
+        plan, r, d = self.plan, self.rules, self.d
+        m = r.Cnt_a // 2
+        for column in self.p.columns() + self.n.columns():
+            column_metal(d, column)
+
+        # fb: N line to the N3 pad, and up to the P line at P3's first fb column
+        n_fb = self.n.columns("fb")
+        d.add("m1", n_fb[0].x - m, plan.fb_line[0], self.fb_pad + m, plan.fb_line[1], "fb")
+        d.add("m1", self.fb_pad - m, plan.fb_contact - r.M1_c1, self.fb_pad + m,
+              plan.fb_contact + r.Cnt_a + r.M1_c1, "fb")
+        p_fb = [column for column in self.p.columns("fb")]
+        d.add("m1", p_fb[0].x - m, plan.fb_line[0], p_fb[0].x + m, plan.p_line[0], "fb")
+
+        # dyn: the pad and the section's first dyn column rise to the P line
+        d.add("m1", self.dyn_pad - m, plan.pad_contact - r.M1_c1, self.dyn_pad + m, plan.p_line[1], "dyn")
+        section_dyn = [column for column in self.section[::2] if column.net == "dyn"]
+        riser = section_dyn[0]
+        d.add("m1", riser.x - m, plan.inner_line[1], riser.x + m, plan.p_line[1], "dyn")
+
+        # lines
+        n4_y = [column for column in self.n.columns("Y")]
+        line(d, "Y", [column.x for column in n4_y], plan.outer_line)
+        if len(self.n1_vss) > 1:
+            line(d, "VSS", [column.x for column in self.n1_vss], plan.inner_line)
+        line(d, "foot", [column.x for column in self.n.columns("foot")], plan.outer_line)
+        line(d, "dyn", [column.x for column in section_dyn], plan.inner_line)
+        line(d, "Y", [column.x for column in self.p.columns("Y")], plan.p_line)
+        line(d, "fb", [column.x for column in p_fb], plan.p_line)
+        p_dyn = [column.x for column in self.p.columns("dyn")]
+        line(d, "dyn", p_dyn + [riser.x], plan.p_line, bare=[self.dyn_pad])
+
+    def draw_pins(self):
+        plan, r, d, t = self.plan, self.rules, self.d, self.plan.template
+        m = r.Cnt_a // 2
+        high = max(self.y_column.bottoms) + r.Cnt_a + r.M1_c1
+        output_strip(d, plan, self.y_column.x, plan.outer_line[0], high, (plan.pad_track, t.pin_tracks[1]))
+        if not pin_pad(d, plan, "CLK", (self.clk_pad - m, self.clk_pad + m), plan.pad_track, contact=self.clk_pad):
+            raise LayoutError(f"{self.sizing.cell}: no Metal2 track reaches the CLK pin")
+        inputs = {}
+        for gate in self.section[1::2]:
+            if gate.device != "N3":
+                inputs.setdefault(gate.net, []).append(gate)
+        for net, gates in inputs.items():
+            place_input(d, plan, self.sizing, net, gates, self.section[::2])
 
 
-def draw_device(d, device, left, right):
-    """The device's diffusion, at least Act_c past each gate edge and on to its column centres."""
-    r = d.rules
-    reach = r.Gat_a // 2 + r.Act_c
-    d.add("active", min(left, device.x - reach), device.low, max(right, device.x + reach), device.high)
+def place_input(d, plan, sizing, net, gates, columns):
+    """Poly contacts on every finger of an input, on one track, joined by the pin."""
+    r, t = d.rules, d.template
+    m = r.Cnt_a // 2
+    half = r.Gat_a // 2
+    dyn = [column.x for column in columns if column.net == "dyn"]
+    for track in (plan.pad_track, t.pin_tracks[1], t.pin_tracks[4], t.pin_tracks[3]):
+        bottom = track - r.Cnt_a // 2
+        mark = len(d.shapes)
+        pads = []
+        apart = 2 * (m + r.Cnt_d) + r.Gat_b
+        for gate in gates:
+            # off the gate's centre, the contact goes to the side away from a dyn column, where the riser may stand
+            nearest = min(dyn, key=lambda x: abs(x - gate.x))
+            sides = [0] + sorted((-1, 1), key=lambda side: (nearest - gate.x) * side > 0)
+            for side in sides:
+                cx = gate.x + side * plan.pad_offset
+                pad = (cx - m - r.Cnt_d, bottom - r.Cnt_d, cx + m + r.Cnt_d, bottom + r.Cnt_a + r.Cnt_d)
+                riser = (gate.x - half, gate.high + r.Gat_d, gate.x + half, pad[3])
+                if any(abs(cx - other) < apart for other in pads):
+                    continue
+                if poly_clear(d, pad, net) and poly_clear(d, riser, net) and contact_clear(d, cx, bottom):
+                    draw_poly_contact(d, cx, bottom, net)
+                    gate_poly(d, gate, gate.low - r.Gat_c, pad[3])
+                    pads.append(cx)
+                    break
+            else:
+                break
+        if len(pads) == len(gates):
+            core = (min(pads) - m, max(pads) + m)
+            if pin_pad(d, plan, net, core, track, contact=pads[0] if len(pads) == 1 else None):
+                return
+        del d.shapes[mark:]
+    raise LayoutError(f"{sizing.cell}: no room for the pin of input {net}")
 
 
-def draw_column(d, plan, x, bottoms, net, neighbours):
-    """Contacts at x with their active, stretched to meet each neighbouring device."""
-    r = d.rules
-    if not bottoms:
-        return
-    low = min(bottoms) - r.Cnt_c
-    high = max(bottoms) + r.Cnt_a + r.Cnt_c
-    for device in neighbours:
-        if high <= device.low:
-            high = device.low + min(r.Act_a, device.high - device.low)
-        if low >= device.high:
-            low = device.high - min(r.Act_a, device.high - device.low)
-    d.add("active", x - plan.column, low, x + plan.column, high, net)
-    draw_contacts(d, x, bottoms, net)
-
-
-def within(bottoms, device, rules):
-    return all(device.low + rules.Cnt_c <= b and b + rules.Cnt_a + rules.Cnt_c <= device.high for b in bottoms)
-
-
-def gap(plan, bottoms, device):
-    """Gate to contact column distance: the short step when the contacts lie inside the device."""
-    return plan.step if within(bottoms, device, plan.rules) else plan.wide_step
-
-
-def m1_pad(d, net, x, bottoms, low=None, high=None):
-    """A vertical Metal1 strip over a column of contacts; low or high replaces its end."""
-    r = d.rules
-    bottom = min(bottoms) - r.M1_c1
-    top = max(bottoms) + r.Cnt_a + r.M1_c1
-    d.add("m1", x - r.Cnt_a // 2, bottom if low is None else low,
-          x + r.Cnt_a // 2, top if high is None else high, net)
-
-
-def metal2_tracks(d):
-    t = d.template
-    return [t.metal2_offset + k * t.site for k in range(d.width // t.site + 1) if t.metal2_offset + k * t.site < d.width]
-
-
-def pin_pad(d, plan, net, core, track, contact=None):
-    """Metal1 pin on a track around core (x0, x1), stretched over the nearest free Metal2 track.
-
-    With a contact at x = contact under the pad, its M1_c1 endcaps go left and right when there
-    is room, or else up and down on a patch of its own."""
-    r = d.rules
-    options = [((core[0] - r.M1_c1, core[1] + r.M1_c1), None)]
-    if contact is not None:
-        half = r.Cnt_a // 2
-        bottom = track - half
-        options.append((core, (contact - half, bottom - r.M1_c1, contact + half, bottom + r.Cnt_a + r.M1_c1)))
-    for span, patch in options:
-        box = _pin_box(d, plan, net, span, track, patch)
-        if box:
-            if patch:
-                d.add("m1", *patch, net)
-            d.add("m1", *box[:4], net)
-            d.add("pin", *box[:4], net)
-            d.label(net, box[4], track)
-            return box[:4]
-    return None
-
-
-def _pin_box(d, plan, net, core, track, patch):
-    r = d.rules
-    low, high = track - plan.via_pad, track + plan.via_pad
-    edge = r.M1_b // 2 + r.M1_b % 2
-    centre = (core[0] + core[1]) // 2
-    if patch and not d.clear_of("m1", db.Box(*patch), net, r.M1_b):
-        return None
-    for x in sorted(metal2_tracks(d), key=lambda x: abs(x - centre)):
-        x0 = min(core[0], x - plan.via_reach)
-        x1 = max(core[1], x + plan.via_reach)
-        grow = max(0, plan.pad_length - (x1 - x0))
-        for left, right in ((x0 - grow, x1), (x0, x1 + grow)):
-            if left < edge or right > d.width - edge:
-                continue
-            if d.clear_of("m1", db.Box(left, low, right, high), net, r.M1_b):
-                # a second Metal2 track under the pin, where there is room, gives the router a choice
-                for other in (x - d.template.site, x + d.template.site):
-                    wider = (min(left, other - plan.via_reach), max(right, other + plan.via_reach))
-                    if wider[0] >= edge and wider[1] <= d.width - edge and \
-                            d.clear_of("m1", db.Box(wider[0], low, wider[1], high), net, r.M1_b):
-                        return (wider[0], low, wider[1], high, x)
-                return (left, low, right, high, x)
-    return None
-
-
-def poly_clear(d, box, net):
-    r = d.rules
-    shape = db.Box(*box)
-    if not d.clear_of("poly", shape, net, r.Gat_b):
-        return False
-    return not any(shape.enlarged(r.Gat_d - 1, r.Gat_d - 1).overlaps(other) for other in d.boxes("active"))
-
-
-def contact_clear(d, x, bottom):
-    r = d.rules
-    half = r.Cnt_a // 2
-    shape = db.Box(x - half, bottom, x + half, bottom + r.Cnt_a).enlarged(r.Cnt_e - 1, r.Cnt_e - 1)
-    return not any(shape.overlaps(other) for other in d.boxes("active"))
-
-
-def place_on_track(plan, left, right, column):
-    """Offset and site count for content from left to right; within the sites' slack, the offset
-    brings column as near to a Metal2 track as it goes."""
-    r, t = plan.rules, plan.template
-    margin = r.Act_b // 2
-    sites = -(-(right - left + 2 * margin) // t.site)
-    low, high = margin - left, sites * t.site - margin - right
-    def miss(offset):
-        return abs((offset + column - t.metal2_offset + t.site // 2) % t.site - t.site // 2)
-    centre = (low + high) // 2
-    offsets = range(low - low % r.grid, high + 1, r.grid)
-    return min(offsets, key=lambda offset: (miss(offset), abs(offset - centre))), sites
-
-
-def output_strip(d, plan, x, bottoms, tracks):
-    """Y over its contacts. Where there is room it widens over the nearest Metal2 track, so that
-    every pin track it crosses is an access point; else a pin pad reaches over a track."""
-    r = d.rules
-    low, high = min(bottoms) - r.M1_c1, max(bottoms) + r.Cnt_a + r.M1_c1
-    track = min(metal2_tracks(d), key=lambda track: abs(track - x))
-    wide = (min(x - r.Cnt_a // 2, track - plan.via_pad), low, max(x + r.Cnt_a // 2, track + plan.via_pad), high)
-    if d.clear_of("m1", db.Box(*wide), "Y", r.M1_b):
-        d.add("m1", *wide, "Y")
-        d.add("pin", *wide, "Y")
-        d.label("Y", track, plan.pad_track)
-        return
-    d.add("m1", x - r.Cnt_a // 2, low, x + r.Cnt_a // 2, high, "Y")
-    if not any(pin_pad(d, plan, "Y", (x - r.Cnt_a // 2, x + r.Cnt_a // 2), track) for track in tracks):
-        raise LayoutError(f"{d.name}: no Metal2 track reaches the Y pin")
+def first_drawn(tries):
+    """The first of (sites, order, draw) that draws, fewest sites first; a pin that finds no
+    Metal2 track at one offset may find one at the next."""
+    error = None
+    for sites, _, draw in sorted(tries, key=lambda item: item[:2]):
+        try:
+            return draw()
+        except LayoutError as err:
+            error = error or err
+    raise error
 
 
 def ant_gate(sizing, rules=None):
-    r = rules or Rules()
-    t = Template()
-    plan = Plan(r, t)
-    d = Drawing(sizing.cell, r, t)
-    tree = nblock.parse(sizing.function)
-    inputs = nblock.leaves(tree)
-    counter = itertools.count(1)
-    walk = nblock.euler_path(tree, "dyn", "foot", lambda: f"s{next(counter)}")
-    if walk is None:
-        raise LayoutError(f"{sizing.cell}: the N-block {sizing.function!r} has no unbroken diffusion walk")
-
-    section_limit = plan.section_top - r.Gat_b // 2 - r.Gat_c
-    p_limit = plan.p_top - plan.p_bottom
-    limits = {"N1": plan.n_top - plan.n1_bottom, "N2": plan.n_top - plan.stack_bottom,
-              "N4": plan.bridge_dyn[0] - r.Gat_b - r.Gat_c - plan.n1_bottom,
-              "P1": p_limit, "P2": p_limit, "P3": p_limit, "N3": section_limit}
-    limits |= {f"N{pin}": section_limit for pin in inputs}
-    w = {device: width_nm(r, sizing, device, limit) for device, limit in limits.items()}
-
-    # devices, vertically
-    n2 = Device("N2", "dyn", 0, plan.stack_bottom, plan.stack_bottom + w["N2"])
-    # N4's gate is CLK like the bridge under it, so N4 may reach down past N2 to the bridge
-    n4_top = min(n2.high, plan.n1_bottom + limits["N4"])
-    n4_low = max(plan.n1_bottom, n4_top - w["N4"])
-    n4 = Device("N4", "CLK", 0, n4_low, n4_low + w["N4"])
-    n1 = Device("N1", "CLK", 0, plan.n1_bottom, plan.n1_bottom + w["N1"])
-    p2 = Device("P2", "dyn", 0, plan.p_bottom, plan.p_bottom + w["P2"])
-    p1 = Device("P1", "CLK", 0, plan.p_bottom, plan.p_bottom + w["P1"])
-    p3_top = max(p1.high, plan.p_bottom + w["P3"])
-    p3 = Device("P3", "dyn", 0, p3_top - w["P3"], p3_top)
-    top = plan.section_top
-    n3 = Device("N3", "fb", 0, top - w["N3"], top)
-    section = [("foot", None)] + [("dyn", n3)]
-    block = {pin: Device(f"N{pin}", pin, 0, top - w[f"N{pin}"], top) for pin in inputs}
-    for index in range(1, len(walk), 2):
-        section.append((walk[index + 1], block[walk[index]]))
-
-    # contacts
-    def pick(devices, from_top=False, floor=None, ceiling=None, count=None):
-        """Contact bottoms inside every device, or else one contact that reaches past them, so that its
-        column steps wide. ceiling is the highest contact top; the diffusion's own side bounds it too."""
-        side = plan.n_top if devices[0].low < plan.well else plan.p_top
-        ceiling = min(ceiling or side, side) - r.Cnt_c
-        low = max([device.low + r.Cnt_c for device in devices] + ([floor] if floor else []))
-        high = min([device.high - r.Cnt_c for device in devices] + [ceiling])
-        found = contact_stack(r, low, high, from_top)
-        if not found:
-            bottom = max([min(device.low for device in devices) + r.Cnt_c] + ([floor] if floor else []))
-            found = [min(bottom, ceiling - r.Cnt_a)]
-        return found[:count] if count else found
-
-    n_floor = t.rail // 2 + r.M1_b + r.M1_c1
-    p_ceiling = t.height - t.rail // 2 - r.M1_b - r.M1_c1
-    y_n = pick([n4], from_top=True, floor=n_floor, count=1)
-    fb_n = pick([n4, n2], from_top=True, floor=n_floor, count=1)
-    vss = pick([n2, n1], ceiling=plan.fb_contact - r.M1_b - r.M1_c1)
-    foot_n1 = pick([n1], floor=plan.foot_contact, count=1)
-    vdd_p2 = pick([p2])
-    y_p = pick([p2], ceiling=p_ceiling)
-    fb_p = pick([p3], from_top=True, ceiling=p_ceiling, count=1)
-    vdd_p1 = pick([p3, p1], from_top=True, floor=plan.dyn_line[1] + r.M1_b + r.M1_c1)
-    dyn_p = pick([p1], ceiling=p_ceiling)
-
-    def section_contacts(net, neighbours):
-        wide = [device for device in neighbours if device.high - device.low >= r.Cnt_a + 2 * r.Cnt_c]
-        if net == "foot":
-            bottom = max([plan.foot_contact] + [device.low + r.Cnt_c for device in wide])
-            return [bottom]
-        if net == "dyn":
-            return [top - r.Cnt_c - r.Cnt_a]
-        return []
-
-    # x placement, gate to column steps
-    x = {"cm2": 0}
-    x["gm1"] = x["cm2"] + gap(plan, vdd_p2, p2)
-    x["cm1"] = x["gm1"] + gap(plan, y_p, p2)
-    x["g0"] = x["cm1"] + gap(plan, y_n, n4)
-    x["c0"] = x["g0"] + gap(plan, fb_n, n4)
-    x["g1"] = x["c0"] + max(gap(plan, fb_n, n2), gap(plan, fb_p, p3))
-    x["c1"] = x["g1"] + max(gap(plan, vss, n2), gap(plan, vdd_p1, p3))
-    x["g2"] = x["c1"] + max(gap(plan, vss, n1), gap(plan, vdd_p1, p1))
-    x["c2"] = x["g2"] + max(gap(plan, foot_n1, n1), gap(plan, dyn_p, p1))
-    columns = []            # [x, net, contact bottoms, neighbouring devices]
-    for index, (net, device) in enumerate(section):
-        following = section[index + 1][1] if index + 1 < len(section) else None
-        neighbours = [item for item in (device, following) if item]
-        columns.append([0, net, section_contacts(net, neighbours), neighbours])
-    columns[0][0] = x["c2"] + 2 * plan.column + r.Act_b
-    for index in range(1, len(columns)):
-        device = section[index][1]
-        device.x = columns[index - 1][0] + gap(plan, columns[index - 1][2], device)
-        columns[index][0] = device.x + gap(plan, columns[index][2], device)
-    gates = [(device.x, device) for _, device in section[1:]]
-
-    right = columns[-1][0] + plan.column
-    left = x["cm2"] - plan.column
-    offset, sites = place_on_track(plan, left, right, x["cm1"])
-    for key in x:
-        x[key] += offset
-    columns = [(cx + offset, net, bottoms, neighbours) for cx, net, bottoms, neighbours in columns]
-    for _, device in section[1:]:
-        device.x += offset
-    gates = [(device.x, device) for _, device in section[1:]]
-    template(d, sites, plan.well)
-    for device, gx in ((n4, x["g0"]), (n2, x["g1"]), (n1, x["g2"]), (p2, x["gm1"]), (p3, x["g1"]), (p1, x["g2"])):
-        device.x = gx
-
-    # diffusion
-    draw_device(d, n4, x["cm1"], x["c0"])
-    draw_device(d, n2, x["c0"], x["c1"])
-    draw_device(d, n1, x["c1"], x["c2"])
-    draw_device(d, p2, x["cm2"], x["cm1"])
-    draw_device(d, p3, x["c0"], x["c1"])
-    draw_device(d, p1, x["c1"], x["c2"])
-    draw_column(d, plan, x["cm1"], y_n, "Y", [n4])
-    draw_column(d, plan, x["c0"], fb_n, "fb", [n4, n2])
-    draw_column(d, plan, x["c1"], vss, "VSS", [n2, n1])
-    draw_column(d, plan, x["c2"], foot_n1, "foot", [n1])
-    draw_column(d, plan, x["cm2"], vdd_p2, "VDD", [p2])
-    draw_column(d, plan, x["cm1"], y_p, "Y", [p2])
-    draw_column(d, plan, x["c0"], fb_p, "fb", [p3])
-    draw_column(d, plan, x["c1"], vdd_p1, "VDD", [p3, p1])
-    draw_column(d, plan, x["c2"], dyn_p, "dyn", [p1])
-    for index, (gx, device) in enumerate(gates):
-        draw_device(d, device, columns[index][0], columns[index + 1][0])
-    for cx, net, bottoms, neighbours in columns:
-        draw_column(d, plan, cx, bottoms, net, neighbours)
-
-    # poly
-    half = r.Gat_a // 2
-    d.add("poly", x["g0"] - half, plan.bridge[0], x["g2"] + half, plan.bridge[1], "CLK")
-    d.add("poly", x["g0"] - half, plan.bridge[0], x["g0"] + half, n4.high + r.Gat_c, "CLK")
-    d.add("poly", x["g2"] - half, plan.bridge[0], x["g2"] + half, p1.high + r.Gat_c, "CLK")
-    d.add("poly", x["g1"] - half, n2.low - r.Gat_c, x["g1"] + half, p3.high + r.Gat_c, "dyn")
-    d.add("poly", x["gm1"] - half, plan.bridge_dyn[0], x["gm1"] + half, p2.high + r.Gat_c, "dyn")
-    dyn_pad = x["g1"] + plan.pad_offset
-    clk_pad = x["g2"] + plan.pad_offset
-    d.add("poly", x["gm1"] - half, plan.bridge_dyn[0], dyn_pad, plan.bridge_dyn[1], "dyn")
-    draw_poly_contact(d, dyn_pad, plan.pad_contact, "dyn")
-    draw_poly_contact(d, clk_pad, plan.pad_contact, "CLK")
-    n3_x = n3.x
-    fb_pad = n3_x - plan.pad_offset
-    draw_poly_contact(d, fb_pad, plan.fb_contact, "fb")
-    d.add("poly", n3_x - half, n3.low - r.Gat_c, n3_x + half, plan.fb_contact + r.Cnt_a + r.Cnt_d, "fb")
-
-    # metal1
-    m = r.Cnt_a // 2
-    d.add("m1", x["c1"] - m, 0, x["c1"] + m, max(vss) + r.Cnt_a + r.M1_c1, "VSS")
-    m1_pad(d, "VDD", x["cm2"], vdd_p2, high=t.height)
-    m1_pad(d, "VDD", x["c1"], vdd_p1, high=t.height)
-    output_strip(d, plan, x["cm1"], y_n + y_p, (plan.pad_track, t.pin_tracks[1]))
-    m1_pad(d, "fb", x["c0"], fb_n + fb_p)
-    d.add("m1", x["c0"] - m, plan.fb_contact, fb_pad + m, plan.fb_contact + r.Cnt_a, "fb")
-    d.add("m1", fb_pad - m, plan.fb_contact - r.M1_c1, fb_pad + m, plan.fb_contact + r.Cnt_a + r.M1_c1, "fb")
-    d.add("m1", dyn_pad - m, plan.pad_contact - r.M1_c1, dyn_pad + m, plan.dyn_line[1], "dyn")
-    dyn_columns = [cx for cx, net, _, _ in columns if net == "dyn"]
-    foot_columns = [cx for cx, net, _, _ in columns if net == "foot"]
-    d.add("m1", dyn_pad - m, plan.dyn_line[0], max(dyn_columns + [x["c2"]]) + m, plan.dyn_line[1], "dyn")
-    m1_pad(d, "dyn", x["c2"], dyn_p, low=plan.dyn_line[0])
-    m1_pad(d, "foot", x["c2"], foot_n1, low=plan.foot_line[0])
-    d.add("m1", x["c2"] - m, plan.foot_line[0], max(foot_columns) + m, plan.foot_line[1], "foot")
-    for cx, net, bottoms, _ in columns:
-        if net == "dyn":
-            m1_pad(d, "dyn", cx, bottoms, high=plan.dyn_line[1])
-        elif net == "foot":
-            m1_pad(d, "foot", cx, bottoms, low=plan.foot_line[0])
-
-    # pins
-    if not pin_pad(d, plan, "CLK", (clk_pad - m, clk_pad + m), plan.pad_track, contact=clk_pad):
-        raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the CLK pin")
-    place_inputs(d, plan, sizing, gates[1:], columns, t)
-    d.shapes.sort(key=lambda shape: shape.layer)
-    return d
-
-
-def place_inputs(d, plan, sizing, gates, columns, t):
-    r = d.rules
-    half = r.Gat_a // 2
-    m = r.Cnt_a // 2
-    column_net = {cx: net for cx, net, _, _ in columns}
-    tracks = (plan.pad_track, t.pin_tracks[1], t.pin_tracks[4])
-    for gx, device in gates:
-        sides = sorted((-1, 1), key=lambda side: column_net.get(_nearest(columns, gx, side)) == "dyn")
-        for track in tracks:
-            placed = False
-            for side in sides:
-                cx = gx + side * plan.pad_offset
-                bottom = track - r.Cnt_a // 2
-                pad = (cx - m - r.Cnt_d, bottom - r.Cnt_d, cx + m + r.Cnt_d, bottom + r.Cnt_a + r.Cnt_d)
-                riser = (gx - half, device.high, gx + half, pad[3])
-                if not (poly_clear(d, pad, device.gate) and _riser_clear(d, riser, device.gate)):
-                    continue
-                if not contact_clear(d, cx, bottom):
-                    continue
-                mark = len(d.shapes)
-                if not pin_pad(d, plan, device.gate, (cx - m, cx + m), track, contact=cx):
-                    del d.shapes[mark:]
-                    continue
-                draw_poly_contact(d, cx, bottom, device.gate)
-                d.add("poly", gx - half, device.low - r.Gat_c, gx + half, pad[3], device.gate)
-                placed = True
-                break
-            if placed:
-                break
-        else:
-            raise LayoutError(f"{sizing.cell}: no room for the pin of input {device.gate}")
-
-
-def _nearest(columns, gx, side):
-    candidates = [cx for cx, *_ in columns if (cx - gx) * side > 0]
-    return min(candidates, key=lambda cx: abs(cx - gx)) if candidates else None
-
-
-def _riser_clear(d, riser, net):
-    r = d.rules
-    return d.clear_of("poly", db.Box(*riser), net, r.Gat_b)
+    plan = Plan(rules or Rules(), Template())
+    split = plan.fingers(sizing)
+    tries = []
+    for index, start in enumerate(("VDD", "Y")):
+        floor = AntFloor(plan, sizing, split, start)
+        for rank, (offset, sites) in enumerate(placements(plan, floor.left, floor.right, floor.y_column.x)):
+            tries.append((sites, (index, rank), lambda floor=floor, offset=offset, sites=sites: floor.draw(offset, sites)))
+    return first_drawn(tries)
 
 
 def inverter(sizing, rules=None):
+    """N and P fingers from a rail column at the left, their gates joined on a bar in the channel.
+
+    A's contact sits in the channel over a rail column, which leaves the channel free. Extra Y
+    columns meet on a line above the N strip and on the P line, and Y joins the two strips at
+    their first Y columns, which line up."""
     r = rules or Rules()
     t = Template()
     plan = Plan(r, t)
+    split = plan.fingers(sizing)
+    n, p = Strip(), Strip()
+    n_gates = n.fingers("N", "A", ("VSS", "Y"), split["N"].count, plan.n1_bottom, plan.n1_bottom + split["N"].finger)
+    p_gates = p.fingers("P", "A", ("VDD", "Y"), split["P"].count, plan.p_bottom, plan.p_bottom + split["P"].finger)
+    n_lines, p_lines = split["N"].count > 1, split["P"].count > 1
+
+    vss_ceiling = plan.inv_line[0] - r.M1_b - r.M1_c1 if n_lines else plan.n_top - r.Cnt_c
+    for column in n.columns():
+        if column.net == "VSS":
+            column.bottoms = pick(r, column.gates, 0, vss_ceiling)
+            column.low = 0
+        else:
+            column.bottoms = pick(r, column.gates, plan.n_floor, plan.n_top - r.Cnt_c)
+            if n_lines:
+                column.high = plan.inv_line[1]
+    for column in p.columns():
+        if column.net == "VDD":
+            floor = plan.vdd_floor if p_lines else plan.pad_track + plan.via_pad + r.M1_b + r.M1_c1
+            column.bottoms = pick(r, column.gates, floor, plan.p_top - r.Cnt_c)
+            column.high = t.height
+        else:
+            column.bottoms = pick(r, column.gates, plan.p_line[0], plan.p_ceiling)
+            if p_lines:
+                column.low = plan.p_line[0]
+
+    for strip in (n, p):
+        place_run(plan, strip.runs[0], 0)
+    y_column = n.columns("Y")[0]
+    lag = p.columns("Y")[0].x - y_column.x
+    shift(n if lag > 0 else p, abs(lag))
+    columns = n.columns() + p.columns()
+    left = min(column.x for column in columns) - plan.column
+    right = max(column.x for column in columns) + plan.column
+
+    def draw_at(offset, sites):
+        shift(n, offset)
+        shift(p, offset)
+        try:
+            return draw_inverter(plan, sizing, n, p, sites)
+        finally:
+            shift(n, -offset)
+            shift(p, -offset)
+
+    tries = [(sites, rank, lambda offset=offset, sites=sites: draw_at(offset, sites))
+             for rank, (offset, sites) in enumerate(placements(plan, left, right, y_column.x))]
+    return first_drawn(tries)
+
+
+def draw_inverter(plan, sizing, n, p, sites):
+    r, t = plan.rules, plan.template
     d = Drawing(sizing.cell, r, t)
-    n = Device("N", "A", 0, plan.n1_bottom, plan.n1_bottom + width_nm(r, sizing, "N", plan.n_top - plan.n1_bottom))
-    p = Device("P", "A", 0, plan.p_bottom, plan.p_bottom + width_nm(r, sizing, "P", plan.p_top - plan.p_bottom))
-    pad_high = plan.pad_track + plan.via_pad
-    n_contacts = contact_stack(r, n.low + r.Cnt_c, n.high - r.Cnt_c)
-    p_contacts = contact_stack(r, p.low + r.Cnt_c, p.high - r.Cnt_c)
-    vdd = [b for b in p_contacts if b - r.M1_c1 - r.M1_b >= pad_high]
-    y_n = [b for b in n_contacts if b - r.M1_c1 >= t.rail // 2 + r.M1_b]
-    y_p = [b for b in p_contacts if b + r.Cnt_a + r.M1_c1 <= t.height - t.rail // 2 - r.M1_b]
-    if not (n_contacts and vdd and y_n and y_p):
-        raise LayoutError(f"{sizing.cell}: no room for the rail contacts at these widths")
-
-    left = -plan.column
-    right = 2 * plan.step + plan.column
-    offset, sites = place_on_track(plan, left, right, 2 * plan.step)
-    c0 = offset
-    gx = c0 + plan.step
-    c1 = gx + plan.step
-    n.x = p.x = gx
+    n_gates, p_gates = n.gates(), p.gates()
+    y_column = n.columns("Y")[0]
     template(d, sites, plan.well)
+    draw_strip(d, plan, n)
+    draw_strip(d, plan, p)
 
-    for device, rail, rail_contacts in ((n, "VSS", n_contacts), (p, "VDD", vdd)):
-        draw_device(d, device, c0, c1)
-        draw_column(d, plan, c0, rail_contacts, rail, [device])
-    draw_column(d, plan, c1, y_n, "Y", [n])
-    draw_column(d, plan, c1, y_p, "Y", [p])
+    # poly
+    for gate in n_gates:
+        gate_poly(d, gate, gate.low - r.Gat_c, plan.clk_bridge[1])
+    for gate in p_gates:
+        gate_poly(d, gate, plan.clk_bridge[0], gate.high + r.Gat_c)
+    bridge(d, n_gates + p_gates, plan.clk_bridge, "A")
+
+    # metal
+    for column in n.columns() + p.columns():
+        column_metal(d, column)
+    if len(n_gates) > 1:
+        line(d, "Y", [column.x for column in n.columns("Y")], plan.inv_line, bare=True)
+    if len(p_gates) > 1:
+        line(d, "Y", [column.x for column in p.columns("Y")], plan.p_line)
     m = r.Cnt_a // 2
-    m1_pad(d, "VSS", c0, n_contacts, low=0)
-    m1_pad(d, "VDD", c0, vdd, high=t.height)
-
-    # no gate stands left of A, so its contact sits over the rail column, clear of Y
-    half = r.Gat_a // 2
-    pad = c0
-    d.add("poly", gx - half, n.low - r.Gat_c, gx + half, p.high + r.Gat_c, "A")
-    draw_poly_contact(d, pad, plan.pad_contact, "A")
-    d.add("poly", pad, plan.poly_pad[0], gx, plan.poly_pad[1], "A")
-    if not pin_pad(d, plan, "A", (pad - m, pad + m), plan.pad_track, contact=pad):
-        raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the A pin")
-    output_strip(d, plan, c1, y_n + y_p, (t.pin_tracks[1],))
+    low = min(y_column.bottoms) - r.M1_c1
+    high = max(p.columns("Y")[0].bottoms) + r.Cnt_a + r.M1_c1
+    d.add("m1", y_column.x - m, low, y_column.x + m, high, "Y")
+    input_contact(d, plan, sizing, n_gates + p_gates, [column.x for column in n.columns("VSS")])
+    output_strip(d, plan, y_column.x, low, high, (t.pin_tracks[1],))
     d.shapes.sort(key=lambda shape: shape.layer)
     return d
+
+
+def input_contact(d, plan, sizing, gates, places):
+    """A's contact in the channel over the first rail column whose pin reaches a Metal2 track,
+    with poly filled out to the gates beside it."""
+    r = d.rules
+    m = r.Cnt_a // 2
+    xs = sorted(gate.x for gate in gates)
+    for x in places:
+        mark = len(d.shapes)
+        draw_poly_contact(d, x, plan.pad_contact, "A")
+        left = max([gx for gx in xs if gx < x], default=x)
+        right = min([gx for gx in xs if gx > x], default=x)
+        d.add("poly", left, plan.poly_pad[0], right, plan.poly_pad[1], "A")
+        if pin_pad(d, plan, "A", (x - m, x + m), plan.pad_track, contact=x):
+            return
+        del d.shapes[mark:]
+    raise LayoutError(f"{sizing.cell}: no Metal2 track reaches the A pin")
 
 
 def tap(sizing, rules=None):

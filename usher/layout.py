@@ -3,10 +3,12 @@
 Coordinates are integers in nm (the layout's database unit is 1 nm). Every rule comes from
 the kit through Rules; the template's own numbers (height, site, tracks) are in Template."""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import nblock
 from .kit import default_kit
 
 
@@ -29,6 +31,10 @@ class Rules:
 
     def snap(self, value_um):
         return int(round(value_um * 1000 / self.grid)) * self.grid
+
+    def snap_down(self, value_um):
+        """The grid point at or below value_um; the tolerance keeps 0.56 um from falling to 0.555."""
+        return math.floor(value_um * 1000 / self.grid + 1e-6) * self.grid
 
 
 @dataclass(frozen=True)
@@ -193,15 +199,89 @@ class Plan:
             raise LayoutError("template: no room for a poly contact beside a gate")
         self.pad_offset = (least + most) // 2 // r.grid * r.grid
 
+        # horizontal Metal1 lines that join the columns of one net along a strip
+        self.outer_line = self.foot_line                                         # N4's Y, foot
+        self.inner_line = (self.section_top - r.Cnt_c - r.Cnt_a, self.section_top - r.Cnt_c)   # N1's VSS, N-block dyn
+        self.fb_line = (self.fb_contact, self.fb_contact + r.Cnt_a)
+        self.p_line = self.dyn_line                                              # P2's Y, P3's fb, P1's dyn
+        self.clk_bridge = self.bridge_dyn                                        # N1 and P1 gates meet here
+        self.n_floor = t.rail // 2 + r.M1_b + r.M1_c1                            # contact bottoms clear of VSS
+        self.p_ceiling = t.height - t.rail // 2 - r.M1_b - r.M1_c1               # contact tops clear of VDD
+        self.vdd_floor = self.p_line[1] + r.M1_b + r.M1_c1                       # VDD contacts clear the P line
+        self.under_fb = self.fb_line[0] - r.M1_b - r.M1_c1                       # contact tops below the fb line
+        self.over_outer = self.outer_line[1] + r.M1_b + r.M1_c1                  # contact bottoms above the outer line
+        self.inv_line = (self.pad_contact - r.M1_c1 - r.M1_b - r.M1_a, self.pad_contact - r.M1_c1 - r.M1_b)
+        if self.inner_line[0] - self.outer_line[1] < r.M1_b or self.fb_line[0] - self.inner_line[1] < r.M1_b:
+            raise LayoutError("template: the N strip's Metal1 lines are too close")
 
-def width_nm(rules, sizing, device, limit):
-    """A device's width snapped to the kit grid, refused under Act_a or over one finger's room."""
-    value = sizing.widths[device]
-    if value * 1000 < rules.Act_a - 1e-6:
-        raise LayoutError(f"{sizing.cell}: {device} is {value:.3f} um wide, under the kit's least "
-                          f"diffusion width Act_a {rules.Act_a / 1000:.3f} um")
-    width = rules.snap(value)
-    if width > limit:
-        raise LayoutError(f"{sizing.cell}: {device} is {value:.3f} um wide; the template holds "
-                          f"{limit / 1000:.3f} um in one finger there")
-    return width
+    def rooms(self, pcell):
+        """The tallest finger of each device kind, in nm."""
+        r = self.rules
+        if pcell == "AntGate":
+            p_room = self.p_top - self.p_bottom
+            section = self.section_top - r.Gat_b // 2 - r.Gat_c
+            return {"N1": self.n_top - self.n1_bottom, "N2": self.n_top - self.stack_bottom,
+                    "N4": self.bridge_dyn[0] - r.Gat_b - r.Gat_c - self.n1_bottom,
+                    "P1": p_room, "P2": p_room, "P3": p_room, "N3": section, "block": section}
+        if pcell == "Inverter":
+            return {"N": self.n_top - self.n1_bottom, "P": self.p_top - self.p_bottom}
+        return {}
+
+    def room(self, pcell, device):
+        rooms = self.rooms(pcell)
+        return rooms[device] if device in rooms else rooms["block"]
+
+    def bound(self, pcell, device, limit=None):
+        """The widest device the PCell draws, in nm: the finger limit times the room."""
+        return (limit or FINGER_LIMIT) * self.room(pcell, device)
+
+    def fingers(self, sizing, limit=None):
+        """Finger count and finger width (nm) of every device of a sizing.
+
+        The fewest equal fingers that fit the room, each rounded down to the kit grid, so that the
+        drawn width never exceeds the request. The devices of one series chain of the
+        N-block share the count of the chain's widest, because the chain is repeated whole."""
+        limit = limit or FINGER_LIMIT
+        counts = {}
+        for device in sizing.widths:
+            counts[device] = self._count(sizing, device, limit)
+        if sizing.pcell == "AntGate":
+            for chain in nblock.chains(nblock.parse(sizing.function)):
+                shared = max(counts[f"N{pin}"] for pin in chain)
+                for pin in chain:
+                    counts[f"N{pin}"] = shared
+        split = {}
+        for device, count in counts.items():
+            finger = self.rules.snap_down(sizing.widths[device] / count)
+            if finger < self.rules.Act_a:
+                raise LayoutError(f"{sizing.cell}: {device} is {sizing.widths[device]:.3f} um wide in {count} "
+                                  f"fingers of {finger / 1000:.3f} um, under the kit's least diffusion width "
+                                  f"Act_a {self.rules.Act_a / 1000:.3f} um")
+            split[device] = Split(count, finger)
+        return split
+
+    def _count(self, sizing, device, limit):
+        r = self.rules
+        value = sizing.widths[device]
+        if value * 1000 < r.Act_a - 1e-6:
+            raise LayoutError(f"{sizing.cell}: {device} is {value:.3f} um wide, under the kit's least "
+                              f"diffusion width Act_a {r.Act_a / 1000:.3f} um")
+        width = r.snap(value)
+        room = self.room(sizing.pcell, device)
+        if width > limit * room:
+            raise LayoutError(f"{sizing.cell}: {device} is {value:.3f} um wide, over its bound of "
+                              f"{limit * room / 1000:.3f} um ({limit} fingers of {room / 1000:.3f} um)")
+        return -(-width // room)
+
+
+FINGER_LIMIT = 4
+
+
+@dataclass(frozen=True)
+class Split:
+    count: int
+    finger: int
+
+    @property
+    def width(self):
+        return self.count * self.finger

@@ -120,3 +120,19 @@ def euler_path(node, top, bottom, fresh, from_top=True):
         path += piece[1:]
         direction = not direction
     return path
+
+
+def parts(node):
+    """The branches between dyn and foot: a parallel network's parts, or the node alone."""
+    return node.parts if isinstance(node, Parallel) else (node,)
+
+
+def chains(node):
+    """Pins of every branch that holds more than one device."""
+    return [leaves(part) for part in parts(node) if not isinstance(part, Leaf)]
+
+
+def repeated(branches):
+    """A parallel network of the given branches, flattened so that its walk alternates."""
+    branches = tuple(branches)
+    return branches[0] if len(branches) == 1 else Parallel(branches)

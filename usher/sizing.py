@@ -90,8 +90,11 @@ def parse_overrides(items):
     overrides = {}
     for item in items or []:
         device, _, value = item.partition("=")
+        device = device.strip()
+        if device in overrides:
+            raise SizingError(f"--w {item!r}: {device} is given twice")
         try:
-            overrides[device.strip()] = float(value)
+            overrides[device] = float(value)
         except ValueError:
             raise SizingError(f"--w {item!r}: expected DEVICE=WIDTH in um") from None
     return overrides

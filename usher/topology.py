@@ -4,44 +4,57 @@ import itertools
 
 from . import nblock
 from .kit import LENGTH_UM, NMOS, PMOS
+from .layout import Plan, Rules, Template
 
 
-def _device(name, drain, gate, source, bulk, model, width):
-    return f"XM{name} {drain} {gate} {source} {bulk} {model} w={width:.3f}u l={LENGTH_UM:.3f}u ng=1 m=1"
+def _device(name, drain, gate, source, bulk, model, width, fingers=1):
+    return f"XM{name} {drain} {gate} {source} {bulk} {model} w={width:.3f}u l={LENGTH_UM:.3f}u ng={fingers} m=1"
 
 
-def ant_gate_devices(sizing):
-    """(name, drain, gate, source, bulk, model, width) for every transistor of an AntGate."""
-    w = sizing.widths
+def ant_gate_devices(sizing, split):
+    """(name, drain, gate, source, bulk, model, width, fingers) for every transistor of an AntGate.
+
+    Fingers of one device in parallel are one row of their drawn width and count, so that the
+    kit's model takes the diffusion of each finger. A series chain of the
+    N-block drawn as several stacks is one row a device a stack, because the stacks' inner
+    nodes are not joined."""
+    w = {device: part.width / 1000 for device, part in split.items()}
+    ng = {device: part.count for device, part in split.items()}
     counter = itertools.count(1)
     fresh = lambda: f"s{next(counter)}"
     rows = [
-        ("P1", "dyn", "CLK", "VDD", "VDD", PMOS, w["P1"]),
-        ("N1", "foot", "CLK", "VSS", "VSS", NMOS, w["N1"]),
-        ("P2", "Y", "dyn", "VDD", "VDD", PMOS, w["P2"]),
-        ("N4", "Y", "CLK", "fb", "VSS", NMOS, w["N4"]),
-        ("N2", "fb", "dyn", "VSS", "VSS", NMOS, w["N2"]),
-        ("P3", "fb", "dyn", "VDD", "VDD", PMOS, w["P3"]),
-        ("N3", "dyn", "fb", "foot", "VSS", NMOS, w["N3"]),
+        ("P1", "dyn", "CLK", "VDD", "VDD", PMOS, w["P1"], ng["P1"]),
+        ("N1", "foot", "CLK", "VSS", "VSS", NMOS, w["N1"], ng["N1"]),
+        ("P2", "Y", "dyn", "VDD", "VDD", PMOS, w["P2"], ng["P2"]),
+        ("N4", "Y", "CLK", "fb", "VSS", NMOS, w["N4"], ng["N4"]),
+        ("N2", "fb", "dyn", "VSS", "VSS", NMOS, w["N2"], ng["N2"]),
+        ("P3", "fb", "dyn", "VDD", "VDD", PMOS, w["P3"], ng["P3"]),
+        ("N3", "dyn", "fb", "foot", "VSS", NMOS, w["N3"], ng["N3"]),
     ]
-    tree = nblock.parse(sizing.function)
-    for pin, drain, source in nblock.devices(tree, "dyn", "foot", fresh):
-        rows.append((f"N{pin}", drain, pin, source, "VSS", NMOS, w[f"N{pin}"]))
+    for part in nblock.parts(nblock.parse(sizing.function)):
+        stacks = 1 if isinstance(part, nblock.Leaf) else split[f"N{nblock.leaves(part)[0]}"].count
+        for stack in range(stacks):
+            for pin, drain, source in nblock.devices(part, "dyn", "foot", fresh):
+                if stacks == 1:
+                    rows.append((f"N{pin}", drain, pin, source, "VSS", NMOS, w[f"N{pin}"], ng[f"N{pin}"]))
+                else:
+                    rows.append((f"N{pin}_{stack + 1}", drain, pin, source, "VSS", NMOS, split[f"N{pin}"].finger / 1000, 1))
     return rows
 
 
-def inverter_devices(sizing):
-    w = sizing.widths
-    return [("N", "Y", "A", "VSS", "VSS", NMOS, w["N"]),
-            ("P", "Y", "A", "VDD", "VDD", PMOS, w["P"])]
+def inverter_devices(sizing, split):
+    return [("N", "Y", "A", "VSS", "VSS", NMOS, split["N"].width / 1000, split["N"].count),
+            ("P", "Y", "A", "VDD", "VDD", PMOS, split["P"].width / 1000, split["P"].count)]
 
 
-def devices(sizing):
+def devices(sizing, plan=None):
+    """Every transistor at its drawn width: the fingers that the PCell draws, times the snapped finger width."""
+    if sizing.pcell not in ("AntGate", "Inverter"):
+        return []
+    split = (plan or Plan(Rules(), Template())).fingers(sizing)
     if sizing.pcell == "AntGate":
-        return ant_gate_devices(sizing)
-    if sizing.pcell == "Inverter":
-        return inverter_devices(sizing)
-    return []
+        return ant_gate_devices(sizing, split)
+    return inverter_devices(sizing, split)
 
 
 def cdl(sizing, command):

@@ -1,0 +1,15 @@
+# every device at its upper bound
+cell = "VAR_OR2_BOUND"
+pcell = "AntGate"
+function = "A // B"
+
+[widths]
+N1 = 3.96
+N2 = 2.8
+N3 = 3
+N4 = 3.52
+P1 = 4.64
+P2 = 4.64
+P3 = 4.64
+NA = 3
+NB = 3

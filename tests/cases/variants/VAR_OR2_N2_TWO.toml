@@ -1,0 +1,15 @@
+# N2 5 nm past its one-finger limit: two fingers (review F1)
+cell = "VAR_OR2_N2_TWO"
+pcell = "AntGate"
+function = "A // B"
+
+[widths]
+N1 = 0.84
+N2 = 0.705
+N3 = 0.17
+N4 = 0.56
+P1 = 1.12
+P2 = 1.12
+P3 = 0.34
+NA = 0.56
+NB = 0.56

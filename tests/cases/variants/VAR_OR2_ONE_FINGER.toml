@@ -1,0 +1,15 @@
+# every device at its one-finger limit
+cell = "VAR_OR2_ONE_FINGER"
+pcell = "AntGate"
+function = "A // B"
+
+[widths]
+N1 = 0.99
+N2 = 0.7
+N3 = 0.75
+N4 = 0.88
+P1 = 1.16
+P2 = 1.16
+P3 = 1.16
+NA = 0.75
+NB = 0.75

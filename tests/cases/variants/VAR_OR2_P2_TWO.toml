@@ -1,0 +1,15 @@
+# P2 5 nm past its one-finger limit: two fingers
+cell = "VAR_OR2_P2_TWO"
+pcell = "AntGate"
+function = "A // B"
+
+[widths]
+N1 = 0.84
+N2 = 0.56
+N3 = 0.17
+N4 = 0.56
+P1 = 1.12
+P2 = 1.165
+P3 = 0.34
+NA = 0.56
+NB = 0.56

@@ -18,6 +18,10 @@ every schematic from a netlister that reads only the cell's function and widths.
 Sizes are those that `signoff run signoff/usher.toml` reports as CELL.area_um2. The widths are the
 plan's seed (Table I rescaled so that P2 is 1.12 um) until the sizing loop replaces them.
 
+A device wider than its room is drawn in fingers, at most four, and the netlister writes the
+drawn width. The rooms and the bounds they give are in Changes to the plan (Fingers), and a wider
+request is refused with the device, its width and its bound.
+
 ## Row template
 
 The row is 3.36 um high on the site `UsherSite` (0.48 by 3.36 um, `lef/usher_site.lef`). VDD and VSS
@@ -27,7 +31,7 @@ track (x = 0.24 um plus a multiple of 0.48 um; a block must set this offset, bec
 track file puts Metal2 at 0). The output Y is a strip over a Metal2 track, so every pin track it
 crosses is an access point. Logic cells have no ties, so a block places TAP cells at the kit's
 latch-up spacing. Metal2 and above are left to the router. Changes from the plan are listed in
-`doc/plan_changes.rst`, and the review tables in `doc/design_review.rst`.
+Changes to the plan (`doc`), and the review tables in Design review.
 
 ## Use
 
@@ -36,8 +40,11 @@ Set up once, then build the cells and run the sign-off:
     python3 -m pip install -e '.[test]'
     make signoff
 
-The tests run with `make test`. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
-of the second plan review in `benches/review` (about half a CPU-minute). `usher cell NAME --w N3=0.2 --out build` draws one cell with other
+The tests run with `make test`. `make variants` draws the width variants of
+`tests/cases/variants` (every device at Act_a, at its one-finger limit, just past it and at its
+bound, two mixed cases and three inverters) into `build/variants`, and
+`signoff run signoff/variants.toml --only drc,lvs,lef` checks them. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
+of the second plan review in `benches/review` (about half a CPU-minute). `usher cell NAME --w N1=0.9 P3=0.4 --out build` draws one cell with other
 widths and writes `build/gds/NAME.gds`, `build/cdl/NAME.cdl` and `build/lef/NAME.lef`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off), KLayout, Magic, Netgen
