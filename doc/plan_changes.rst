@@ -61,9 +61,10 @@ Cells and layout
   is the finger count times the finger width and never exceeds the request (N4 at 0.885 um draws
   two fingers of 0.440 um). One function gives the split to both the PCell and the netlister,
   which writes the drawn width with ``ng`` set to the finger count, so that the kit's model takes
-  the diffusion of each finger. The finger limit is four, and a width over four rooms is refused
-  with an error that names the device, the width and the bound. A device under Act_a is refused
-  as before.
+  the diffusion of each finger. The template sets no count of its own, because each finger only
+  widens the cell by a gate pitch. The PCell fixes the finger limit at four, and a width over
+  four rooms is refused with an error that names the device, the width and the bound. A device
+  under Act_a is refused as before.
 
   .. list-table::
      :header-rows: 1

@@ -30,8 +30,8 @@ every cell, and pins are Metal1 on the inner tracks 0.84 to 2.52 um, each over a
 track (x = 0.24 um plus a multiple of 0.48 um; a block must set this offset, because the kit's
 track file puts Metal2 at 0). The output Y is a strip over a Metal2 track, so every pin track it
 crosses is an access point. Logic cells have no ties, so a block places TAP cells at the kit's
-latch-up spacing. Metal2 and above are left to the router. Changes from the plan are listed in
-Changes to the plan (`doc`), and the review tables in Design review.
+latch-up spacing. Metal2 and above are left to the router. Changes from the plan and the
+reviews of them are kept under `doc`, in Changes to the plan and Design review.
 
 ## Use
 
