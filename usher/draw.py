@@ -39,8 +39,8 @@ class AntFloor:
             if device == "N3" or device not in self.span:
                 self.span[device] = (plan.section_top - split[device].finger, plan.section_top)
 
-    def fingers(self, strip, device, net, nets, share=True):
-        return strip.fingers(device, net, nets, self.split[device].count, *self.span[device], share=share)
+    def fingers(self, strip, device, net, nets):
+        return strip.fingers(device, net, nets, self.split[device].count, *self.span[device])
 
     # strips: the order of columns and gates
     def build_strips(self, p2_start):
@@ -227,7 +227,7 @@ class AntFloor:
         d.add("m1", n_fb[0].x - m, plan.fb_line[0], self.fb_pad + m, plan.fb_line[1], "fb")
         d.add("m1", self.fb_pad - m, plan.fb_contact - r.M1_c1, self.fb_pad + m,
               plan.fb_contact + r.Cnt_a + r.M1_c1, "fb")
-        p_fb = [column for column in self.p.columns("fb")]
+        p_fb = self.p.columns("fb")
         d.add("m1", p_fb[0].x - m, plan.fb_line[0], p_fb[0].x + m, plan.p_line[0], "fb")
 
         # dyn: the pad and the section's first dyn column rise to the P line
@@ -237,8 +237,7 @@ class AntFloor:
         d.add("m1", riser.x - m, plan.inner_line[1], riser.x + m, plan.p_line[1], "dyn")
 
         # lines
-        n4_y = [column for column in self.n.columns("Y")]
-        line(d, "Y", [column.x for column in n4_y], plan.outer_line)
+        line(d, "Y", [column.x for column in self.n.columns("Y")], plan.outer_line)
         if len(self.n1_vss) > 1:
             line(d, "VSS", [column.x for column in self.n1_vss], plan.inner_line)
         line(d, "foot", [column.x for column in self.n.columns("foot")], plan.outer_line)

@@ -231,20 +231,17 @@ class Plan:
         rooms = self.rooms(pcell)
         return rooms[device] if device in rooms else rooms["block"]
 
-    def bound(self, pcell, device, limit=None):
+    def bound(self, pcell, device):
         """The widest device the PCell draws, in nm: the finger limit times the room."""
-        return (limit or FINGER_LIMIT) * self.room(pcell, device)
+        return FINGER_LIMIT * self.room(pcell, device)
 
-    def fingers(self, sizing, limit=None):
+    def fingers(self, sizing):
         """Finger count and finger width (nm) of every device of a sizing.
 
         The fewest equal fingers that fit the room, each rounded down to the kit grid, so that the
         drawn width never exceeds the request. The devices of one series chain of the
         N-block share the count of the chain's widest, because the chain is repeated whole."""
-        limit = limit or FINGER_LIMIT
-        counts = {}
-        for device in sizing.widths:
-            counts[device] = self._count(sizing, device, limit)
+        counts = {device: self._count(sizing, device) for device in sizing.widths}
         if sizing.pcell == "AntGate":
             for chain in nblock.chains(nblock.parse(sizing.function)):
                 shared = max(counts[f"N{pin}"] for pin in chain)
@@ -260,7 +257,7 @@ class Plan:
             split[device] = Split(count, finger)
         return split
 
-    def _count(self, sizing, device, limit):
+    def _count(self, sizing, device):
         r = self.rules
         value = sizing.widths[device]
         if value * 1000 < r.Act_a - 1e-6:
@@ -268,9 +265,9 @@ class Plan:
                               f"diffusion width Act_a {r.Act_a / 1000:.3f} um")
         width = r.snap(value)
         room = self.room(sizing.pcell, device)
-        if width > limit * room:
+        if width > self.bound(sizing.pcell, device):
             raise LayoutError(f"{sizing.cell}: {device} is {value:.3f} um wide, over its bound of "
-                              f"{limit * room / 1000:.3f} um ({limit} fingers of {room / 1000:.3f} um)")
+                              f"{FINGER_LIMIT * room / 1000:.3f} um ({FINGER_LIMIT} fingers of {room / 1000:.3f} um)")
         return -(-width // room)
 
 

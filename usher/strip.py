@@ -33,9 +33,10 @@ class Strip:
     def __init__(self):
         self.runs = []
 
-    def fingers(self, device, net, nets, count, low, high, share=True):
-        """count fingers of a device whose diffusion alternates between nets[0] and nets[1]."""
-        if share and self.runs and self.runs[-1][-1].net == nets[0]:
+    def fingers(self, device, net, nets, count, low, high):
+        """count fingers of a device whose diffusion alternates between nets[0] and nets[1]; the
+        first column is shared with the run before where their nets agree."""
+        if self.runs and self.runs[-1][-1].net == nets[0]:
             run = self.runs[-1]
         else:
             run = [Column(nets[0])]
@@ -61,8 +62,8 @@ class Strip:
     def columns(self, net=None):
         return [item for run in self.runs for item in run[::2] if net is None or item.net == net]
 
-    def gates(self, device=None):
-        return [item for run in self.runs for item in run[1::2] if device is None or item.device == device]
+    def gates(self):
+        return [item for run in self.runs for item in run[1::2]]
 
     def end(self):
         return self.runs[-1][-1]
@@ -162,13 +163,13 @@ def draw_device(d, device, left, right):
     d.add("active", min(left, device.x - reach), device.low, max(right, device.x + reach), device.high)
 
 
-def draw_column(d, plan, x, bottoms, net, neighbours):
-    """Contacts at x with their active, stretched to meet each neighbouring device."""
-    if not bottoms:
+def draw_column(d, plan, column):
+    """A column's contacts with their active, stretched to meet each neighbouring device."""
+    if not column.bottoms:
         return
-    low, high = active_span(d.rules, bottoms, neighbours)
-    d.add("active", x - plan.column, low, x + plan.column, high, net)
-    draw_contacts(d, x, bottoms, net)
+    low, high = active_span(d.rules, column.bottoms, column.gates)
+    d.add("active", column.x - plan.column, low, column.x + plan.column, high, column.net)
+    draw_contacts(d, column.x, column.bottoms, column.net)
 
 
 def draw_strip(d, plan, strip):
@@ -176,7 +177,7 @@ def draw_strip(d, plan, strip):
         for index in range(1, len(run), 2):
             draw_device(d, run[index], run[index - 1].x, run[index + 1].x)
         for column in run[::2]:
-            draw_column(d, plan, column.x, column.bottoms, column.net, column.gates)
+            draw_column(d, plan, column)
 
 
 # Metal1

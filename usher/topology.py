@@ -47,11 +47,11 @@ def inverter_devices(sizing, split):
             ("P", "Y", "A", "VDD", "VDD", PMOS, split["P"].width / 1000, split["P"].count)]
 
 
-def devices(sizing, plan=None):
+def devices(sizing):
     """Every transistor at its drawn width: the fingers that the PCell draws, times the snapped finger width."""
     if sizing.pcell not in ("AntGate", "Inverter"):
         return []
-    split = (plan or Plan(Rules(), Template())).fingers(sizing)
+    split = Plan(Rules(), Template()).fingers(sizing)
     if sizing.pcell == "AntGate":
         return ant_gate_devices(sizing, split)
     return inverter_devices(sizing, split)
