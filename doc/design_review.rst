@@ -391,3 +391,80 @@ fixed, and their widths are kept as variants (names ending in STRETCHED, DYN_NOT
 WIDE_P, the last for the inverter's strips, which now line up on their first Y columns). Signoff's abutment check on the variants, which is not part of their gate,
 found a pSD.a neck where two cells' pSD overhangs meet corner to corner across a row edge beside
 a TAP. The library cells have it too. It is listed as ``plan:template:psd_corner``.
+
+Review of the benches and the sizing loop
+-----------------------------------------
+
+The edge and energy benches and the sizing loop, as "Changes to the plan" describes them under
+Benches and Sizing loop, went to one fresh reviewer who had only the issue that asked for them,
+the plan's sections on the ANT block, benches and sizing loop, and that text. The reviewer did not
+read the code. The figures below are from the reviewer's scratch ngspice decks on the seed
+schematics, which have no parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - G1
+     - The text called dip_pct the least Y, a level, while the row (max 50) and the judge treat
+       it as a depth.
+     - ANT_BUF_X1, tt, 10 ps edges: least Y 0.777 V at 5 fF (a 35 % dip) and 0.294 V at 1 fF.
+     - high
+     - Text corrected. The code already took the depth, (VDD - least Y) / VDD.
+     - ``tests/test_judge.py`` (34 % accepted, 55 % refused).
+   * - G2
+     - Feasibility uses up the factor schedule and much of the 160 evaluations before the
+       objectives are searched.
+     - ANT_BUF_X1 at 1 fF dips 81 % (tt); the best single step, P2 doubled, still dips 64 %, so
+       feasibility takes two steps or more, and a step costs 16 to 18 candidates.
+     - high
+     - Adopted. The factor starts again at 2 at the first working candidate. A search that ends
+       on its 160 evaluations with no working candidate is a miss too, and the stop reason is in
+       the run record. Ranking failing candidates by a sum of shortfalls is not adopted.
+     - ``tests/test_size.py``; the run records in ``runs/size``.
+   * - G3
+     - Energy from VDD alone leaves out the clock, and a stop and a pass in turn miss the
+       costlier pass after a pass.
+     - ANT_BUF_X1, tt, 5 fF: 12.64 fJ from VDD against about 6.7 fJ for a driver of CLK.
+       Doubling P1, N1 and N4 raises the VDD figure by 21 % and the total by 46 %.
+     - medium
+     - Adopted. The figure adds, for CLK and each input, the charge its source delivers times
+       VDD, and the states go stop, stop, pass, pass.
+     - ``tests/test_bench_check.py``: the load slope against C V^2 / 4 and a 10 fF stand-in
+       cell against C V^2.
+   * - G4
+     - A rising input just before CLK falls leaves Y floating mid-rail, and the bench's C2 points
+       (0 and 100 ps after the fall) do not reach that window.
+     - ANT_BUF_X1, tt, 10 ps edges, 5 fF: A's 50 % point 50 ps before CLK's fall leaves Y at
+       42 % of VDD; the window runs from about -75 to -35 ps (ss, 100 ps: -145 to -95 ps).
+     - medium
+     - Adopted for characterisation: a rising input must meet setup and hold around CLK's
+       falling edge, as for a latch, beside hold_falling (S1).
+     - Not covered yet; on ``signoff/pending`` under ``plan:case:S1_hold_falling``.
+   * - G5
+     - The droop windows were loosely worded, and a two-sided droop would refuse good cells.
+     - A stop after a pass (ss, 10 ps): dyn falls to 88 % of VDD during CLK's falling edge, while
+       P1 already conducts. Y floats at 118 % and -18 % of VDD at 1 fF.
+     - low
+     - Already drawn so; the text now gives the windows and the one-sided sag.
+     - ``tests/test_judge.py`` (dyn at 115 % accepted).
+   * - G6
+     - Energy is compared exactly, so area never decides, and the worse corner is always tt.
+     - A 10 nm change in P2 moves energy by 0.15 %; tt gives 12.64 fJ and ss 10.20 fJ.
+     - low
+     - Stated, not changed: the issue gives the order and a tie band for the spread only.
+     - Not covered by a test.
+   * - G7
+     - The energy deck and the plain reference deck had no stated tolerances.
+     - With ngspice's defaults and a 100 ps step, the dip reads 5 % for 28 %, and the energy
+       3.4 % low.
+     - low
+     - Adopted. The energy deck uses the edge decks' settings, as the text now says. The plain
+       deck of the test takes a 0.2 ps step.
+     - ``tests/test_bench_check.py`` (delays within 2 ps of the plain deck).

@@ -133,6 +133,41 @@ Characterisation
   that the other pins agree. The characteriser prints its transient count for each kind of
   constraint and fails over the stated count (C7).
 
+Benches
+-------
+
+- The edge bench is ``usher bench edges NAME``, a signoff ``[[bench]]`` command. It drives one cell
+  at 5 fF and one at 1 fF from the same ideal sources, in two decks: the five edges one after
+  another, and the slow square wave. Figures come from the waveforms, with the thresholds of the
+  plan, and the bench also writes ``edges.json`` with every arc in its run folder.
+- Where the period is 1 ns (10, 30 and 100 ps edges), CLK is low for 400 ps, 50 % to 50 %, which
+  is the loop's precharge target (C4). At 300 and 1000 ps it is low for half the period, and
+  inputs change in the middle of the low phase with the clock's own edge.
+- States of the five edges, after two warm-up cycles: every passing state after a stop (its rise)
+  and again (its dip), every stopping state after a pass (its fall), all inputs rising 0 and
+  100 ps after CLK falls following a stop (C2), and each series chain's top device rising halfway
+  through a stop that follows a cycle with the rest of the chain on (F5). The slow square wave
+  holds a stop, a pass, a second pass, a stop and the chain states, each phase 50 ns.
+- spread_pct is printed for each edge at 5 fF. droop_pct is the worst sag from its rail of dyn
+  during a stop, from the start of CLK's rising edge to the start of its falling edge, and of Y
+  while it floats, from the end of CLK's falling edge to the start of its next rising edge. A sag
+  is one-sided, so an overshoot past the rail counts as none. dip_pct is the depth of Y in a pass
+  after a pass, (VDD - least Y) / VDD x 100. Both are printed for every section and both loads.
+  Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6).
+- Every deck of the benches, the energy deck too, uses ``reltol=1e-4 trtol=1`` and a largest step
+  of 100 ps (edges, energy) or 500 ps (slow wave). A 1 ns step through the slow wave gave a wrong
+  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip; with these settings
+  dips were within 0.5 % and delays within 2.2 ps of a run at a tenth of the step.
+- The energy bench (``usher bench energy NAME``) gives the energy per clock cycle at 5 fF, over
+  eight cycles at 100 ps edges and 1 ns with CLK half low, after the warm-up. The states go stop,
+  stop, pass, pass, so that each change of state comes twice (static cells: A toggles each
+  cycle). The figure is what VDD gives plus, for CLK and every input, the charge its source
+  delivers times VDD, which is what a CMOS driver would draw (G3). No row of the specification
+  reads it, so ``signoff run`` leaves it out; ``signoff sim signoff/usher.toml energy_NAME
+  --corner CORNER`` prints it, and the loop runs it itself.
+- Every state of the N-block is run. The wide ORs will need a chosen subset (each input alone and
+  all together) when they are built.
+
 Sizing loop
 -----------
 
@@ -168,3 +203,17 @@ Sign-off
   ``signoff/usher.toml`` (S3).
 - Every ANT cell gets a dip row (max 50, the worse of 1 fF and 5 fF, tt and ss) in
   ``signoff/usher.toml`` when the edge bench exists (C6).
+- ``usher size`` draws each candidate into ``build/size/NAME/eNNN`` and extracts it there with
+  ``signoff extract signoff/usher.toml NAME -D build=RUN``, which is why the configuration takes
+  its layout and schematic paths from ``$build``. It simulates with the locked corners' models,
+  temperature and supply.
+- Feasibility and the objectives are one search. A working candidate always ranks above one that
+  fails, and failing candidates rank by their least function margin. The first factor is 2, and
+  halving it takes 2 to 1.5, 1.25, 1.125 and 1.0625, where the search stops. The factor starts
+  again at 2 when the first working candidate is found (G2). Candidates are known by their drawn
+  widths, so a clipped or rounded step that repeats one is not run again. The plan's rule that
+  a step with no working candidate ends the search is read as the stalled feasibility phase: a
+  search that reaches its last factor with no working candidate is a listed miss, and
+  ``usher size`` exits with 2.
+- The energy objective is the worse of the corners' energies, which has been tt in every run. Energies
+  are compared exactly, so area decides only between equal energies (G6).

@@ -7,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+# the plan's seed sizing (Table I rescaled), which the PCell tests draw
+SEED = CASES / "seed"
 
 
 def run_usher(*args, cwd=ROOT):

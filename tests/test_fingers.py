@@ -7,10 +7,10 @@ from usher import draw, pcells, sizing, topology
 from usher.kit import default_kit
 from usher.layout import LayoutError, Plan, Rules, Template
 
-from conftest import CASES
+from conftest import CASES, SEED
 
 
-def _cell(name, folder="cells", **widths):
+def _cell(name, folder=SEED, **widths):
     return sizing.load_cell(name, folder).with_widths(widths)
 
 

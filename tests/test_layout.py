@@ -4,11 +4,11 @@ import pytest
 from usher import draw, lef, pcells, sizing
 from usher.layout import LayoutError
 
-from conftest import CASES
+from conftest import CASES, SEED
 
 
 def _or2(**widths):
-    return sizing.load_cell("ANT_OR2_X1").with_widths(widths)
+    return sizing.load_cell("ANT_OR2_X1", SEED).with_widths(widths)
 
 
 def test_width_under_act_a_is_refused_naming_the_device():
@@ -64,7 +64,7 @@ def test_missing_sizing_is_refused(usher, tmp_path):
 
 
 def test_lef_needs_a_label_on_every_port():
-    cell_sizing = sizing.load_cell("INV_X1")
+    cell_sizing = sizing.load_cell("INV_X1", SEED)
     layout, top = pcells.produce(cell_sizing)
     text_layer = layout.find_layer(8, 25)
     for shape in list(top.each_shape(text_layer)):
@@ -75,7 +75,7 @@ def test_lef_needs_a_label_on_every_port():
 
 
 def test_lef_pins_and_size():
-    cell_sizing = sizing.load_cell("ANT_BUF_X1")
+    cell_sizing = sizing.load_cell("ANT_BUF_X1", SEED)
     layout, top = pcells.produce(cell_sizing)
     text = lef.abstract(layout, top, cell_sizing, "test")
     assert "SIZE 4.32 BY 3.36 ;" in text

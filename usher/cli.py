@@ -1,11 +1,12 @@
 """usher: draw, netlist and abstract the library's cells."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
-from . import lef, sizing, topology
+from . import edges, lef, sizing, topology
 from .kit import KitError
 from .layout import LayoutError, Template
 
@@ -66,6 +67,64 @@ def cmd_cell(args):
     return 0
 
 
+def _signoff_env(args):
+    """The bench's netlist, header, supply and folder: options, else signoff's environment."""
+    values = {}
+    for key, env in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"),
+                     ("vdd", "SIGNOFF_VDD"), ("dir", "SIGNOFF_DIR")):
+        value = getattr(args, key) or os.environ.get(env)
+        if not value:
+            raise edges.BenchError(f"no {key}: give --{key} or set {env}")
+        values[key] = value
+    try:
+        values["vdd"] = float(values["vdd"])
+    except ValueError:
+        raise edges.BenchError(f"vdd {values['vdd']!r} is not a number") from None
+    return values
+
+
+def cmd_bench(args):
+    where = _signoff_env(args)
+    cell = edges.cell_of(sizing.load_cell(args.name, args.cells))
+    folder = Path(where["dir"])
+    if args.kind == "edges":
+        result = edges.run_edges(cell, where["header"], where["netlist"], where["vdd"], folder)
+        (folder / "edges.json").write_text(json.dumps(
+            {"cell": cell.name, "vdd": where["vdd"], "figures": [f.summary() for f in result.figures]},
+            indent=1) + "\n")
+        lines = result.lines(cell.static)
+    else:
+        energy = edges.run_energy(cell, where["header"], where["netlist"], where["vdd"], folder)
+        lines = [("energy_fj", value) for value in energy.values()]
+    for name, value in lines:
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+def cmd_size(args):
+    from . import size
+    objectives = tuple(item.strip() for item in args.objective.split(",") if item.strip())
+    for objective in objectives:
+        if objective not in size.OBJECTIVES:
+            raise size.EvaluationError(f"unknown objective {objective!r}; use {','.join(size.OBJECTIVES)}")
+    search = size.Search(args.name, size.corners(args.corners.split(",")), objectives, jobs=args.jobs,
+                         limit=args.limit, seed=args.seed, cells=args.cells, work=Path(args.work))
+    command = (f"usher size {args.name} --corners {args.corners} --objective {args.objective}"
+               f" --seed {args.seed} --limit {args.limit}")
+    chosen = search.run()
+    record = Path(args.record or f"runs/size/{args.name}.json")
+    size.write_results(search, command, record, args.cells)
+    first = search.records[0]
+    print(f"{args.name}: {len(search.records)} evaluations, stopped by {search.reason}; record {record}")
+    for label, r in (("seed", first), ("chosen", chosen)):
+        print(f"  {label} e{r.n:03d}: working {r.working}, margin {r.margin * 100:.1f} %, spread {r.spread_pct} %,"
+              f" energy {r.energy_fj} fJ, area {r.area_um2} um2; nearest its limit: {r.weakest or r.error}")
+    if not chosen.working:
+        print(f"{args.name}: miss, no working candidate: {chosen.weakest or chosen.error}")
+        return 2
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="usher", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,10 +134,33 @@ def main(argv=None):
     cell.add_argument("--w", action="extend", nargs="+", metavar="DEVICE=WIDTH", help="device widths in um")
     cell.add_argument("--out", default="build", help="output folder (default build)")
     cell.add_argument("--cells", default="cells", help="folder of sizing files (default cells)")
+    bench = commands.add_parser("bench", help="run the edge or energy bench on one cell's netlist")
+    bench.add_argument("kind", choices=("edges", "energy"))
+    bench.add_argument("name", metavar="NAME")
+    bench.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    bench.add_argument("--header", help="models, temperature and vdd; default $SIGNOFF_HEADER")
+    bench.add_argument("--vdd", help="default $SIGNOFF_VDD")
+    bench.add_argument("--dir", help="run folder; default $SIGNOFF_DIR")
+    bench.add_argument("--cells", default="cells", help="folder of sizing files (default cells)")
+    size = commands.add_parser("size", help="size one cell by its extracted netlist")
+    size.add_argument("name", metavar="NAME")
+    size.add_argument("--corners", default="tt,ss")
+    size.add_argument("--objective", default="spread,energy,area")
+    size.add_argument("--jobs", type=int, default=1, help="candidates at once, one a core")
+    size.add_argument("--limit", type=int, default=160, help="evaluations at most")
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--cells", default="cells")
+    size.add_argument("--work", default="build/size", help="run folders")
+    size.add_argument("--record", help="default runs/size/NAME.json")
+    commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["hold"]:
+        from . import hold
+        return hold.main(argv[1:])
     args = parser.parse_args(argv)
     try:
-        return {"cell": cmd_cell}[args.command](args)
-    except (sizing.SizingError, LayoutError, KitError, ValueError) as err:
+        return {"cell": cmd_cell, "bench": cmd_bench, "size": cmd_size}[args.command](args)
+    except (sizing.SizingError, LayoutError, KitError, edges.BenchError, ValueError, RuntimeError) as err:
         print(f"usher: {err}", file=sys.stderr)
         return 1
 
