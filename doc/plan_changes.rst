@@ -156,8 +156,10 @@ Benches
   Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6).
 - Every deck of the benches, the energy deck too, uses ``reltol=1e-4 trtol=1`` and a largest step
   of 100 ps (edges, energy) or 500 ps (slow wave). A 1 ns step through the slow wave gave a wrong
-  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip; with these settings
-  dips were within 0.5 % and delays within 2.2 ps of a run at a tenth of the step.
+  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. Against a run at a
+  tenth of the step (ANT_OR2_X1, ss), these settings put dips within 0.8 % of VDD and delays
+  within 0.8 ps at the 10, 30 and 100 ps edges, and within 2.9 % and 4 ps at 300 and 1000 ps,
+  where a delay is 150 to 350 ps.
 - The energy bench (``usher bench energy NAME``) gives the energy per clock cycle at 5 fF, over
   eight cycles at 100 ps edges and 1 ns with CLK half low, after the warm-up. The states go stop,
   stop, pass, pass, so that each change of state comes twice (static cells: A toggles each

@@ -1,7 +1,4 @@
-"""Edge and energy benches: CLK (A on static cells) over five edges and a slow square wave.
-
-The deck drives one cell at each bench load from the same ideal sources, runs one transient and
-writes the waveforms; the figures are taken here from those waveforms."""
+"""Edge and energy benches: CLK (A on static cells) over five edges and a slow square wave."""
 
 import math
 import os
@@ -22,8 +19,9 @@ LOADS_FF = (5, 1)
 EARLY_PS = (0, 100)
 WARM_CYCLES = 2
 # Time steps. A 1 ns step through the slow wave gave a wrong stop at ss, and ngspice's default
-# trtol missed up to 5 % of the dip; with these, dips came within 0.5 % and delays within 2.2 ps
-# of a run at a tenth of the step (ANT_OR2_X1, ss).
+# trtol missed up to 5 % of a dip. With these, against a run at a tenth of the step (ANT_OR2_X1,
+# ss), dips came within 0.8 % of VDD and delays within 0.8 ps at the 1 ns periods, and within
+# 2.9 % and 4 ps at 300 and 1000 ps edges.
 FAST_TMAX_PS = 100
 SLOW_TMAX_PS = 500
 OPTIONS = "reltol=1e-4 trtol=1"
@@ -624,7 +622,7 @@ class EdgeResult:
 
     def lines(self, static):
         out = []
-        for section, value in self.spreads():
+        for _, value in self.spreads():
             out.append(("spread_pct", value))
         if not static:
             for f in self.figures:
