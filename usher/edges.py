@@ -309,14 +309,14 @@ def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax
     for pin in cell.data:
         waves[pin] = input_points(timings, pin, vdd)
     probes = []
-    for tail in ([f"{load:g}".replace(".", "p") for load in loads_ff] if own_inputs else [""]):
+    for tail in ([tag(load) for load in loads_ff] if own_inputs else [""]):
         for pin, points in waves.items():
             lines.append(f"VIN{pin}{tail} {pin.lower()}{tail} 0 {pwl(points)}")
             probes.append(f"v({pin.lower()}{tail})")
             if own_inputs:
                 probes.append(f"i(VIN{pin}{tail})")
     for load in loads_ff:
-        suffix = f"{load:g}".replace(".", "p")
+        suffix = tag(load)
         supply = f"vdd{suffix}"
         lines += [f"VSUP{suffix} {supply} 0 {vdd}",
                   instance(cell, ports, suffix, supply, own_inputs),
@@ -324,18 +324,27 @@ def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax
         probes += [f"v(y{suffix})", f"i(VSUP{suffix})"]
         if not cell.static:
             probes.append(f"v(xdut{suffix}.dyn)")
-    stop = timings[-1].end
     step = min(t.section.edge_ps for t in timings) / 10
-    lines.append(f".option {OPTIONS}")
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran {step:g}p {stop:.3f}p 0 {tmax_ps:g}p",
-              f"wrdata {wave} {' '.join(probes)}",
-              ".endc",
-              ".end"]
+    lines += transient(step, timings[-1].end, tmax_ps, wave, probes)
     return "\n".join(lines) + "\n"
+
+
+def tag(load_ff):
+    """Net and source suffix of a load: 5 for 5 fF, 0p5 for 0.5 fF."""
+    return f"{load_ff:g}".replace(".", "p")
+
+
+def transient(step_ps, stop_ps, tmax_ps, wave, probes):
+    """Options and control block of a bench deck: one thread, one transient, a waveform table."""
+    return [f".option {OPTIONS}",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {step_ps:g}p {stop_ps:.3f}p 0 {tmax_ps:g}p",
+            f"wrdata {wave} {' '.join(probes)}",
+            ".endc",
+            ".end"]
 
 
 def spiceinit():
@@ -549,7 +558,7 @@ def _round(value):
 
 def measure(cell, wave, timing, load_ff, vdd):
     """Figures of one section at one load."""
-    suffix = f"{load_ff:g}".replace(".", "p")
+    suffix = tag(load_ff)
     y, dyn = f"v(y{suffix})", f"v(xdut{suffix}.dyn)"
     figures = Figures(timing.section.name, load_ff)
     half = timing.section.ramp_ps / 2
@@ -677,7 +686,7 @@ def run_energy(cell, header, netlist, vdd, folder, loads_ff=(BENCH_LOAD_FF,)):
     t0, t1 = timing.begin(WARM_CYCLES), timing.end
     out = {}
     for load in loads_ff:
-        suffix = f"{load:g}".replace(".", "p")
+        suffix = tag(load)
         charge = -wave.integral(f"i(VSUP{suffix})", t0, t1)
         for pin in [cell.driver] + cell.data:
             charge += wave.integral(f"i(VIN{pin}{suffix})", t0, t1, sign=-1)

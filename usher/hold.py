@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .edges import BenchError, netlist_ports, pwl, run_deck
+from .edges import BenchError, netlist_ports, pwl, run_deck, tag, transient
 from .kit import KIT_NAME, MODEL_LIB
 
 PROCESS = "ff"
@@ -17,7 +17,6 @@ VDD = 1.32
 TEMP = 125
 LOADS_FF = (5, 1)
 BAND = 0.10
-OPTIONS = "reltol=1e-4 trtol=1"
 FIXED_PORTS = ("CLK", "Y", "VDD", "VSS")
 
 # times in ps
@@ -122,10 +121,6 @@ def data_pins(netlist, cell, ports):
     return pins
 
 
-def tag(load_ff):
-    return f"{load_ff:g}".replace(".", "p")
-
-
 def probe(node, load_ff):
     return f"v(xdut{tag(load_ff)}.dyn)" if node == "dyn" else f"v(y{tag(load_ff)})"
 
@@ -148,15 +143,7 @@ def deck(cell, netlist, ports, phases, tmax, wave, vdd=VDD, loads_ff=LOADS_FF):
                   f"XDUT{tag(load)} {' '.join(pins)} {cell}",
                   f"CLOAD{tag(load)} y{tag(load)} 0 {load:g}f"]
         probes += [probe("dyn", load), probe("y", load)]
-    lines += [f".option {OPTIONS}",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran {EDGE / 10:g}p {stop:.0f}p 0 {tmax:g}p",
-              f"wrdata {wave} {' '.join(probes)}",
-              ".endc",
-              ".end"]
+    lines += transient(EDGE / 10, stop, tmax, wave, probes)
     return "\n".join(lines) + "\n"
 
 

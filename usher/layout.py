@@ -241,14 +241,8 @@ class Plan:
         The fewest equal fingers that fit the room, each rounded down to the kit grid, so that the
         drawn width never exceeds the request. The devices of one series chain of the
         N-block share the count of the chain's widest, because the chain is repeated whole."""
-        counts = {device: self._count(sizing, device) for device in sizing.widths}
-        if sizing.pcell == "AntGate":
-            for chain in nblock.chains(nblock.parse(sizing.function)):
-                shared = max(counts[f"N{pin}"] for pin in chain)
-                for pin in chain:
-                    counts[f"N{pin}"] = shared
         split = {}
-        for device, count in counts.items():
+        for device, count in self.counts(sizing).items():
             finger = self.rules.snap_down(sizing.widths[device] / count)
             if finger < self.rules.Act_a:
                 raise LayoutError(f"{sizing.cell}: {device} is {sizing.widths[device]:.3f} um wide in {count} "
@@ -256,6 +250,16 @@ class Plan:
                                   f"Act_a {self.rules.Act_a / 1000:.3f} um")
             split[device] = Split(count, finger)
         return split
+
+    def counts(self, sizing):
+        """Finger count of every device, a chain's shared."""
+        counts = {device: self._count(sizing, device) for device in sizing.widths}
+        if sizing.pcell == "AntGate":
+            for chain in nblock.chains(nblock.parse(sizing.function)):
+                shared = max(counts[f"N{pin}"] for pin in chain)
+                for pin in chain:
+                    counts[f"N{pin}"] = shared
+        return counts
 
     def _count(self, sizing, device):
         r = self.rules

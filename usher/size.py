@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import edges, nblock, pcells, sizing  # noqa: F401  (pcells: loaded before the workers fork)
+from . import edges, pcells, sizing  # noqa: F401  (pcells: loaded before the workers fork)
 from .cli import _write_all, build_cell
 from .layout import LayoutError, Plan, Rules, Template
 
@@ -89,24 +89,12 @@ def propose(cell_sizing, widths, device, factor):
         if got is not None:
             break
         # the shared finger count of a chain left some device under Act_a: widen the narrow ones
-        for name, count in _chain_counts(cell_sizing, want).items():
+        counts = Plan(Rules(), Template()).counts(cell_sizing.with_widths(want))
+        for name, count in counts.items():
             want[name] = max(want[name], round(count * least, 3))
     else:
         return None
     return None if got == widths else got
-
-
-def _chain_counts(cell_sizing, widths):
-    plan = Plan(Rules(), Template())
-    counts = {}
-    if cell_sizing.pcell != "AntGate":
-        return counts
-    for chain in nblock.chains(nblock.parse(cell_sizing.function)):
-        devices = [f"N{pin}" for pin in chain]
-        count = max(-(-round(widths[d] * 1000) // plan.room("AntGate", d)) for d in devices)
-        for d in devices:
-            counts[d] = count
-    return counts
 
 
 # --- judging --------------------------------------------------------------------------------
