@@ -526,12 +526,17 @@ class Figures:
     def droop(self):
         return max(self.float_sag, self.dyn_sag)
 
+    def checks(self):
+        """(name, figure, limit, key) of each function check, shares of VDD."""
+        return [("end of evaluation", self.end_error, RAIL_BAND, "end_error"),
+                ("floating Y", self.float_sag, RAIL_BAND, "float_sag"),
+                ("dyn", self.dyn_sag, RAIL_BAND, "dyn_sag"),
+                ("dip", self.dip, DIP_LIMIT, "dip")]
+
     @property
     def margin(self):
         """Least function margin (share of VDD); negative means the cell fails."""
-        margins = [RAIL_BAND - self.end_error, RAIL_BAND - self.float_sag,
-                   RAIL_BAND - self.dyn_sag, DIP_LIMIT - self.dip]
-        return min(margins)
+        return min(limit - value for _, value, limit, _ in self.checks())
 
     def spread_pct(self):
         return spread(worst(self.rise), worst(self.fall))

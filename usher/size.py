@@ -146,11 +146,7 @@ def judge(results):
     margin, failed = float("inf"), ""
     for corner, result in results.items():
         for f in result.figures:
-            checks = [("end of evaluation", f.end_error, edges.RAIL_BAND, "end_error"),
-                      ("floating Y", f.float_sag, edges.RAIL_BAND, "float_sag"),
-                      ("dyn", f.dyn_sag, edges.RAIL_BAND, "dyn_sag"),
-                      ("dip", f.dip, edges.DIP_LIMIT, "dip")]
-            for name, value, limit, key in checks:
+            for name, value, limit, key in f.checks():
                 if limit - value < margin:
                     margin = limit - value
                     failed = (f"{name} {value * 100:.1f} % of vdd (limit {limit * 100:.0f}) at {corner}, "
@@ -311,8 +307,8 @@ class Search:
                         proposals.append(widths)
             proposals = proposals[:self.limit - len(self.records)]
             if not proposals:
+                self.steps.append({"step": step, "factor": round(factor, 4), "candidates": 0, "moved": False})
                 factor = 1 + (factor - 1) / 2
-                self.steps.append({"step": step, "factor": factor, "moved": False, "candidates": 0})
                 continue
             results = self.run_batch(proposals, step)
             best = min(results, key=lambda r: rank(r, self.objectives))
