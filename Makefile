@@ -1,7 +1,7 @@
 PYTHON ?= python3
 USHER = $(PYTHON) -m usher.cli
 
-.PHONY: cells test signoff views clean review variants
+.PHONY: cells test signoff views clean review variants extract lib lib-views
 
 # the module form runs the usher of this tree, also in signoff's fault copies
 cells:
@@ -9,6 +9,20 @@ cells:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the library's cells as signoff/usher.toml lists them
+CELLS = $(shell $(PYTHON) -c "from usher.cli import library_cells; print(' '.join(library_cells()))")
+JOBS ?= $(shell nproc)
+
+extract: cells
+	signoff extract signoff/usher.toml $(CELLS) --to build/extracted --out build/signoff-extract
+
+lib: extract
+	$(USHER) lib --corner tt,ss --jobs $(JOBS)
+
+lib-views:
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff: cells
 	signoff run signoff/usher.toml

@@ -26,8 +26,8 @@ First review
      - high
      - Y is judged at the end of each evaluation and while it floats. The dip is a figure of its
        own, ``dip_pct``, and must stay above VDD/2.
-     - Not covered yet. The loop test (a 34 % dip accepted, a 55 % dip refused) and the edge
-       bench's ``dip_pct`` come with the sizing loop.
+     - ``tests/test_judge.py`` (a 34 % dip accepted, a 55 % dip refused); the edge bench's
+       ``dip_pct`` and the dip rows of ``signoff/usher.toml``.
    * - R2
      - The latch model lets timing borrow with falling data.
      - ANT_OR2_X1, tt, 100 ps edges: A falls 60 ps after CLK rises and Y stays 0; at 80 ps Y goes
@@ -35,8 +35,9 @@ First review
      - high
      - Setup and hold against the rising CLK edge for rising and falling data, no time borrowing
        in the block's timing, no data-to-Y arc on ANT_XOR2_X1.
-     - Not covered yet. The bench of a falling input at the setup time and 30 % short of it comes
-       with characterisation, the STA run with the block.
+     - signoff's arcs check runs each setup and hold at its figure and 30 % short of it;
+       ``tests/test_char.py`` does so for one setup_falling. The constraint groups changed in
+       the third review (H7). The STA run comes with the block.
    * - R3
      - The sum pairs P_i with the wrong carry, and nothing checks the adder's function.
      - A = 0x01, B = 0x01, CI = 0 gives S = 0x00 with the printed S_i = C_(i-1) xor P_i.
@@ -59,7 +60,8 @@ First review
      - high
      - max_capacitance per corner from settling in half of the 1 ns period, CLK min_pulse_width
        from the same run, two cycles before every measurement.
-     - Not covered yet. The test just past max_capacitance comes with characterisation.
+     - ``tests/test_char.py`` (loads 1 % under and 2 % past max_capacitance). The settling is
+       now judged on the 1 ns clock itself (third review, H2).
    * - R6
      - The loop can step below the least width.
      - N3 seed 0.168 um; one step of 0.75 gives 0.13 um, which the model clamps and LVS accepts,
@@ -75,7 +77,7 @@ First review
      - medium
      - dyn is judged one-sided (not under 0.9 VDD while high); a step with no working candidate
        ends the search as a listed miss.
-     - Not covered yet; the loop test with an overshooting case comes with the loop.
+     - ``tests/test_judge.py`` (dyn at 115 % accepted, under 90 % refused).
    * - R8
      - Hold time is proved only where leakage is least.
      - ANT_OR9_X1 in a 47 ns stop phase: dyn falls 3.8 mV at ss 125 C but 176 mV at ff 1.32 V
@@ -83,7 +85,7 @@ First review
      - medium
      - The hold run is made at ff, 1.32 V, 125 C from the first release, and the datasheet
        states the lowest clock frequency from it.
-     - Not covered yet; the hold run comes with the edge bench.
+     - ``usher hold`` and its records in ``runs/hold``; ff stays on ``signoff/pending``.
    * - R9
      - Characterisation overruns CI on 2 cores.
      - 54 data pins, two constraints, 25 points, ten bisection steps and two corners make
@@ -91,8 +93,8 @@ First review
      - high
      - 3 by 3 constraint grids, bisection bracketed around the measured delay, the slowest state
        found once per cell, stored results so that the Liberty writer does not simulate.
-     - Not covered yet; CI prints each stage's time, and characterisation counts its transients
-       when it exists.
+     - CI prints each stage's time, and ``usher lib`` prints its transients by kind and fails
+       over 15,000. The count and CPU time are over the plan's budget (``plan:review:C7_budget``).
    * - R10
      - Sixty evaluations cannot size the wide ORs.
      - From the seed, OR2 ends at 5.5 % and OR4 at 6.0 %, but OR9 at 13.6 %, reaching 3.1 % only
@@ -100,7 +102,7 @@ First review
      - medium
      - Stop at a factor under 1.1 or after 160 evaluations; a wider OR starts from the sized
        OR one input narrower.
-     - Not covered yet; the loop's record in ``runs/size`` comes with the loop.
+     - The loop's records in ``runs/size``; the wide ORs are not built yet.
    * - R11
      - The template grid cannot hold contacted gates or pins beside the rails.
      - Gates one 0.48 um site apart leave a contact 0.095 um from each gate (Cnt.f needs 0.11 um);
@@ -141,7 +143,8 @@ below belongs to that part and the case stands in ``signoff/pending`` until the 
      - Characterisation gives every ANT data pin a hold_falling constraint for rising data,
        taken against CLK's falling edge, beside hold_rising for falling data. The block's STA
        checks it for both clock phases, so that two ANT cells on one clock cannot race.
-     - Not covered yet; ``case1_closing_edge.sp`` shows the case.
+     - The Liberty's hold_falling and setup_falling tables, which signoff's arcs check runs at
+       one grid point; the STA part comes with the block.
    * - S2
      - CO leaves half a cycle before the sum. C_n is a phase-3 output and is not retimed, so it
        changes at the CLK edge that opens phase 5 while S of the same addition is still held.
@@ -169,7 +172,9 @@ below belongs to that part and the case stands in ``signoff/pending`` until the 
      - medium
      - Characterisation writes min_pulse_width_low for CLK at each corner, as C5 below defines
        it, and the sizing loop judges its candidates at a fixed low time (C4).
-     - Not covered yet; ``case4_precharge_low.sp`` and ``case4_precharge_low_ss.sp`` show the
+     - CLK's min_pulse_width_low in the Liberty; signoff does not simulate it, and
+       ``tests/test_char.py`` checks one figure by direct runs. ``case4_precharge_low.sp`` and
+       ``case4_precharge_low_ss.sp`` show the
        case.
    * - S5
      - Droop, dip and hold time are measured at 5 fF, while Liberty's grid and the adder's
@@ -258,8 +263,8 @@ carry it.
      - medium
      - Adopted. The loop judges every candidate at a fixed low-time target of 400 ps, and the
        characterised min_pulse_width_low must stay within it.
-     - Not covered yet; a judge test at the target and a row on the characterised figure come
-       with the loop and characterisation.
+     - The loop judges at 400 ps. The characterised figure is over it for ANT_OR2_X1 and, at
+       ss, ANT_BUF_X1 (``plan:review:C4_low_target``).
    * - C5
      - min_pulse_width_low defined as dyn back at 0.9 VDD is a state that the function judge
        rejects, and the slowest clock edge need not be the worst.
@@ -267,8 +272,8 @@ carry it.
      - medium
      - Adopted. It is the shortest low time, 50 % to 50 %, after which a stop meets the whole
        function judge at 1 fF and 5 fF, taken as the worst over the five clock slews.
-     - Not covered yet; a bisection test with direct runs at the figure and 30 % short of it
-       comes with characterisation.
+     - ``tests/test_char.py`` (the bisection against direct runs at the figure and 30 %
+       short of it).
    * - C6
      - No sign-off row reads dip_pct, so a deep dip at 1 fF can pass sign-off.
      - ANT_OR9_X1 with one input high discharges twice the BUF's dyn capacitance through one
@@ -286,8 +291,11 @@ carry it.
      - Adopted. hold_falling is taken at the three clock slews and one data slew with one full
        grid point checked, wide ORs are characterised at both ends and the middle of their walk
        with a check that the other pins agree, and the characterisation prints its count for
-       each kind of constraint and fails over the stated count.
-     - Not covered yet; comes with characterisation.
+       each kind of constraint and fails over the stated count. The third review (H1) then
+       put hold_falling on the full 3 by 3 grid.
+     - ``usher lib`` prints its transients by kind and fails over 15,000
+       (``tests/test_char.py`` at the limit and one past it). The figures are over the plan's
+       budget (``plan:review:C7_budget``).
    * - C8
      - The TAP's substrate pSD corner may come within pSD.b of a logic cell's pSD.
      - A gap of 0.21 um under the well line would give 0.26 um corner to corner.
@@ -446,7 +454,7 @@ schematics, which have no parasitics.
      - medium
      - Adopted for characterisation: a rising input must meet setup and hold around CLK's
        falling edge, as for a latch, beside hold_falling (S1).
-     - Not covered yet; on ``signoff/pending`` under ``plan:case:S1_hold_falling``.
+     - The Liberty's setup_falling tables, and signoff's arcs check at one grid point.
    * - G5
      - The droop windows were loosely worded, and a two-sided droop would refuse good cells.
      - A stop after a pass (ss, 10 ps): dyn falls to 88 % of VDD during CLK's falling edge, while
@@ -468,3 +476,101 @@ schematics, which have no parasitics.
      - Adopted. The energy deck uses the edge decks' settings, as the text now says. The plain
        deck of the test takes a 0.2 ps step.
      - ``tests/test_bench_check.py`` (delays within 2 ps of the plain deck).
+
+Review of the characterisation changes
+--------------------------------------
+
+The characterisation changes in "Changes to the plan" went, as first proposed, to one reviewer
+who had only the issue, the plan's sections on the ANT block and characterisation, and the
+proposal. The reviewer read no code. Its figures come from its own ANT_BUF deck with the kit's
+PSP models and guessed widths, so they show direction and size rather than our cells' values,
+and the OpenSTA cases from a toy Liberty in OpenSTA 3.1.0. The proposal then had clock slews
+capped at 300 ps, hold_falling at one data slew, every constraint at 1 fF, setup_rising without
+the dyn rule, leakage from the DC point with a held Y, and clock energy only where Y switched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - H1
+     - hold_falling at one data slew lets STA apply the 100 ps figure to a slow rising input,
+       whose N-block turns on well before its 50 % point.
+     - ANT_BUF, tt, 300 ps CLK fall: -41 ps at a 100 ps rise and +45 ps at a 1000 ps rise. A
+       1000 ps rise at CLK's falling 50 % point has 41 ps of slack in STA and leaves Y floating
+       at 56 % of VDD.
+     - high
+     - Adopted. hold_falling has the 3 by 3 grid of the other constraints.
+     - The Liberty's hold_falling tables; signoff's arcs check at one grid point.
+   * - H2
+     - max_capacitance and min_pulse_width high came from a clock that rises and stays high. A
+       1 GHz clock with 300 ps edges starts to fall 250 ps after its rising 50 % point.
+     - ANT_BUF, ss, 8 fF: Y within 10 % of 0 at 491 ps with CLK held high, but at 0.34 V when
+       the 1 GHz clock falls through 50 %, and it floats there.
+     - high
+     - Adopted. Both come from the 1 GHz clock itself, judged at CLK's falling 50 % point and
+       through the float after.
+     - ``tests/test_char.py`` (loads just under and past max_capacitance, on INV_X1).
+   * - H3
+     - Both setups grow with the load, and Liberty's constraint tables have no load index.
+     - ANT_BUF, ss, CLK 10 ps, data 100 ps: setup_falling 89 ps at 1 fF and 135 ps at 5 fF.
+     - high
+     - Adopted, for holds too. The reviewer found 1 fF the worse load for both holds, but the
+       first run of the proposed check found ANT_BUF_X1's hold_rising 132.2 ps at 9.43 fF
+       against 125.0 ps at 1 fF (tt, data and CLK 100 ps). Every point now runs at both loads
+       and the worse is kept.
+     - The result files' ``by_load_ps`` entries.
+   * - H4
+     - setup_rising without the dyn rule lets dyn sit part way down while P2 conducts.
+     - ANT_BUF, ss, 1 fF: data falling 40 ps after CLK rises passes with Y at 0.089 V and dyn at
+       59 % of VDD; at ff and 125 C Y flips to VDD 18 ns into the high phase.
+     - high
+     - Adopted. setup_rising keeps dyn at or above 0.9 VDD through evaluation.
+     - Items of signoff's arcs check that find the table too large are listed in
+       ``signoff/pending`` with this reason.
+   * - H5
+     - A DC point cannot hold a stopped cell with CLK high, and holding Y there counts a crowbar
+       current as leakage.
+     - ANT_BUF, tt, CLK high, A low: the point lands with dyn at 0 V and Y at VDD; held at 0 V,
+       Y draws 271 uA from VDD.
+     - medium
+     - Partly adopted. The DC point stays, because a clock stopped high ends there and signoff
+       judges leakage so too. A state with CLK high whose point loses Y now stops the run. With
+       CLK low, dyn is precharged, so a held Y meets no driver. In our cells no CLK-high state
+       is lost at tt or ss.
+     - signoff's arcs check (three leakage states against its own DC points).
+   * - H6
+     - Clock energy was attached only to arcs where Y switches, and most of it goes into
+       discharging and precharging dyn on every pass.
+     - ANT_BUF, tt, 1 fF, 1 GHz: a pass after a pass draws 4.9 fJ and 12.1 fJ with no arc.
+     - medium
+     - Adopted. CLK gets internal power under ``when`` conditions for a pass after a pass and a
+       stop after a stop, and the windows of a cycle cover it once.
+     - ``tests/test_char.py`` (energy against a plain deck); signoff's arcs check (each pin's
+       rise plus fall energy).
+   * - H7
+     - OpenSTA times rising data as a latch that may borrow into the high phase, and
+       ``set_max_time_borrow 0`` moves the falling-data check to the closing edge.
+     - Two ANT_BUF on complementary 1 GHz clocks: with the borrow limit at 0, every falling path
+       from phase 1 to phase 2 fails (slack -0.08 ns).
+     - medium
+     - Adopted as a rule for the block: ANT clocks take no borrow limit. The reviewer could not
+       reproduce warning 1113 in OpenSTA 3.1.0; signoff's OpenSTA gave it on the draft.
+     - Not covered yet; a two-phase STA case comes with the block (``signoff/pending``).
+   * - H8
+     - setup_falling was worded as the earliest passing rise, which has no finite answer, and a
+       setup 30 % short moves a negative figure to the passing side.
+     - ANT_BUF, tt, 1 fF: setup_rising near -27 ps without the dyn rule.
+     - low
+     - Adopted. The text names the latest passing rise, and the search finds the boundary from
+       either side. The test probes 30 % short of a positive setup_falling.
+     - ``tests/test_char.py`` (setup by bisection against direct runs).
+
+The reviewer accepted the Liberty groups on condition (H7) and the batched runs with two
+additions, both now in: a run that still fails after its retry stops the characterisation and
+names the cell, and the bisection never counts it as a pass or a fail.

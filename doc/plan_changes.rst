@@ -118,20 +118,66 @@ Cells and layout
 Characterisation
 ----------------
 
-- Every ANT data pin gets a hold_falling constraint for rising data, taken against CLK's falling
-  edge, beside setup_rising and hold_rising. A rising input that arrives before CLK falls is
-  captured (second review, S1).
-- CLK gets min_pulse_width_low at each corner, defined below (S4).
+- Liberty models an ANT cell as a latch enabled by CLK. A data pin has four constraint groups
+  against CLK: ``setup_rising`` and ``hold_rising`` for falling data (fall_constraint only), and
+  ``setup_falling`` and ``hold_falling`` for rising data (rise_constraint only). A rising input
+  after CLK rises is legal and is timed by the data-to-Y arc, so there is no setup_rising
+  rise_constraint. OpenSTA warns (1113) on one for a latch opened by the rising edge. This
+  replaces the plan's "setup and hold of each data pin, rising and falling data, against the
+  rising CLK edge" (review R2; S1 and G4 below).
+- OpenSTA reads these groups as a latch for rising data, which may borrow into the high phase,
+  and as a check at the opening edge for falling data. The block's STA sets no borrow limit on
+  ANT clocks, because ``set_max_time_borrow 0`` moves the falling-data check to the closing edge
+  (third review, H7).
+- Clock slews are 10, 30, 100, 200 and 300 ps, and Liberty gives CLK a max_transition of 0.3 ns.
+  Data inputs and static cells keep 10, 30, 100, 300 and 1000 ps (max_transition 1 ns). With
+  1 ns clock edges ANT_AND2_X1 at ss does not settle within 500 ps even at 1 fF (573 ps).
+- max_capacitance of an ANT cell is the largest load at which Y, on the 1 ns clock itself (half
+  high, 300 ps edges), is within 10 % of its rail at CLK's falling 50 % point and stays there
+  while it floats. min_pulse_width_high is Y's settling time from CLK's rising 50 % point at that
+  load (H2). A static cell settles after a 1 ns input edge that stays.
+- Constraints are found by bisection to 1 ps on 3 by 3 grids, data slews 10, 100 and 1000 ps by
+  clock slews 10, 100 and 300 ps, hold_falling too (H1). The data edge's 50 % point is taken
+  against CLK's 50 % point, and the bisection finds the boundary between a side where the cell
+  works and one where it fails, whichever side that is.
+
+  - setup_rising: the latest fall, before or after CLK rises into a stop after a pass, for which
+    Y is within 10 % of 0 by the end of evaluation, its fall is pushed out by at most 10 %, and
+    dyn stays at or above 0.9 VDD through evaluation (H4).
+  - hold_rising: the earliest fall after CLK rises into a pass after a stop for which Y rises
+    pushed out by at most 10 % and ends within 10 % of VDD.
+  - setup_falling: the latest rise before CLK falls, in a stop, for which Y is within 10 % of
+    VDD through a 10 ns float that follows and the next pass is right (H8).
+  - hold_falling: the earliest rise for which Y stays within 10 % of 0 through that float and
+    the next pass is right (C2, S1).
+
+  Every point is taken at 1 fF and at max_capacitance and the worse is kept, because Liberty's
+  constraint tables have no load index and neither load is the worse for every kind (H3). The
+  search at max_capacitance starts within 20 ps or 25 % of the 1 fF figure and widens from
+  there when both ends agree.
+- min_pulse_width_low is the shortest low time, 50 % to 50 %, after which a stop that follows
+  a pass is within 10 % of 0 at the end of evaluation, keeps dyn at or above 0.9 VDD and floats
+  within 10 % of 0, at 1 fF and 5 fF, the worst over the five clock slews (C5).
+- Leakage is the DC operating point of each state, with nodesets from a transient that leaves
+  the cell in it, and counts the power of every source (VDD, CLK and the inputs). With CLK high
+  every input state is a state; with CLK low each input state comes with Y high and with Y low.
+  Where the operating point of a CLK-low state loses Y, a source holds Y and its own power is
+  left out. Where it loses Y with CLK high, the characterisation stops (H5).
+- Internal energy. Each clock edge's window runs from the start of that edge to the start of
+  the next, so that a cycle's two windows cover it once. CLK to Y carries the energy of the
+  edge that switches Y, less the load's C V^2 where Y rises. CLK's own internal power holds the
+  edges that leave Y at rest, under ``when`` conditions: a pass after a pass and the precharge
+  after it (``A & Y``), and a stop after a stop and the edge after it (``!A & !Y``). A data pin's
+  own energy is an edge while CLK is low (H6).
 - Droop, dip and the hold run are measured at 1 fF as well as 5 fF, and the worse figure is
   reported (S5).
-- hold_falling is the earliest rise, before CLK falls, after which Y stays within 10 % of its rail
-  through the float and the next evaluation is right (C2). min_pulse_width_low is the shortest low
-  time, 50 % to 50 %, after which a stop meets the whole function judge at 1 fF and 5 fF, taken as
-  the worst over the five clock slews (C5).
-- hold_falling is taken at the three clock slews and one data slew, with one full grid point
-  checked. Wide ORs are characterised at both ends and the middle of their walk, with a check
-  that the other pins agree. The characteriser prints its transient count for each kind of
-  constraint and fails over the stated count (C7).
+- Wide ORs are characterised at both ends and the middle of their walk, with a check that the
+  other pins agree (C7).
+- Runs. The probes of one step (a grid row, one bisection step of every constraint of a cell)
+  share one ngspice process and run one after another by alterparam and reset, so that the
+  models load once a batch. A run that stops on a time step too small is run once more at a
+  tenth of the largest step and counted. Every characterisation prints its transients by kind
+  and fails over 15,000 for the library (C7).
 
 Benches
 -------

@@ -125,6 +125,40 @@ def cmd_size(args):
     return 0
 
 
+def library_cells(config="signoff/usher.toml"):
+    import tomllib
+    try:
+        return tomllib.loads(Path(config).read_text())["library"]["cells"]
+    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as err:
+        raise ValueError(f"{config}: no [library] cells ({err})") from None
+
+
+def cmd_lib(args):
+    import time
+
+    from . import char, liberty, size
+    corners = [name for item in args.corner for name in item.split(",") if name]
+    names = args.cells.split(",") if args.cells else library_cells()
+    command = f"usher lib --corner {','.join(corners)}"
+    if not args.write_only:
+        start = time.time()
+        done, total, by_kind = char.run_library(
+            names, size.corners(corners), jobs=args.jobs, netlist_dir=args.netlists,
+            out_dir=args.char, lef_dir=args.lef)
+        for name, corner, count, _, runs in done:
+            print(f"{name} {corner}: {count} transients in {runs} ngspice runs")
+        kinds = ", ".join(f"{kind} {count}" for kind, count in sorted(by_kind.items()))
+        print(f"transients: {total} ({kinds}); limit {char.TRANSIENT_LIMIT}; "
+              f"{time.time() - start:.0f} s with {args.jobs} jobs")
+        if total > char.TRANSIENT_LIMIT:
+            print(f"usher: {total} transients, over the limit of {char.TRANSIENT_LIMIT}", file=sys.stderr)
+            return 1
+    written = liberty.write_all(args.char, args.lib, args.verilog, corners, names, command=command)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="usher", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -152,6 +186,16 @@ def main(argv=None):
     size.add_argument("--cells", default="cells")
     size.add_argument("--work", default="build/size", help="run folders")
     size.add_argument("--record", help="default runs/size/NAME.json")
+    lib = commands.add_parser("lib", help="characterise cells and write Liberty and Verilog")
+    lib.add_argument("--corner", action="append", required=True, help="tt, ss or tt,ss")
+    lib.add_argument("--cells", help="comma list; default the library's cells in signoff/usher.toml")
+    lib.add_argument("--jobs", type=int, default=1, help="cells at once, one a core")
+    lib.add_argument("--write-only", action="store_true", help="write views from build/char alone")
+    lib.add_argument("--netlists", default="build/extracted")
+    lib.add_argument("--char", default="build/char")
+    lib.add_argument("--lef", default="build/lef")
+    lib.add_argument("--lib", default="build/lib")
+    lib.add_argument("--verilog", default="build/verilog")
     commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["hold"]:
@@ -159,7 +203,8 @@ def main(argv=None):
         return hold.main(argv[1:])
     args = parser.parse_args(argv)
     try:
-        return {"cell": cmd_cell, "bench": cmd_bench, "size": cmd_size}[args.command](args)
+        return {"cell": cmd_cell, "bench": cmd_bench, "size": cmd_size,
+                "lib": cmd_lib}[args.command](args)
     except (sizing.SizingError, LayoutError, KitError, edges.BenchError, ValueError, RuntimeError) as err:
         print(f"usher: {err}", file=sys.stderr)
         return 1

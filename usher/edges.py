@@ -356,6 +356,12 @@ def spiceinit():
 
 def run_deck(text, folder, name):
     """ngspice in FOLDER with the kit's .spiceinit; the waveform table as {column: [values]}."""
+    run_ngspice(text, folder, name)
+    return read_wave(Path(folder) / f"{name}.wave")
+
+
+def run_ngspice(text, folder, name):
+    """Writes FOLDER/NAME.sp, runs it and keeps its output in NAME.out; any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
@@ -371,7 +377,6 @@ def run_deck(text, folder, name):
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {folder / (name + '.sp')}: "
                          + (errors[0] if errors else f"exit {done.returncode}"))
-    return read_wave(folder / f"{name}.wave")
 
 
 def read_wave(path):
@@ -418,8 +423,10 @@ class Wave:
 
     def _index(self, t):
         lo, hi = 0, len(self.time) - 1
-        if t < self.time[0] or t > self.time[-1]:
+        # ngspice may stop a rounding error short of the requested time
+        if t < self.time[0] - 1e-3 or t > self.time[-1] + 1e-3:
             raise BenchError(f"{t:.1f} ps is outside the simulated time")
+        t = min(max(t, self.time[0]), self.time[-1])
         while hi - lo > 1:
             mid = (lo + hi) // 2
             if self.time[mid] <= t:

@@ -74,14 +74,65 @@ frequency to state. Y held low at 1 fF leaves its band after 13.5 ns (ANT_BUF_X1
 (ANT_OR2_X1) and 9.6 ns (ANT_AND2_X1). ff is not a signed-off corner, and it stays on the
 pending list.
 
+## Liberty and Verilog
+
+`make lib` extracts the library's cells with `signoff extract signoff/usher.toml ... --to
+build/extracted` and runs `usher lib --corner tt,ss --jobs N`. The characteriser (`usher/char.py`)
+simulates each cell at each corner on its extracted netlist, with the kit's models and
+`.spiceinit` and one ngspice thread a run, and stores every figure in `build/char/CORNER/NAME.json`.
+The writer (`usher/liberty.py`) reads only those files and writes `build/lib/usher_tt.lib`,
+`build/lib/usher_ss.lib` and the models `build/verilog/NAME.v`, whose `specify` values are the tt
+tables' middle points; `usher lib --corner tt,ss --write-only` rewrites them without simulating.
+The copies in `lib/` and `verilog/` are committed (`make lib-views`), and signoff's `rebuilt`
+check holds them to a fresh build.
+
+An ANT cell is a latch enabled by CLK. Its arcs and constraints:
+
+| group | related pin | data | tables |
+|---|---|---|---|
+| rising_edge (cell_rise, cell_fall and both transitions) | CLK | | 5 CLK slews (10 to 300 ps) by 5 loads |
+| combinational, positive_unate (rise only) | each data pin | rising while CLK is high | 5 slews (10 to 1000 ps) by 5 loads |
+| setup_rising, hold_rising (fall_constraint) | CLK | falling | 3 data by 3 CLK slews |
+| setup_falling, hold_falling (rise_constraint) | CLK | rising | 3 data by 3 CLK slews |
+
+CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power
+for the edges that leave Y at rest. The loads run from 1 fF to max_capacitance, the largest
+load at which Y is within 10 % of its rail at CLK's falling 50 % point on a 1 ns clock with
+300 ps edges. The definitions and the reasons for them are in Changes to the plan
+(Characterisation) and the third design review (H1 to H8).
+
+Figures of `usher lib --corner tt,ss` on the committed cells (build/char; delays at 100 ps
+edges and the table's middle load):
+
+| cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
+|---|---|---|---|---|---|
+| ANT_BUF_X1 | tt | 9.43 fF | 95.1, 103.1 ps at 3.07 fF | 491.7, 396.2 ps | 4.2 fF |
+| ANT_BUF_X1 | ss | 4.27 fF | 132.0, 131.5 ps at 2.07 fF | 489.8, 438.0 ps | 4.1 fF |
+| ANT_OR2_X1 | tt | 14.11 fF | 86.6, 93.3 ps at 3.76 fF | 494.9, 425.5 ps | 5.3 fF |
+| ANT_OR2_X1 | ss | 7.06 fF | 128.2, 117.6 ps at 2.66 fF | 492.2, 471.7 ps | 5.1 fF |
+| ANT_AND2_X1 | tt | 7.62 fF | 106.5, 122.9 ps at 2.76 fF | 498.4, 359.6 ps | 8.5 fF |
+| ANT_AND2_X1 | ss | 2.49 fF | 158.1, 161.3 ps at 1.58 fF | 472.0, 397.7 ps | 8.1 fF |
+| INV_X1 | tt | 23.49 fF | 57.8, 57.6 ps at 4.85 fF | | |
+| INV_X1 | ss | 12.40 fF | 69.3, 69.3 ps at 3.52 fF | | |
+
+That run made 9,326 transients in 40 CPU-minutes (11 minutes with 8 jobs), over the plan's
+budget; the count by kind is printed at the end of each run. At ss, max_capacitance of
+ANT_AND2_X1 is less than one of its own A pins, and the low time of ANT_OR2_X1 and, at ss,
+ANT_BUF_X1 is over the loop's 400 ps. signoff's logic and liberty checks pass, and its arcs
+check passes 221 of 238 items. The 17 others are in `signoff/pending`: 13 setups that signoff
+finds larger than it needs, because it judges neither dyn nor the heavier load, three
+hold_falling points where it finds the cell failing 5 % on the safe side of the table for a
+reason not yet found, and one clock energy.
+
 ## Use
 
-Set up once, then build the cells and run the sign-off:
+Set up once, then build the cells and views and run the sign-off:
 
     python3 -m pip install -e '.[test]'
+    make lib
     make signoff
 
-The tests run with `make test` (about half a CPU-minute, ngspice included). `make variants` draws the width variants of
+The tests run with `make test` (under a CPU-minute, ngspice included). `make variants` draws the width variants of
 `tests/cases/variants` (every device at Act_a, at its one-finger limit, just past it and at its
 bound, two mixed cases and three inverters) into `build/variants`, and
 `signoff run signoff/variants.toml --only drc,lvs,lef` checks them. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
