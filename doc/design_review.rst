@@ -539,11 +539,13 @@ the dyn rule, leakage from the DC point with a held Y, and clock energy only whe
      - ANT_BUF, tt, CLK high, A low: the point lands with dyn at 0 V and Y at VDD; held at 0 V,
        Y draws 271 uA from VDD.
      - medium
-     - Partly adopted. The DC point stays, because a clock stopped high ends there and signoff
-       judges leakage so too. A state with CLK high whose point loses Y now stops the run. With
-       CLK low, dyn is precharged, so a held Y meets no driver. In our cells no CLK-high state
-       is lost at tt or ss.
-     - signoff's arcs check (three leakage states against its own DC points).
+     - Partly adopted. The DC point stays where it keeps the state, because a clock stopped
+       high ends there and signoff judges leakage so too. A state with CLK high whose point
+       loses Y is read instead from a transient, averaged over the last quarter of a 10 ns high
+       phase at a 1 ps step (ANT_OR2_X1 at tt, ``CLK & !A & !B``: 907 pW). With CLK low, dyn is
+       precharged, so a held Y meets no driver.
+     - signoff's arcs check (three leakage states against its own DC points);
+       ``tests/test_char.py`` (a DC point against a transient, in a pass).
    * - H6
      - Clock energy was attached only to arcs where Y switches, and most of it goes into
        discharging and precharging dyn on every pass.

@@ -146,10 +146,15 @@ Characterisation
     dyn stays at or above 0.9 VDD through evaluation (H4).
   - hold_rising: the earliest fall after CLK rises into a pass after a stop for which Y rises
     pushed out by at most 10 % and ends within 10 % of VDD.
-  - setup_falling: the latest rise before CLK falls, in a stop, for which Y is within 10 % of
-    VDD through a 10 ns float that follows and the next pass is right (H8).
+  - setup_falling: the latest rise before CLK falls, in a stop after a stop, for which Y is
+    within 10 % of VDD through a 10 ns float that follows and the next pass is right (H8).
   - hold_falling: the earliest rise for which Y stays within 10 % of 0 through that float and
-    the next pass is right (C2, S1).
+    the next pass is right (C2, S1), in a stop after a pass. There N4 lets Y's charge into fb
+    as CLK rises, N3 opens for a moment and dyn is left at 0.95 VDD instead of 1.13 VDD, so a
+    late input discharges it sooner. In ANT_OR2_X1 at tt (CLK 10 ps, A 100 ps, 1 fF) a rise 57.5 ps
+    before CLK falls leaves Y floating at 1 % of VDD after a stop and up to 32 % after a pass,
+    and hold_falling there moves from -60.6 ps to -49.5 ps. signoff's arcs check had found the
+    cell failing at -57.5 ps with the earlier history.
 
   Every point is taken at 1 fF and at max_capacitance and the worse is kept, because Liberty's
   constraint tables have no load index and neither load is the worse for every kind (H3). The
@@ -162,7 +167,9 @@ Characterisation
   the cell in it, and counts the power of every source (VDD, CLK and the inputs). With CLK high
   every input state is a state; with CLK low each input state comes with Y high and with Y low.
   Where the operating point of a CLK-low state loses Y, a source holds Y and its own power is
-  left out. Where it loses Y with CLK high, the characterisation stops (H5).
+  left out. Where it loses Y with CLK high, the state is read from a transient instead, the
+  last quarter of a 10 ns high phase at a 1 ps step, because holding Y there would meet a
+  driven output (H5).
 - Internal energy. Each clock edge's window runs from the start of that edge to the start of
   the next, so that a cycle's two windows cover it once. CLK to Y carries the energy of the
   edge that switches Y, less the load's C V^2 where Y rises. CLK's own internal power holds the

@@ -83,11 +83,10 @@ class Signal:
 
 @dataclass
 class Probe:
-    """One cell instance of a deck, with sources, supply and load of its own."""
+    """One transient of a batch: the inputs' waveforms, the load, and what its figures need."""
     key: str
     signals: dict
     load_ff: float
-    currents: tuple = ()
     meta: dict = field(default_factory=dict)
 
 
@@ -611,7 +610,7 @@ class Characteriser:
         start, gap = 1000.0, 2000.0
         if cell.static:
             signal = Signal(0).to(start, slew, 1).to(start + gap, slew, 0)
-            probes.append(Probe("c0", {"A": signal}, MIN_LOAD_FF, currents=("A",),
+            probes.append(Probe("c0", {"A": signal}, MIN_LOAD_FF,
                                 meta={"pin": "A", "edges": [(start, "rise"), (start + gap, "fall")]}))
         else:
             for pin in cell.inputs:
@@ -633,7 +632,7 @@ class Characteriser:
                         signals[pin] = Signal(0).to(start, slew, 1).to(start + gap, slew, 0) \
                             .to(start + 3.5 * gap, slew, 1)
                         marks = [(start, "rise"), (start + gap, "fall"), (start + 3.5 * gap, "rise")]
-                    probes.append(Probe(key, signals, MIN_LOAD_FF, currents=(pin,),
+                    probes.append(Probe(key, signals, MIN_LOAD_FF,
                                         meta={"pin": pin, "edges": marks}))
         stop = start + 4.5 * gap
         view = self.runner.run("capacitance", probes, stop)
@@ -1089,10 +1088,15 @@ class Search(Bracket):
             # a stop, then a pass whose PIN falls X after CLK rises
             levels = [none, full, none, full]
             kept, at, level, window = 4, clock.rise(3) + x, 0, (clock.mid_low(3), clock.fall(3))
-        else:
+        elif self.kind == "setup_falling":
             # a pass, a stop, PIN rising X after CLK falls out of a second stop, then a pass
             levels = [full, self.side, self.side, full]
             kept, at, level, window = 2, clock.fall(2) + x, 1, (clock.rise(2), clock.rise(3))
+        else:
+            # as setup_falling, but the stop follows a pass: Y's charge, let into fb by N4,
+            # opens N3 and lowers dyn, which brings the capture earlier
+            levels = [none, full, self.side, full]
+            kept, at, level, window = 3, clock.fall(2) + x, 1, (clock.rise(2), clock.rise(3))
         edge = ramp_ps(self.data_slew) / 2
         if at - edge < window[0] or at + edge > window[1]:
             raise CharError(f"{self.describe()}: a data edge {x:.0f} ps from CLK leaves its phase")

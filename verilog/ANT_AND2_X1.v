@@ -20,10 +20,10 @@ module ANT_AND2_X1 (CLK, A, B, Y);
     $setup(negedge A, posedge CLK, 0.0651);
     $hold(posedge CLK, negedge A, 0.13578);
     $setup(posedge A, negedge CLK, 0.11066);
-    $hold(negedge CLK, posedge A, -0.07227);
+    $hold(negedge CLK, posedge A, -0.05534);
     $setup(negedge B, posedge CLK, 0.19531);
     $hold(posedge CLK, negedge B, 0.14138);
     $setup(posedge B, negedge CLK, 0.1251);
-    $hold(negedge CLK, posedge B, -0.08854);
+    $hold(negedge CLK, posedge B, -0.06966);
   endspecify
 endmodule

@@ -19,6 +19,6 @@ module ANT_BUF_X1 (CLK, A, Y);
     $setup(negedge A, posedge CLK, 0.02539);
     $hold(posedge CLK, negedge A, 0.13184);
     $setup(posedge A, negedge CLK, 0.12138);
-    $hold(negedge CLK, posedge A, -0.07487);
+    $hold(negedge CLK, posedge A, -0.06315);
   endspecify
 endmodule

@@ -20,10 +20,10 @@ module ANT_OR2_X1 (CLK, A, B, Y);
     $setup(negedge A, posedge CLK, 0.08529);
     $hold(posedge CLK, negedge A, 0.1236);
     $setup(posedge A, negedge CLK, 0.11154);
-    $hold(negedge CLK, posedge A, -0.06315);
+    $hold(negedge CLK, posedge A, -0.05078);
     $setup(negedge B, posedge CLK, 0.07682);
     $hold(posedge CLK, negedge B, 0.1295);
     $setup(posedge B, negedge CLK, 0.115);
-    $hold(negedge CLK, posedge B, -0.06445);
+    $hold(negedge CLK, posedge B, -0.05208);
   endspecify
 endmodule

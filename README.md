@@ -115,14 +115,13 @@ edges and the table's middle load):
 | INV_X1 | tt | 23.49 fF | 57.8, 57.6 ps at 4.85 fF | | |
 | INV_X1 | ss | 12.40 fF | 69.3, 69.3 ps at 3.52 fF | | |
 
-That run made 9,326 transients in 40 CPU-minutes (11 minutes with 8 jobs), over the plan's
+That run made 9,337 transients in 43 CPU-minutes (12 minutes with 8 jobs), over the plan's
 budget; the count by kind is printed at the end of each run. At ss, max_capacitance of
 ANT_AND2_X1 is less than one of its own A pins, and the low time of ANT_OR2_X1 and, at ss,
 ANT_BUF_X1 is over the loop's 400 ps. signoff's logic and liberty checks pass, and its arcs
-check passes 221 of 238 items. The 17 others are in `signoff/pending`: 13 setups that signoff
-finds larger than it needs, because it judges neither dyn nor the heavier load, three
-hold_falling points where it finds the cell failing 5 % on the safe side of the table for a
-reason not yet found, and one clock energy.
+check passes 224 of 238 items. The 14 others are in `signoff/pending`: 13 setups that signoff
+finds larger than it needs, because it judges neither dyn nor the heavier load, and one clock
+energy.
 
 ## Use
 
