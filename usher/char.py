@@ -909,7 +909,7 @@ class Characteriser:
         result["pin_energy_fj"] = {}
         if not cell.static:
             # CLK with Y at rest: a pass after a pass, and a stop after a stop
-            logic = result["function"] if cell.data[1:] == [] else f"({result['function']})"
+            logic = result["function"] if len(cell.data) == 1 else f"({result['function']})"
             result["pin_energy_fj"]["CLK"] = [
                 {"when": f"{logic} & Y", "slews_ps": list(CLOCK_SLEWS_PS),
                  "rise": _rounded(rest["again_rise_fj"]), "fall": _rounded(rest["again_fall_fj"])},
