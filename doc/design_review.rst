@@ -37,7 +37,7 @@ First review
        in the block's timing, no data-to-Y arc on ANT_XOR2_X1.
      - signoff's arcs check runs each setup and hold at its figure and 30 % short of it;
        ``tests/test_char.py`` does so for one setup_falling. The constraint groups changed in
-       the third review (H7). The STA run comes with the block.
+       the review of the characterisation changes (H7). The STA run comes with the block.
    * - R3
      - The sum pairs P_i with the wrong carry, and nothing checks the adder's function.
      - A = 0x01, B = 0x01, CI = 0 gives S = 0x00 with the printed S_i = C_(i-1) xor P_i.
@@ -61,7 +61,7 @@ First review
      - max_capacitance per corner from settling in half of the 1 ns period, CLK min_pulse_width
        from the same run, two cycles before every measurement.
      - ``tests/test_char.py`` (loads 1 % under and 2 % past max_capacitance). The settling is
-       now judged on the 1 ns clock itself (third review, H2).
+       now judged on the 1 ns clock itself (H2, below).
    * - R6
      - The loop can step below the least width.
      - N3 seed 0.168 um; one step of 0.75 gives 0.13 um, which the model clamps and LVS accepts,
@@ -291,8 +291,8 @@ carry it.
      - Adopted. hold_falling is taken at the three clock slews and one data slew with one full
        grid point checked, wide ORs are characterised at both ends and the middle of their walk
        with a check that the other pins agree, and the characterisation prints its count for
-       each kind of constraint and fails over the stated count. The third review (H1) then
-       put hold_falling on the full 3 by 3 grid.
+       each kind of constraint and fails over the stated count. H1 of the review of the
+       characterisation changes then put hold_falling on the full 3 by 3 grid.
      - ``usher lib`` prints its transients by kind and fails over 15,000
        (``tests/test_char.py`` at the limit and one past it). The figures are over the plan's
        budget (``plan:review:C7_budget``).

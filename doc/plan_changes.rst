@@ -128,7 +128,7 @@ Characterisation
 - OpenSTA reads these groups as a latch for rising data, which may borrow into the high phase,
   and as a check at the opening edge for falling data. The block's STA sets no borrow limit on
   ANT clocks, because ``set_max_time_borrow 0`` moves the falling-data check to the closing edge
-  (third review, H7).
+  (H7 in the review of the characterisation changes).
 - Clock slews are 10, 30, 100, 200 and 300 ps, and Liberty gives CLK a max_transition of 0.3 ns.
   Data inputs and static cells keep 10, 30, 100, 300 and 1000 ps (max_transition 1 ns). With
   1 ns clock edges ANT_AND2_X1 at ss does not settle within 500 ps even at 1 fF (573 ps).

@@ -99,7 +99,7 @@ CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and
 for the edges that leave Y at rest. The loads run from 1 fF to max_capacitance, the largest
 load at which Y is within 10 % of its rail at CLK's falling 50 % point on a 1 ns clock with
 300 ps edges. The definitions and the reasons for them are in Changes to the plan
-(Characterisation) and the third design review (H1 to H8).
+(Characterisation) and in the design review (Review of the characterisation changes, H1 to H8).
 
 Figures of `usher lib --corner tt,ss` on the committed cells (build/char; delays at 100 ps
 edges and the table's middle load):
