@@ -268,8 +268,7 @@ class View:
         return f"v(y_{key})"
 
     def delay(self, key, t50, rising, until):
-        crossed = self.waves[key].crossing(self.y(key), self.vdd / 2, rising, t50 - 1e-3, until)
-        return None if crossed is None else crossed - t50
+        return edges.delay_after(self.waves[key], self.y(key), self.vdd, rising, t50, until)
 
     def transition(self, key, rising, t0, until):
         low, high = 0.2 * self.vdd, 0.8 * self.vdd
@@ -286,17 +285,16 @@ class View:
         if abs(self.waves[key].at(self.y(key), t1) - target) > band:
             return None
         last_out = None
-        for t, v in zip(times, values):
+        for i, (t, v) in enumerate(zip(times, values)):
             if t0 <= t <= t1 and abs(v - target) > band:
-                last_out = t
+                last_out = i
         if last_out is None:
             return 0.0
         # interpolate the last entry into the band
-        i = times.index(last_out)
-        t_next, v_next = times[i + 1], values[i + 1]
-        v_out = values[i]
+        t_out, v_out = times[last_out], values[last_out]
+        t_next, v_next = times[last_out + 1], values[last_out + 1]
         edge = target + band if v_out > target else target - band
-        t_in = last_out + (edge - v_out) / (v_next - v_out) * (t_next - last_out)
+        t_in = t_out + (edge - v_out) / (v_next - v_out) * (t_next - t_out)
         return t_in - t0
 
     def level(self, key, t):
@@ -536,12 +534,12 @@ class Characteriser:
         if cell.static:
             signal = Signal(1 - levels["A"]).to(1000, SIDE_SLEW_PS, levels["A"])
             return Probe(key, {"A": signal}, MIN_LOAD_FF, meta={"stop": 3000})
-        clock = Clock(SIDE_SLEW_PS, 1000, 1000, 1)
         if levels["CLK"]:
             signals = {"CLK": Signal(0).to(1000, SIDE_SLEW_PS, 1)}
             for pin in cell.data:
                 signals[pin] = Signal(levels[pin])
             return Probe(key, signals, MIN_LOAD_FF, meta={"stop": 3000})
+        clock = Clock(SIDE_SLEW_PS, 1000, 1000, 1)
         source = every(cell) if y else frozenset()
         signals = {"CLK": clock.signal()}
         for pin in cell.data:

@@ -581,9 +581,9 @@ def measure(cell, wave, timing, load_ff, vdd):
             up, down = timing.clk_rise(k), timing.clk_fall(k)
             figures.note("end_error", 1 - wave.at(y, up - half) / vdd, k, cycle)
             figures.note("end_error", wave.at(y, down - half) / vdd, k, cycle)
-            figures.fall[f"cycle{k}"] = _delay(wave, y, vdd, False, up, down + half)
+            figures.fall[f"cycle{k}"] = delay_after(wave, y, vdd, False, up, down + half)
             rise_end = timing.clk_rise(k + 1) if k + 1 < len(timing.cycles) else timing.end
-            figures.rise[f"cycle{k}"] = _delay(wave, y, vdd, True, down, rise_end)
+            figures.rise[f"cycle{k}"] = delay_after(wave, y, vdd, True, down, rise_end)
         figures.rise = {"A falls": max_or_none(figures.rise.values())}
         figures.fall = {"A rises": max_or_none(figures.fall.values())}
         return figures
@@ -606,9 +606,9 @@ def measure(cell, wave, timing, load_ff, vdd):
         if cycle.kind == "dip":
             figures.note("dip", (vdd - min(wave.window(y, up - half, down))) / vdd, k, cycle)
         if cycle.kind == "rise":
-            figures.rise[cycle.high] = _delay(wave, y, vdd, True, up, down)
+            figures.rise[cycle.high] = delay_after(wave, y, vdd, True, up, down)
         if cycle.kind == "fall":
-            figures.fall[cycle.high] = _delay(wave, y, vdd, False, up, down)
+            figures.fall[cycle.high] = delay_after(wave, y, vdd, False, up, down)
     return figures
 
 
@@ -617,7 +617,8 @@ def max_or_none(values):
     return None if any(v is None for v in values) else max(values)
 
 
-def _delay(wave, y, vdd, rising, t50, until):
+def delay_after(wave, y, vdd, rising, t50, until):
+    """Time from T50 to Y's first 50 % crossing in the given sense before UNTIL, or None."""
     crossed = wave.crossing(y, vdd / 2, rising, t50 - 1e-3, until)
     return None if crossed is None else crossed - t50
 

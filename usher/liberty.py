@@ -2,11 +2,12 @@
 
 import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
+
+from .cli import _write_all
 
 KINDS = ("ant", "static", "physical")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -778,17 +779,10 @@ def verilog_text(result, cell, command):
 
 def _write(outputs):
     """Write through temporary names, so that a failure leaves no file half written."""
-    staged = []
-    for path, text in outputs:
-        temporary = path.with_name(path.name + ".part")
-        try:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary.write_text(text)
-        except OSError as error:
-            raise LibertyError(f"{path}: {error.strerror}") from None
-        staged.append((temporary, path))
-    for temporary, path in staged:
-        os.replace(temporary, path)
+    try:
+        _write_all([(Path(path), text) for path, text in outputs])
+    except OSError as error:
+        raise LibertyError(f"{str(error.filename).removesuffix('.part')}: {error.strerror}") from None
 
 
 def write_liberty(results, corner, path, command):
