@@ -73,9 +73,12 @@ def test_dyn_under_90_pct_refused():
     assert weakest.startswith("dyn 11.0 %")
 
 
-@pytest.mark.parametrize("level, works", [(0.905, True), (0.895, False)])
-def test_end_of_evaluation_band(level, works):
-    (working, _, _), _ = waves(y_end=level)
+GUARD = edges.GUARD["e100"]
+
+
+@pytest.mark.parametrize("past, works", [(-0.002, True), (0.002, False)])
+def test_end_of_evaluation_band(past, works):
+    (working, _, _), _ = waves(y_end=1 - (edges.RAIL_BAND - GUARD + past))
     assert working is works
 
 
@@ -85,16 +88,60 @@ def test_delays_read_from_the_waves():
     assert edges.worst(figures.fall) == pytest.approx(DELAY, abs=0.5)
 
 
-@pytest.mark.parametrize("dip, works", [(0.495, True), (0.505, False)])
-def test_dip_limit(dip, works):
-    (working, _, _), _ = waves(dip=dip)
+@pytest.mark.parametrize("past, works", [(-0.002, True), (0.002, False)])
+def test_dip_limit(past, works):
+    (working, margin, _), _ = waves(dip=edges.DIP_LIMIT - GUARD + past)
+    assert working is works
+    assert margin == pytest.approx(-past)
+
+
+@pytest.mark.parametrize("past, works", [(-0.002, True), (0.002, False)])
+def test_dyn_limit(past, works):
+    (working, _, _), _ = waves(dyn_low=1 - (edges.RAIL_BAND - GUARD + past))
     assert working is works
 
 
-@pytest.mark.parametrize("low, works", [(0.905, True), (0.895, False)])
-def test_dyn_limit(low, works):
-    (working, _, _), _ = waves(dyn_low=low)
+def test_dip_inside_the_bare_limit_refused():
+    """The dip of 49.8 % against 50 % that passed before the guard is refused."""
+    (working, _, weakest), _ = waves(dip=0.498)
+    assert not working
+    assert weakest.startswith(f"dip 49.8 % of vdd (limit 50, guard {GUARD * 100:g})")
+
+
+def section_figures(section, **figures):
+    return edges.Figures(section, edges.BENCH_LOAD_FF, rise={frozenset("A"): 40.0}, fall={frozenset(): 40.0},
+                         **figures)
+
+
+@pytest.mark.parametrize("section", edges.GUARD)
+@pytest.mark.parametrize("check", ["dip", "float_sag"])
+@pytest.mark.parametrize("past, works", [(-0.001, True), (0.001, False)])
+def test_guard_of_each_section(section, check, past, works):
+    limit = edges.DIP_LIMIT if check == "dip" else edges.RAIL_BAND
+    value = limit - edges.GUARD[section] + past
+    results = {"tt": edges.EdgeResult("ANT_BUF_X1", VDD, [section_figures(section, **{check: value})])}
+    working, margin, weakest = size.judge(results)
     assert working is works
+    assert margin == pytest.approx(-past)
+    assert f", {section}, " in weakest
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_past_its_own_guard_decides(order):
+    """The slow wave's dip is the further from 50 %, but the nearer once each section's guard is
+    taken off."""
+    fast = section_figures("e10", dip=0.5 - edges.GUARD["e10"] - 0.015)
+    slow = section_figures("slow", dip=0.5 - edges.GUARD["slow"] - 0.01)
+    pair = [fast, slow] if order == 0 else [slow, fast]
+    working, margin, weakest = size.judge({"tt": edges.EdgeResult("ANT_BUF_X1", VDD, pair)})
+    assert working and margin == pytest.approx(0.01)
+    assert ", slow, " in weakest
+
+
+def test_guards_differ_where_measured():
+    """The fast and slow edges were measured apart, so a judge that took one section's guard for
+    another would show in the test above."""
+    assert edges.GUARD["e10"] != edges.GUARD["e1000"]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -104,5 +151,5 @@ def test_worse_corner_decides(order):
     pair = [("tt", deep), ("ss", shallow)] if order == 0 else [("ss", shallow), ("tt", deep)]
     results = {corner: edges.EdgeResult("ANT_BUF_X1", VDD, [f]) for corner, f in pair}
     working, margin, weakest = size.judge(results)
-    assert working and margin == pytest.approx(0.05)
+    assert working and margin == pytest.approx(0.05 - GUARD)
     assert weakest.startswith("dip 45.0 %") and "at tt" in weakest

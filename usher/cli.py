@@ -88,13 +88,15 @@ def cmd_bench(args):
     cell = edges.cell_of(sizing.load_cell(args.name, args.cells))
     folder = Path(where["dir"])
     if args.kind == "edges":
-        result = edges.run_edges(cell, where["header"], where["netlist"], where["vdd"], folder)
+        result = edges.run_edges(cell, where["header"], where["netlist"], where["vdd"], folder,
+                                 step_scale=args.step_scale)
         (folder / "edges.json").write_text(json.dumps(
-            {"cell": cell.name, "vdd": where["vdd"], "figures": [f.summary() for f in result.figures]},
-            indent=1) + "\n")
+            {"cell": cell.name, "vdd": where["vdd"], "step_scale": args.step_scale,
+             "figures": [f.summary() for f in result.figures]}, indent=1) + "\n")
         lines = result.lines(cell.static)
     else:
-        energy = edges.run_energy(cell, where["header"], where["netlist"], where["vdd"], folder)
+        energy = edges.run_energy(cell, where["header"], where["netlist"], where["vdd"], folder,
+                                  step_scale=args.step_scale)
         lines = [("energy_fj", value) for value in energy.values()]
     for name, value in lines:
         print(f"{name} = {value:.4g}")
@@ -107,18 +109,36 @@ def cmd_size(args):
     for objective in objectives:
         if objective not in size.OBJECTIVES:
             raise size.EvaluationError(f"unknown objective {objective!r}; use {','.join(size.OBJECTIVES)}")
-    search = size.Search(args.name, size.corners(args.corners.split(",")), objectives, jobs=args.jobs,
-                         limit=args.limit, seed=args.seed, cells=args.cells, work=Path(args.work))
-    command = (f"usher size {args.name} --corners {args.corners} --objective {args.objective}"
-               f" --seed {args.seed} --limit {args.limit}")
+    corner_list = size.corners(args.corners.split(","))
+    command = (f"usher size {args.name} --method {args.method} --corners {args.corners}"
+               f" --objective {args.objective}")
+    if args.method == "pattern":
+        if args.starts is not None:
+            raise size.EvaluationError("--starts is for --method nelder-mead")
+        limit = size.LIMIT if args.limit is None else args.limit
+        search = size.Search(args.name, corner_list, objectives, jobs=args.jobs, limit=limit, seed=args.seed,
+                             cells=args.cells, work=Path(args.work))
+    else:
+        limit = size.START_LIMIT if args.limit is None else args.limit
+        starts = size.STARTS if args.starts is None else args.starts
+        search = size.SimplexSearch(args.name, corner_list, objectives, jobs=args.jobs, limit=limit,
+                                    seed=args.seed, starts=starts, cells=args.cells, work=Path(args.work))
+        command += f" --starts {starts}"
+    command += f" --limit {limit} --seed {args.seed} --jobs {args.jobs}"
+    for option, value, default in (("cells", args.cells, "cells"), ("work", args.work, "build/size"),
+                                   ("record", args.record, None)):
+        if value != default:
+            command += f" --{option} {value}"
+
     chosen = search.run()
     record = Path(args.record or f"runs/size/{args.name}.json")
     size.write_results(search, command, record, args.cells)
     first = search.records[0]
     print(f"{args.name}: {len(search.records)} evaluations, stopped by {search.reason}; record {record}")
     for label, r in (("seed", first), ("chosen", chosen)):
-        print(f"  {label} e{r.n:03d}: working {r.working}, margin {r.margin * 100:.1f} %, spread {r.spread_pct} %,"
-              f" energy {r.energy_fj} fJ, area {r.area_um2} um2; nearest its limit: {r.weakest or r.error}")
+        print(f"  {label} s{r.start} e{r.n:03d}: working {r.working}, margin {r.margin * 100:.1f} %,"
+              f" spread {r.spread_pct} %, energy {r.energy_fj} fJ, area {r.area_um2} um2;"
+              f" nearest its limit: {r.weakest or r.error}")
     if not chosen.working:
         print(f"{args.name}: miss, no working candidate: {chosen.weakest or chosen.error}")
         return 2
@@ -176,12 +196,18 @@ def main(argv=None):
     bench.add_argument("--vdd", help="default $SIGNOFF_VDD")
     bench.add_argument("--dir", help="run folder; default $SIGNOFF_DIR")
     bench.add_argument("--cells", default="cells", help="folder of sizing files (default cells)")
+    bench.add_argument("--step-scale", type=float, default=1.0, metavar="S",
+                       help="multiply the initial and largest time step of every deck (default 1)")
     size = commands.add_parser("size", help="size one cell by its extracted netlist")
     size.add_argument("name", metavar="NAME")
     size.add_argument("--corners", default="tt,ss")
     size.add_argument("--objective", default="spread,energy,area")
-    size.add_argument("--jobs", type=int, default=1, help="candidates at once, one a core")
-    size.add_argument("--limit", type=int, default=160, help="evaluations at most")
+    size.add_argument("--method", choices=("nelder-mead", "pattern"), default="nelder-mead")
+    size.add_argument("--starts", type=int, help="fixed starts of nelder-mead (default 4)")
+    size.add_argument("--jobs", type=int, default=1,
+                      help="starts (nelder-mead) or candidates (pattern) at once, one a core")
+    size.add_argument("--limit", type=int, help="evaluations at most, for each start (nelder-mead, "
+                      "default 40) or in all (pattern, default 160)")
     size.add_argument("--seed", type=int, default=1)
     size.add_argument("--cells", default="cells")
     size.add_argument("--work", default="build/size", help="run folders")
@@ -197,10 +223,14 @@ def main(argv=None):
     lib.add_argument("--lib", default="build/lib")
     lib.add_argument("--verilog", default="build/verilog")
     commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")
+    commands.add_parser("nodes", help="capacitance on fb and Y, and the charge-sharing dip (usher nodes -h)")
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["hold"]:
         from . import hold
         return hold.main(argv[1:])
+    if argv[:1] == ["nodes"]:
+        from . import nodes
+        return nodes.main(argv[1:])
     args = parser.parse_args(argv)
     try:
         return {"cell": cmd_cell, "bench": cmd_bench, "size": cmd_size,

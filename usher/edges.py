@@ -19,9 +19,15 @@ LOADS_FF = (5, 1)
 EARLY_PS = (0, 100)
 WARM_CYCLES = 2
 # Time steps. A 1 ns step through the slow wave gave a wrong stop at ss, and ngspice's default
-# trtol missed up to 5 % of a dip. With these, against a run at a tenth of the step (ANT_OR2_X1,
-# ss), dips came within 0.8 % of VDD and delays within 0.8 ps at the 1 ns periods, and within
-# 2.9 % and 4 ps at 300 and 1000 ps edges.
+# trtol missed up to 5 % of a dip. We measured what these steps cost with `usher bench edges
+# --step-scale` on the extracted ANT_BUF_X1 (tt) and ANT_OR2_X1 (ss). The reference ran at 0.005
+# of the step (the fast deck stopped after the 100 ps edge, and the slow deck) and at 0.01 at the
+# 300 and 1000 ps edges, where the whole fast deck at 0.005 stops on a time step too small. The
+# two scales agree within 0.05 % of VDD. Against it, dips read shallow by up to 1.1 % of VDD at
+# the 1 ns periods, 1.8 % at 300 ps, 2.4 % at 1000 ps and 2.8 % in the slow wave, all at 1 fF.
+# Sags and end errors moved by 0.15 % at most, and delays by 0.8 ps at the 1 ns periods, 1.4 ps
+# at 300 ps and 4 ps at 1000 ps and in the slow wave. A tenth of the step is no reference, because
+# its dips are off by up to 1.8 % as well.
 FAST_TMAX_PS = 100
 SLOW_TMAX_PS = 500
 OPTIONS = "reltol=1e-4 trtol=1"
@@ -29,6 +35,9 @@ OPTIONS = "reltol=1e-4 trtol=1"
 # function judge: shares of VDD
 RAIL_BAND = 0.10
 DIP_LIMIT = 0.50
+# A figure must clear its limit by more than the guard of its section, the measured error above
+# rounded up to 0.5 % of VDD, so that no cell passes by less than the bench resolves.
+GUARD = {"e10": 0.015, "e30": 0.01, "e100": 0.01, "e300": 0.02, "e1000": 0.025, "slow": 0.03}
 
 
 class BenchError(RuntimeError):
@@ -301,9 +310,11 @@ def instance(cell, ports, suffix, supply, own_inputs=False):
     return f"XDUT{suffix} {' '.join(nodes)} {cell.name}"
 
 
-def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax_ps, own_inputs=False):
+def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax_ps, own_inputs=False,
+         step_scale=1.0):
     """Loads each on its own cell and supply, all driven by the same sources, or with
-    OWN_INPUTS by sources of their own, so that each cell's input charge can be read."""
+    OWN_INPUTS by sources of their own, so that each cell's input charge can be read.
+    STEP_SCALE multiplies the initial and the largest time step."""
     lines = [f"{cell.name} {title}", f".include {header}", f".include {netlist}"]
     waves = {cell.driver: clock_points(timings, vdd)}
     for pin in cell.data:
@@ -325,7 +336,7 @@ def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax
         if not cell.static:
             probes.append(f"v(xdut{suffix}.dyn)")
     step = min(t.section.edge_ps for t in timings) / 10
-    lines += transient(step, timings[-1].end, tmax_ps, wave, probes)
+    lines += transient(step * step_scale, timings[-1].end, tmax_ps * step_scale, wave, probes)
     return "\n".join(lines) + "\n"
 
 
@@ -541,9 +552,16 @@ class Figures:
                 ("dip", self.dip, DIP_LIMIT, "dip")]
 
     @property
+    def guard(self):
+        if self.section not in GUARD:
+            raise BenchError(f"no guard band for section {self.section}")
+        return GUARD[self.section]
+
+    @property
     def margin(self):
-        """Least function margin (share of VDD); negative means the cell fails."""
-        return min(limit - value for _, value, limit, _ in self.checks())
+        """Least function margin past the section's guard (share of VDD); the cell works only
+        above zero."""
+        return min(limit - self.guard - value for _, value, limit, _ in self.checks())
 
     def spread_pct(self):
         return spread(worst(self.rise), worst(self.fall))
@@ -658,14 +676,21 @@ class EdgeResult:
         return out
 
 
-def run_edges(cell, header, netlist, vdd, folder, loads_ff=LOADS_FF):
+def check_scale(step_scale):
+    if not (isinstance(step_scale, (int, float)) and 0 < step_scale <= 1):
+        raise BenchError(f"step scale {step_scale!r} is not in (0, 1]")
+    return float(step_scale)
+
+
+def run_edges(cell, header, netlist, vdd, folder, loads_ff=LOADS_FF, step_scale=1.0):
     """One deck for the five edges and one for the slow square wave (ANT cells)."""
+    step_scale = check_scale(step_scale)
     ports = netlist_ports(netlist, cell.name)
     figures = []
     for name, chosen, cycles, tmax in cell.groups():
         timings = plan(cycles, chosen)
         text = deck(cell, Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timings,
-                    loads_ff, f"edges_{name}.wave", f"edge bench, {name}", tmax)
+                    loads_ff, f"edges_{name}.wave", f"edge bench, {name}", tmax, step_scale=step_scale)
         wave = run_deck(text, folder, f"edges_{name}")
         figures += [measure(cell, wave, timing, load, vdd) for load in loads_ff for timing in timings]
     order = {section.name: n for n, section in enumerate(sections())}
@@ -687,13 +712,15 @@ def energy_cycles(cell):
     return [Cycle("warm", frozenset()), Cycle("warm", every)] + [stop, stop, go, go] * (ENERGY_CYCLES // 4)
 
 
-def run_energy(cell, header, netlist, vdd, folder, loads_ff=(BENCH_LOAD_FF,)):
+def run_energy(cell, header, netlist, vdd, folder, loads_ff=(BENCH_LOAD_FF,), step_scale=1.0):
     """Energy per clock cycle in fJ at each load: what VDD gives, and what the drivers of CLK
     and the inputs would draw from VDD (the charge each source delivers, times VDD)."""
+    step_scale = check_scale(step_scale)
     ports = netlist_ports(netlist, cell.name)
     timings = plan(energy_cycles(cell), [ENERGY_SECTION])
     text = deck(cell, Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timings,
-                loads_ff, "energy.wave", "energy bench", FAST_TMAX_PS, own_inputs=True)
+                loads_ff, "energy.wave", "energy bench", FAST_TMAX_PS, own_inputs=True,
+                step_scale=step_scale)
     wave = run_deck(text, folder, "energy")
     timing = timings[0]
     t0, t1 = timing.begin(WARM_CYCLES), timing.end

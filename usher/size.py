@@ -1,6 +1,7 @@
-"""Sizing loop: a pattern search on one cell's widths, judged on its extracted netlist."""
+"""Sizing loop: a search on one cell's widths, judged on its extracted netlist."""
 
 import json
+import math
 import os
 import random
 import re
@@ -20,6 +21,15 @@ START_FACTOR = 2.0
 SPREAD_EQUAL = 8.0
 SEED = 1
 OBJECTIVES = ("spread", "energy", "area")
+
+# Nelder-Mead in log width
+STARTS = 4
+START_LIMIT = 40
+START_RANGE = 2.0
+SIMPLEX_STEP = 1.3
+REFLECT, EXPAND, CONTRACT, SHRINK = 1.0, 2.0, 0.5, 0.5
+# a start ends once every vertex is within this factor of the best, width by width
+SIMPLEX_STOP = 1.05
 CONFIG = "signoff/usher.toml"
 LIMITS = "signoff/usher.limits.toml"
 
@@ -77,24 +87,29 @@ def bounds(cell_sizing, device):
     return rules.Act_a / 1000, plan.bound(cell_sizing.pcell, device) / 1000
 
 
-def propose(cell_sizing, widths, device, factor):
-    """One width scaled and clipped to its bounds; a chain device is raised until its fingers
-    reach Act_a. Returns the drawn widths, or None if nothing changes."""
-    least, most = bounds(cell_sizing, device)
-    want = dict(widths)
-    want[device] = min(max(widths[device] * factor, least), most)
-    want[device] = round(round(want[device] / 0.005) * 0.005, 3)
+def drawable(cell_sizing, want):
+    """The drawn widths of a request clipped to each device's bounds and snapped to 5 nm; a chain
+    device is raised until its fingers reach Act_a. None if the PCell still refuses them."""
+    want = dict(want)
+    for device, value in want.items():
+        least, most = bounds(cell_sizing, device)
+        want[device] = round(round(min(max(value, least), most) / 0.005) * 0.005, 3)
+    least = Rules().Act_a / 1000
     for _ in range(4):
         got = drawn(cell_sizing, want)
         if got is not None:
-            break
+            return got
         # the shared finger count of a chain left some device under Act_a: widen the narrow ones
         counts = Plan(Rules(), Template()).counts(cell_sizing.with_widths(want))
         for name, count in counts.items():
             want[name] = max(want[name], round(count * least, 3))
-    else:
-        return None
-    return None if got == widths else got
+    return None
+
+
+def propose(cell_sizing, widths, device, factor):
+    """One width scaled, then made drawable. Returns the drawn widths, or None if nothing changes."""
+    got = drawable(cell_sizing, dict(widths, **{device: widths[device] * factor}))
+    return None if got is None or got == widths else got
 
 
 # --- judging --------------------------------------------------------------------------------
@@ -104,6 +119,8 @@ class Record:
     n: int
     step: int
     widths: dict
+    start: int = 1
+    move: str = ""
     area_um2: float = 0.0
     working: bool = False
     margin: float = float("-inf")
@@ -142,16 +159,19 @@ def rank(record, objectives=OBJECTIVES):
 
 
 def judge(results):
-    """Working, least margin and the function figure nearest its limit, over corners."""
+    """Working, least margin and the function figure nearest its limit, over corners. Each figure
+    must clear its limit by more than the guard of its section."""
     margin, failed = float("inf"), ""
     for corner, result in results.items():
         for f in result.figures:
             for name, value, limit, key in f.checks():
-                if limit - value < margin:
-                    margin = limit - value
-                    failed = (f"{name} {value * 100:.1f} % of vdd (limit {limit * 100:.0f}) at {corner}, "
-                              f"{f.section}, {f.load_ff:g} fF, {f.where.get(key, '')}")
-    working = margin >= 0
+                left = limit - f.guard - value
+                if left < margin:
+                    margin = left
+                    failed = (f"{name} {value * 100:.1f} % of vdd (limit {limit * 100:.0f}, guard "
+                              f"{f.guard * 100:g}) at {corner}, {f.section}, {f.load_ff:g} fF, "
+                              f"{f.where.get(key, '')}")
+    working = margin > 0
     if working:
         for corner, result in results.items():
             try:
@@ -330,13 +350,221 @@ class Search:
     def report(self, command):
         chosen = self.chosen
         first = self.records[0]
-        return {"generator": command, "cell": self.name, "seed": self.seed,
+        return {"generator": command, "cell": self.name, "method": "pattern", "seed": self.seed,
                 "corners": [c.name for c in self.corners], "objectives": list(self.objectives),
                 "limit": self.limit, "stop_factor": STOP_FACTOR, "start_factor": START_FACTOR,
                 "spread_equal_pct": SPREAD_EQUAL, "evaluations": len(self.records),
                 "stopped_by": self.reason, "miss": not chosen.working,
                 "seed_candidate": first.n, "chosen": chosen.n, "steps": self.steps,
                 "candidates": [r.brief() for r in self.records]}
+
+
+# --- Nelder-Mead ----------------------------------------------------------------------------
+
+class _Stop(Exception):
+    pass
+
+
+@dataclass
+class Vertex:
+    point: tuple
+    record: Record
+
+
+def start_seed(seed, k):
+    return f"{seed}/{k}"
+
+
+def start_widths(cell_sizing, seed, k):
+    """Start 1 is the sizing file; start k scales each of its widths by its own factor, drawn
+    log-uniformly within START_RANGE either way, then made drawable."""
+    if k == 1:
+        return drawable(cell_sizing, cell_sizing.widths)
+    rng = random.Random(start_seed(seed, k))
+    spread = math.log(START_RANGE)
+    want = {device: width * math.exp(rng.uniform(-spread, spread))
+            for device, width in cell_sizing.widths.items()}
+    return drawable(cell_sizing, want)
+
+
+class SimplexStart:
+    """One start of the Nelder-Mead search, run in order inside one worker. Vertices are compared
+    by rank alone and hold the drawn point, in log width."""
+
+    def __init__(self, search, k, widths):
+        self.search = search
+        self.k = k
+        self.widths = widths
+        self.base = sizing.load_cell(search.name, search.cells)
+        self.devices = list(self.base.widths)
+        self.cache = {}
+        self.records = []
+        self.cached = 0
+        self.iteration = 0
+
+    def rank(self, vertex):
+        return rank(vertex.record, self.search.objectives)
+
+    def vertex(self, point, move):
+        """The drawn candidate nearest a point; evaluated unless its widths are in the cache."""
+        want = {device: math.exp(x) for device, x in zip(self.devices, point)}
+        widths = drawable(self.base, want)
+        refused = widths is None
+        if refused:
+            widths = {device: round(value, 4) for device, value in want.items()}
+        key = _key(widths)
+        if key in self.cache:
+            self.cached += 1
+            return self.cache[key]
+
+        n = len(self.records) + 1
+        if refused:
+            # counted, so that a run of undrawable points still ends at the limit
+            record = Record(n, self.iteration, widths, working=False, error="widths not drawable")
+        else:
+            run = self.search.work / self.search.name / f"s{self.k}" / f"e{n:03d}"
+            record = self.search.evaluate((self.search.name, widths, str(run), self.search.corners, n,
+                                           self.iteration, self.search.cells))
+        record.start, record.move = self.k, move
+        self.records.append(record)
+        vertex = Vertex(tuple(math.log(widths[device]) for device in self.devices), record)
+        self.cache[key] = vertex
+        print(f"{self.search.name} start {self.k} e{n:03d} {move}: {_brief(record)}", flush=True)
+        if len(self.records) >= self.search.limit:
+            raise _Stop("limit")
+        return vertex
+
+    def first_simplex(self):
+        """The start and one vertex a device, its log width stepped by SIMPLEX_STEP (down instead
+        where a bound keeps the step from moving it)."""
+        origin = self.vertex(tuple(math.log(self.widths[device]) for device in self.devices), "start")
+        simplex = [origin]
+        for i in range(len(self.devices)):
+            for factor in (SIMPLEX_STEP, 1 / SIMPLEX_STEP):
+                point = list(origin.point)
+                point[i] += math.log(factor)
+                vertex = self.vertex(tuple(point), "simplex")
+                if vertex.point != origin.point:
+                    break
+            simplex.append(vertex)
+        return simplex
+
+    def run(self):
+        try:
+            simplex = self.first_simplex()
+            reason = self.iterate(simplex)
+        except _Stop as stop:
+            reason = str(stop)
+        return {"start": self.k, "seed": start_seed(self.search.seed, self.k), "widths": self.widths,
+                "records": self.records, "cached": self.cached, "iterations": self.iteration,
+                "stopped_by": reason}
+
+    def iterate(self, simplex):
+        seen, counted = set(), len(self.records)
+        while True:
+            simplex.sort(key=self.rank)
+            best, second, worst = simplex[0], simplex[-2], simplex[-1]
+            size = max(abs(x - b) for vertex in simplex for x, b in zip(vertex.point, best.point))
+            if size < math.log(SIMPLEX_STOP):
+                return "shrunk"
+
+            # with no new evaluation the step is a function of the simplex alone
+            state = tuple(vertex.point for vertex in simplex)
+            if len(self.records) != counted:
+                seen, counted = set(), len(self.records)
+            if state in seen:
+                return "stalled"
+            seen.add(state)
+            self.iteration += 1
+
+            centroid = [sum(column) / (len(simplex) - 1) for column in zip(*(v.point for v in simplex[:-1]))]
+
+            def toward(point, scale):
+                return tuple(c + scale * (x - c) for c, x in zip(centroid, point))
+
+            reflected = self.vertex(toward(worst.point, -REFLECT), "reflect")
+            if self.rank(reflected) < self.rank(best):
+                expanded = self.vertex(toward(reflected.point, EXPAND), "expand")
+                simplex[-1] = expanded if self.rank(expanded) < self.rank(reflected) else reflected
+                continue
+            if self.rank(reflected) < self.rank(second):
+                simplex[-1] = reflected
+                continue
+            if self.rank(reflected) < self.rank(worst):
+                contracted = self.vertex(toward(reflected.point, CONTRACT), "contract")
+                if self.rank(contracted) <= self.rank(reflected):
+                    simplex[-1] = contracted
+                    continue
+            else:
+                contracted = self.vertex(toward(worst.point, CONTRACT), "contract")
+                if self.rank(contracted) < self.rank(worst):
+                    simplex[-1] = contracted
+                    continue
+
+            for i in range(1, len(simplex)):
+                point = tuple(b + SHRINK * (x - b) for b, x in zip(best.point, simplex[i].point))
+                simplex[i] = self.vertex(point, "shrink")
+
+
+def run_start(task):
+    search, k, widths = task
+    return SimplexStart(search, k, widths).run()
+
+
+@dataclass
+class SimplexSearch:
+    """Nelder-Mead from STARTS fixed starts, one worker a start; the best rank over every start
+    is chosen."""
+    name: str
+    corners: list
+    objectives: tuple = OBJECTIVES
+    jobs: int = 1
+    limit: int = START_LIMIT
+    seed: int = SEED
+    starts: int = STARTS
+    cells: str = "cells"
+    work: Path = Path("build/size")
+    evaluate: object = evaluate
+    records: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
+
+    def run(self):
+        if self.starts < 1 or self.limit < 1:
+            raise EvaluationError(f"{self.name}: --starts and --limit must be at least 1")
+        base = sizing.load_cell(self.name, self.cells)
+        tasks = []
+        for k in range(1, self.starts + 1):
+            widths = start_widths(base, self.seed, k)
+            if widths is None:
+                raise EvaluationError(f"{self.name}: start {k} is not drawable")
+            tasks.append((self, k, widths))
+        if self.jobs > 1 and len(tasks) > 1:
+            with ProcessPoolExecutor(max_workers=min(self.jobs, len(tasks))) as pool:
+                self.runs = list(pool.map(run_start, tasks))
+        else:
+            self.runs = [run_start(task) for task in tasks]
+        self.records = [record for run in self.runs for record in run["records"]]
+        self.chosen = min(self.records, key=lambda r: rank(r, self.objectives))
+        self.reason = ", ".join(f"start {run['start']} {run['stopped_by']}" for run in self.runs)
+        return self.chosen
+
+    def report(self, command):
+        chosen = self.chosen
+        starts = [{key: value for key, value in run.items() if key != "records"}
+                  | {"evaluations": len(run["records"]),
+                     "best": min(run["records"], key=lambda r: rank(r, self.objectives)).n}
+                  for run in self.runs]
+        return {"generator": command, "cell": self.name, "method": "nelder-mead",
+                "corners": [c.name for c in self.corners], "objectives": list(self.objectives),
+                "starts": self.starts, "limit": self.limit, "seed": self.seed,
+                "seeds": [run["seed"] for run in self.runs], "start_range": START_RANGE,
+                "simplex_step": SIMPLEX_STEP, "simplex_stop": SIMPLEX_STOP,
+                "coefficients": {"reflect": REFLECT, "expand": EXPAND, "contract": CONTRACT,
+                                 "shrink": SHRINK},
+                "spread_equal_pct": SPREAD_EQUAL, "evaluations": len(self.records),
+                "stopped_by": self.reason, "miss": not chosen.working,
+                "seed_candidate": {"start": 1, "n": 1}, "chosen": {"start": chosen.start, "n": chosen.n},
+                "start_runs": starts, "candidates": [r.brief() for r in self.records]}
 
 
 def _brief(record):
