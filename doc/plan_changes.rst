@@ -18,15 +18,17 @@ Cells and layout
 - TAP. Two sites wide (0.96 um), with the substrate tie's pSD 0.155 um inside every edge, so that
   two TAPs side by side keep pSD.b and a logic cell beside it keeps pSD.d. The block's tap pitch
   formula takes this width.
-- AntGate floor plan. The P strip holds P2, P3 and P1 from the left, and the N strip N4, N2 and
-  N1, then after a diffusion break the section of N3 and the N-block in the order of its Euler
-  walk. Each strip is placed on its own, so a device's fingers need not line up with those across
-  the channel. Every dyn gate (P2, P3, N2) lies left of the dyn poly contact and every CLK gate of
-  P1 and N1 right of it, which keeps the dyn bar and the CLK bar in the channel apart. P3 ends on a
-  VDD column and N2 on a VSS column, which P1 and N1 share across that contact. N4 and N1 also
-  share CLK through a poly bar under the N strip. Columns of one net meet on horizontal Metal1
-  lines, listed below. Series N-block devices sit at the contacted pitch, so that each input has
-  room for its own poly contact.
+- AntGate floor plan. The P strip holds P2, P3 and P1 from the left, and the N strip N4, N2, N1
+  and N3, then after a diffusion break the N-block in the order of its Euler walk from dyn. Each
+  strip is placed on its own, so a device's fingers need not line up with those across the
+  channel. Every dyn gate (P2, P3, N2) lies left of the dyn poly contact and the CLK gates of P1
+  right of it, which keeps the dyn bar and the CLK bar in the channel apart. N4 and N1 take CLK
+  from a poly bar under the N strip, which rises to the CLK bar in the break before the N-block
+  (the CLK riser, at least 0.51 um right of the last dyn gate). N1's gates stop under the
+  channel, so N1 is placed right after N2 and is no longer pushed under P1. P3 ends on a VDD
+  column and N2 on a VSS column. Columns of one net meet on horizontal Metal1 lines, listed
+  below. Series N-block devices sit at the contacted pitch, so that each input has room for its
+  own poly contact.
 
   .. list-table::
      :header-rows: 1
@@ -34,28 +36,43 @@ Cells and layout
      * - line (y, um)
        - nets
      * - outer, 0.40 to 0.56
-       - N4's Y columns; N1's and the section's foot columns
-     * - inner, 0.79 to 0.95
-       - N1's VSS columns after its first; the section's dyn columns
-     * - fb, 1.16 to 1.32
-       - N4's and N2's fb columns, on to N3's poly contact
+       - N4's Y columns; N1's, N3's and the N-block's foot columns
+     * - inner, 0.78 to 0.94
+       - N1's VSS columns after its first; N3's and the N-block's dyn columns
+     * - fb, 1.12 to 1.28
+       - N4's and N2's fb columns, on to N3's poly contact and P3's first fb column
      * - P, 1.97 to 2.13
        - P2's Y, P3's fb and P1's dyn columns, each on its own stretch
 
-  The N strip starts under P2's first Y column, where Y joins the strips. P3 follows P2, so P3's
-  first fb column, where fb joins the strips, lies right of that join however long the P strip
-  grows. dyn joins at the dyn poly contact and at the section's first dyn column. Rail columns
-  reach their rail directly. N1's first VSS column reaches both the rail and the inner line, so
-  the foot line never crosses a rail column.
+  N3's poly contact sits under the channel's poly bars, as high as Gat_b allows (contact at
+  1.12 um), so it can stand anywhere along the N strip. That height sets the fb line, and the
+  inner line and the top of the N-block's devices (1.01 um) follow from it. N3 shares N1's last
+  column where N1 ends on foot (an odd finger count), its first gate then 0.345 um from that
+  column so that the contact and its poly clear N1's taller diffusion. Otherwise N3 starts after
+  a break. The contact ends flush with N3's first gate, away from N3's dyn column.
+
+  The N strip starts under P2's first Y column, where Y joins the strips. fb joins the strips at
+  P3's first fb column and runs on the fb line to N3, so it crosses the channel once and passes
+  over N2's dyn gate and N1 only. dyn joins at the dyn poly contact and at the N-block's first
+  column, which rises to the P line. The N-block starts 0.285 um right of the CLK riser, and
+  further right, up to three half sites, when the CLK pin finds no Metal2 track there. Rail
+  columns reach their rail directly. N1's first VSS column reaches both the rail and the inner
+  line, so the foot line never crosses a rail column.
+
+  Y's own capacitance is a floor plan choice. P2 starts on Y, so that Y takes P2's outer columns
+  (an even finger count gives Y one column more than VDD). An odd count gives Y the same columns
+  from either end, and there the narrower cell is drawn. On the committed sizing at tt, 0.3 fF
+  more on Y lowered ANT_BUF_X1's dip at 1 fF by 4.1 % of VDD, while removing all of fb's wiring
+  (0.86 fF) lowered it by 4.3 %, because the dip is mostly N4 and N2 pulling Y down until dyn has
+  fallen, not charge sharing alone.
 
   Neighbouring finger groups share a column where their end nets agree and are split by a
   diffusion break (0.51 um) where they do not. P3 and N2 start on whichever net makes them end
-  on VDD and VSS. P2 starts on VDD or Y, whichever gives the narrower cell. A contact column whose
-  active reaches past a device's diffusion, as it does beside a finger under 0.30 um or where it
-  is stretched to meet a shorter neighbour, stands 0.285 um from that gate instead of 0.255 um,
-  so that it clears the gate's endcap by Gat_d. A cell is placed at the offset that brings Y
-  nearest a Metal2 track, and at the next best offsets and up to two sites wider when a pin
-  finds no track there.
+  on VDD and VSS. A contact column whose active reaches past a device's diffusion, as it does
+  beside a finger under 0.30 um or where it is stretched to meet a shorter neighbour, stands
+  0.285 um from that gate instead of 0.255 um, so that it clears the gate's endcap by Gat_d. A
+  cell is placed at the offset that brings Y nearest a Metal2 track, and at the next best offsets
+  and up to two sites wider when a pin finds no track there.
 - Fingers. Every device of AntGate and Inverter takes a total width. The PCell draws the fewest
   equal fingers that fit the device's room, each rounded down to the kit grid, so the drawn width
   is the finger count times the finger width and never exceeds the request (N4 at 0.885 um draws
@@ -72,18 +89,18 @@ Cells and layout
      * - device
        - room (one finger), um
        - upper bound, um
-     * - N1
-       - 0.99
-       - 3.96
+     * - N1, N4
+       - 0.88
+       - 3.52
      * - N2
        - 0.70
        - 2.80
-     * - N4
-       - 0.88
-       - 3.52
-     * - N3, each N-block device
-       - 0.75
-       - 3.00
+     * - N3
+       - 0.40
+       - 1.60
+     * - each N-block device
+       - 0.74
+       - 2.96
      * - P1, P2, P3
        - 1.16
        - 4.64
@@ -100,13 +117,14 @@ Cells and layout
   and the inner nodes of the stacks are not joined. The netlister writes one row a device a stack
   (``XMNA_1``, ``XMNB_1``, ``XMNA_2``, ...) with ``ng=1``, so that LVS compares like with like. A narrower
   device of the chain is split as finely as the widest, and the PCell refuses the chain when that
-  finger falls under Act_a (for example NA at 3.0 um with NB at 0.56 um gives NB four fingers of
+  finger falls under Act_a (for example NA at 2.96 um with NB at 0.56 um gives NB four fingers of
   0.14 um). The sizing loop must keep every device of a chain above the chain's finger count
   times Act_a. Parallel fingers of one device are one row of their drawn width.
-- Section wiring. The section's dyn columns meet on the inner line, and only the first dyn column
-  after N3 rises to the P line. The channel over the N-block is then free of Metal1 but the input
-  pins, so an input with several fingers takes a poly contact on each and joins them on its pin.
-  N3's fingers meet on a poly bar through its fb contact.
+- Section wiring. N3's and the N-block's dyn columns meet on the inner line, and only the
+  N-block's first column, which its walk from dyn makes a dyn column, rises to the P line. The
+  channel over the N-block is then free of Metal1 but the input pins, so an input with several
+  fingers takes a poly contact on each and joins them on its pin. N3's fingers meet on a poly bar
+  along the top of its fb contact's poly.
 - CLKBUF_X4 comes with a plan for its two stages in the Inverter PCell (the stage boundary on
   each strip, where the middle net reaches the second stage's gates) and variants at the kit's
   sg13g2_buf_4 widths and at its bound, whose P (4.48 um there) is near the 4.64 um bound (F6).

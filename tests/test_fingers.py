@@ -96,7 +96,7 @@ def test_the_one_finger_limit_draws_one_finger_and_5_nm_more_draws_two():
         topology.cdl(_cell("ANT_BUF_X1", N4=0.885), "test")
 
 
-BOUNDS = {"N1": 3.96, "N2": 2.80, "N3": 3.00, "N4": 3.52, "P1": 4.64, "P2": 4.64, "P3": 4.64, "NA": 3.00}
+BOUNDS = {"N1": 3.52, "N2": 2.80, "N3": 1.60, "N4": 3.52, "P1": 4.64, "P2": 4.64, "P3": 4.64, "NA": 2.96}
 
 
 @pytest.mark.parametrize("device", sorted(BOUNDS))
@@ -124,17 +124,17 @@ def test_inverter_at_its_largest_width_has_four_fingers_a_strip():
 
 
 def test_a_series_chain_is_drawn_and_netlisted_as_stacks():
-    cell_sizing = _cell("ANT_AND2_X1", NA=1.5, NB=0.8)
+    cell_sizing = _cell("ANT_AND2_X1", NA=1.4, NB=0.8)
     rows = {row[0]: row for row in topology.devices(cell_sizing)}
     assert {name for name in rows if name[:2] == "NA" or name[:2] == "NB"} == {"NA_1", "NB_1", "NA_2", "NB_2"}
     assert rows["NA_1"][3] == rows["NB_1"][1] != rows["NA_2"][3] == rows["NB_2"][1]
-    assert (rows["NA_1"][6], rows["NB_1"][6]) == (pytest.approx(0.75), pytest.approx(0.4))
+    assert (rows["NA_1"][6], rows["NB_1"][6]) == (pytest.approx(0.7), pytest.approx(0.4))
     drawn = _drawn(cell_sizing)
-    assert sorted(drawn[("nmos", "A")]) == pytest.approx([0.75, 0.75])
+    assert sorted(drawn[("nmos", "A")]) == pytest.approx([0.7, 0.7])
     assert sorted(drawn[("nmos", "B")]) == pytest.approx([0.4, 0.4])
 
 
-@pytest.mark.parametrize("widths", [dict(NA=1.5, NB=0.5), dict(NA=0.5, NB=1.5)])
+@pytest.mark.parametrize("widths", [dict(NA=1.4, NB=0.5), dict(NA=0.5, NB=1.4)])
 def test_a_chain_takes_the_count_of_its_widest_device_in_either_order(widths):
     split = Plan(Rules(), Template()).fingers(_cell("ANT_AND2_X1", **widths))
     assert (split["NA"].count, split["NB"].count) == (2, 2)
@@ -143,7 +143,7 @@ def test_a_chain_takes_the_count_of_its_widest_device_in_either_order(widths):
 
 def test_a_chain_finger_under_act_a_is_refused_naming_the_device():
     with pytest.raises(LayoutError, match=r"NB is 0\.560 um wide in 4 fingers of 0\.140 um, under .*Act_a"):
-        draw.build(_cell("ANT_AND2_X1", NA=3.0))
+        draw.build(_cell("ANT_AND2_X1", NA=2.96))
 
 
 def test_the_specified_command_line_writes_both_widths(usher, tmp_path):

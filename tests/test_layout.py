@@ -78,7 +78,7 @@ def test_lef_pins_and_size():
     cell_sizing = sizing.load_cell("ANT_BUF_X1", SEED)
     layout, top = pcells.produce(cell_sizing)
     text = lef.abstract(layout, top, cell_sizing, "test")
-    assert "SIZE 4.32 BY 3.36 ;" in text
+    assert "SIZE 3.84 BY 3.36 ;" in text
     for port in ("CLK", "A", "Y", "VDD", "VSS"):
         assert f"  PIN {port}\n" in text
     assert "  OBS\n" in text

@@ -87,7 +87,7 @@ def test_clipped_at_bound():
 def test_chain_stays_drawable():
     """NA at four fingers takes NB to four fingers, so NB may not shrink under 4 x Act_a."""
     base = sizing.load_cell("ANT_AND2_X1", CELLS)
-    widths = dict(size.drawn(base, base.widths), NA=3.0, NB=0.6)
+    widths = dict(size.drawn(base, base.widths), NA=2.96, NB=0.6)
     assert size.propose(base, widths, "NB", 0.5) is None
     assert size.drawn(base, dict(widths, NB=0.595)) is None
 

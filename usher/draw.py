@@ -1,12 +1,15 @@
 """Floor plans of the usher cells: AntGate, Inverter and Tap on the row template.
 
 The AntGate is a P strip over an N strip, each a chain of finger groups. From the left the P strip
-holds P2, P3 and P1, and the N strip N4, N2 and N1, then after a break the section of N3 and the
-N-block in the order of its Euler walk. Columns of one net are joined on horizontal Metal1 lines:
-N4's Y and every foot on the outer line above VSS, N1's extra VSS and the section's dyn on the
-inner line, fb on the line above the N strip, and Y, fb and dyn in turn on the line along the
-bottom of the P strip. Every dyn gate (P2, P3, N2) sits left of the dyn pad and every CLK gate of
-P1 and N1 right of it, so that the dyn and CLK poly bridges in the channel never cross."""
+holds P2, P3 and P1, and the N strip N4, N2, N1 and N3, then after a break the N-block in the order
+of its Euler walk. N1 and N4 take CLK from a poly bar under the N strip, which rises to the CLK
+bridge in the break before the N-block, so N1 and N3 stay close to N2. fb then runs from N4 and N2
+along a short line to N3's pad, which sits under the channel's poly bridges, and up to P3 above
+them. Columns of one net are joined on horizontal Metal1 lines: N4's Y and every foot on the outer
+line above VSS, N1's extra VSS and the dyn of N3 and the N-block on the inner line, fb on the line
+above the N strip, and Y, fb and dyn in turn on the line along the bottom of the P strip. Every dyn
+gate (P2, P3, N2) sits left of the dyn pad and the CLK gates of P1 and the CLK riser right of it,
+so that the dyn and CLK poly bridges in the channel never cross."""
 
 import itertools
 
@@ -17,10 +20,12 @@ from .strip import (Gate, Strip, bridge, column_metal, contact_clear, draw_strip
 
 
 class AntFloor:
-    """One floor plan of an AntGate; p2_start is the net of P2's leftmost column."""
+    """One floor plan of an AntGate; p2_start is the net of P2's leftmost column, and room moves
+    the N-block that far right of the CLK riser, for a CLK pin that finds no Metal2 track."""
 
-    def __init__(self, plan, sizing, split, p2_start):
+    def __init__(self, plan, sizing, split, p2_start, room=0):
         self.plan, self.rules, self.sizing, self.split = plan, plan.rules, sizing, split
+        self.room = room
         self.device_plan()
         self.build_strips(p2_start)
         self.contacts()
@@ -33,10 +38,11 @@ class AntFloor:
         for device in ("N1", "N4"):
             self.span[device] = (plan.n1_bottom, plan.n1_bottom + split[device].finger)
         self.span["N2"] = (plan.stack_bottom, plan.stack_bottom + split["N2"].finger)
+        self.span["N3"] = (plan.n3_top - split["N3"].finger, plan.n3_top)
         for device in ("P1", "P2", "P3"):
             self.span[device] = (plan.p_bottom, plan.p_bottom + split[device].finger)
         for device in split:
-            if device == "N3" or device not in self.span:
+            if device not in self.span:
                 self.span[device] = (plan.section_top - split[device].finger, plan.section_top)
 
     def fingers(self, strip, device, net, nets):
@@ -58,21 +64,27 @@ class AntFloor:
         n2_start = "VSS" if split["N2"].count % 2 == 0 else "fb"
         self.n2 = self.fingers(n, "N2", "dyn", (n2_start, "fb" if n2_start == "VSS" else "VSS"))
         self.n1 = self.fingers(n, "N1", "CLK", ("VSS", "foot"))
+        # N3 shares N1's last foot column where there is one, its gate far enough out for the pad
+        shared = n.runs[-1][-1].net == "foot"
+        self.n3 = self.fingers(n, "N3", "fb", ("foot", "dyn"))
+        if shared:
+            self.n3[0].lead = self.plan.n3_lead
+        self.n3_run = n.runs[-1]
         self.section = n.walk(self.walk(), self.section_gate)
 
     def walk(self):
         tree = nblock.parse(self.sizing.function)
-        branches = [nblock.Leaf("fb")] * self.split["N3"].count
+        branches = []
         for part in nblock.parts(tree):
             branches += [part] * self.split[f"N{nblock.leaves(part)[0]}"].count
         counter = itertools.count(1)
-        path = nblock.euler_path(nblock.repeated(branches), "dyn", "foot", lambda: f"s{next(counter)}", from_top=False)
+        path = nblock.euler_path(nblock.repeated(branches), "dyn", "foot", lambda: f"s{next(counter)}")
         if path is None:
             raise LayoutError(f"{self.sizing.cell}: the N-block {self.sizing.function!r} has no unbroken diffusion walk")
         return path
 
     def section_gate(self, pin):
-        device = "N3" if pin == "fb" else f"N{pin}"
+        device = f"N{pin}"
         return Gate(device, pin, *self.span[device])
 
     # contacts: each column's rows, and where its Metal1 runs
@@ -124,10 +136,11 @@ class AntFloor:
         self.place_strips(None)
         x_dyn = max(gate.x for gate in self.p3 + self.n2)
         clock = x_dyn + 2 * plan.step
-        self.place_strips(lambda gate: clock if gate.device in ("P1", "N1") else 0)
+        self.place_strips(lambda gate: clock if gate.device == "P1" else 0)
         self.dyn_pad = x_dyn + plan.pad_offset
         self.clk_pad = clock + plan.pad_offset
-        self.place_section()
+        self.clk_riser = max(clock, self.n3_run[-1].x + plan.riser_reach)
+        self.place_section(self.clk_riser + plan.riser_reach + self.room)
 
         columns = self.p.columns() + self.n.columns()
         self.left = min(column.x for column in columns) - plan.column
@@ -142,22 +155,20 @@ class AntFloor:
         x = self.y_column.x
         for run in self.n.runs[:-1]:
             x = next_run(plan, place_run(plan, run, x, least))
-        self.n_end = x
 
-    def place_section(self):
-        """The section follows N1 across a break, with N3's fb pad clear of the CLK bridge and every
-        input's poly clear of P1's diffusion."""
+    def place_section(self, least):
+        """The N-block starts at least, with every input's poly clear of P1's diffusion and a pin
+        pad off the gate's centre clear of P1's last column."""
         plan, r = self.plan, self.rules
-        last_clock = max(gate.x for gate in self.p1 + self.n1)
-        n3_least = last_clock + r.Gat_a // 2 + r.Gat_b + plan.pad_offset + r.Cnt_a // 2 + r.Cnt_d
-        input_least = self.p.end().x + plan.column + r.Gat_d + r.Gat_a // 2
-        place_run(plan, self.section, self.n_end)
+        m = r.Cnt_a // 2
+        input_least = self.p.end().x + max(plan.column + r.Gat_d + r.Gat_a // 2,
+                                           2 * m + r.M1_b + r.M1_c1 - plan.pad_offset)
+        place_run(plan, self.section, least)
         lack = 0
         for gate in self.section[1::2]:
-            least = n3_least if gate.device == "N3" else input_least
-            lack = max(lack, least - gate.x)
+            lack = max(lack, input_least - gate.x)
         if lack > 0:
-            place_run(plan, self.section, self.n_end + -(-lack // r.grid) * r.grid)
+            place_run(plan, self.section, least + -(-lack // r.grid) * r.grid)
 
     # drawing
     def draw(self, offset, sites):
@@ -181,6 +192,7 @@ class AntFloor:
         shift(self.n, dx)
         self.dyn_pad += dx
         self.clk_pad += dx
+        self.clk_riser += dx
 
     def draw_poly(self):
         plan, r, d = self.plan, self.rules, self.d
@@ -189,12 +201,14 @@ class AntFloor:
         for gate in self.n2:
             gate_poly(d, gate, gate.low - r.Gat_c, plan.bridge_dyn[1])
         for gate in self.n1:
-            gate_poly(d, gate, plan.bridge[0], plan.clk_bridge[1])
+            gate_poly(d, gate, plan.bridge[0], gate.high + r.Gat_c)
         for gate in self.p2 + self.p3:
             gate_poly(d, gate, plan.bridge_dyn[0], gate.high + r.Gat_c)
         for gate in self.p1:
             gate_poly(d, gate, plan.clk_bridge[0], gate.high + r.Gat_c)
-        bridge(d, self.n4 + self.n1, plan.bridge, "CLK")
+        bridge(d, self.n4 + self.n1, plan.bridge, "CLK", right=self.clk_riser)
+        d.add("poly", self.clk_riser - r.Gat_a // 2, plan.bridge[0], self.clk_riser + r.Gat_a // 2,
+              plan.clk_bridge[1], "CLK")
         bridge(d, self.p2 + self.p3 + self.n2, plan.bridge_dyn, "dyn", right=self.dyn_pad)
         draw_poly_contact(d, self.dyn_pad, plan.pad_contact, "dyn")
         # a P gate just short of the dyn pad would leave a notch above the bridge; poly fills it
@@ -203,18 +217,20 @@ class AntFloor:
         near = [gate.x for gate in self.p2 + self.p3 if 0 < pad_left - gate.x - half < r.Gat_b]
         if near:
             d.add("poly", min(near) - half, plan.poly_pad[0], pad_left, plan.poly_pad[1], "dyn")
-        bridge(d, self.p1 + self.n1, plan.clk_bridge, "CLK")
+        ends = [gate.x for gate in self.p1] + [self.clk_riser, self.clk_pad]
+        d.add("poly", min(ends) - half, plan.clk_bridge[0], max(ends) + half, plan.clk_bridge[1], "CLK")
         draw_poly_contact(d, self.clk_pad, plan.pad_contact, "CLK")
 
-        # N3's gates meet on a bar through the fb pad
-        n3 = [gate for gate in self.section[1::2] if gate.device == "N3"]
-        self.fb_pad = n3[0].x - plan.pad_offset
+        # N3's pad ends flush with its first gate, over the foot column, which keeps the dyn
+        # column beyond the gate out of its reach; more gates meet on a bar along the pad's top
+        first = self.n3[0]
+        self.fb_pad = first.x + half - r.Cnt_d - r.Cnt_a // 2
         pad_top = plan.fb_contact + r.Cnt_a + r.Cnt_d
-        for gate in n3:
+        for gate in self.n3:
             gate_poly(d, gate, gate.low - r.Gat_c, pad_top)
         draw_poly_contact(d, self.fb_pad, plan.fb_contact, "fb")
-        if len(n3) > 1:
-            bridge(d, n3, (plan.fb_contact - r.Cnt_d, plan.fb_contact - r.Cnt_d + r.Gat_a), "fb")
+        if len(self.n3) > 1:
+            bridge(d, self.n3, (pad_top - r.Gat_a, pad_top), "fb")
 
     def draw_metal(self):
         plan, r, d = self.plan, self.rules, self.d
@@ -224,15 +240,16 @@ class AntFloor:
 
         # fb: N line to the N3 pad, and up to the P line at P3's first fb column
         n_fb = self.n.columns("fb")
-        d.add("m1", n_fb[0].x - m, plan.fb_line[0], self.fb_pad + m, plan.fb_line[1], "fb")
-        d.add("m1", self.fb_pad - m, plan.fb_contact - r.M1_c1, self.fb_pad + m,
-              plan.fb_contact + r.Cnt_a + r.M1_c1, "fb")
         p_fb = self.p.columns("fb")
+        left = min(n_fb[0].x, p_fb[0].x)
+        right = max(self.fb_pad + m + r.M1_c1, p_fb[0].x + m)
+        d.add("m1", left - m, plan.fb_line[0], right, plan.fb_line[1], "fb")
         d.add("m1", p_fb[0].x - m, plan.fb_line[0], p_fb[0].x + m, plan.p_line[0], "fb")
 
-        # dyn: the pad and the section's first dyn column rise to the P line
+        # dyn: the pad and the N-block's first dyn column rise to the P line
         d.add("m1", self.dyn_pad - m, plan.pad_contact - r.M1_c1, self.dyn_pad + m, plan.p_line[1], "dyn")
         section_dyn = [column for column in self.section[::2] if column.net == "dyn"]
+        n3_dyn = [column for column in self.n3_run[::2] if column.net == "dyn" and column not in section_dyn]
         riser = section_dyn[0]
         d.add("m1", riser.x - m, plan.inner_line[1], riser.x + m, plan.p_line[1], "dyn")
 
@@ -241,7 +258,7 @@ class AntFloor:
         if len(self.n1_vss) > 1:
             line(d, "VSS", [column.x for column in self.n1_vss], plan.inner_line)
         line(d, "foot", [column.x for column in self.n.columns("foot")], plan.outer_line)
-        line(d, "dyn", [column.x for column in section_dyn], plan.inner_line)
+        line(d, "dyn", [column.x for column in n3_dyn + section_dyn], plan.inner_line)
         line(d, "Y", [column.x for column in self.p.columns("Y")], plan.p_line)
         line(d, "fb", [column.x for column in p_fb], plan.p_line)
         p_dyn = [column.x for column in self.p.columns("dyn")]
@@ -256,8 +273,7 @@ class AntFloor:
             raise LayoutError(f"{self.sizing.cell}: no Metal2 track reaches the CLK pin")
         inputs = {}
         for gate in self.section[1::2]:
-            if gate.device != "N3":
-                inputs.setdefault(gate.net, []).append(gate)
+            inputs.setdefault(gate.net, []).append(gate)
         for net, gates in inputs.items():
             place_input(d, plan, self.sizing, net, gates, self.section[::2])
 
@@ -314,8 +330,12 @@ def ant_gate(sizing, rules=None):
     plan = Plan(rules or Rules(), Template())
     split = plan.fingers(sizing)
     tries = []
-    for index, start in enumerate(("VDD", "Y")):
-        floor = AntFloor(plan, sizing, split, start)
+    rooms = [k * plan.template.site // 2 for k in range(4)]
+    # Y takes P2's outer columns, since its own capacitance holds Y up through the dip; an odd
+    # count gives Y as many columns from either end
+    starts = ("Y", "VDD") if split["P2"].count % 2 else ("Y",)
+    for index, (room, start) in enumerate(itertools.product(rooms, starts)):
+        floor = AntFloor(plan, sizing, split, start, room)
         for rank, (offset, sites) in enumerate(placements(plan, floor.left, floor.right, floor.y_column.x)):
             tries.append((sites, (index, rank), lambda floor=floor, offset=offset, sites=sites: floor.draw(offset, sites)))
     return first_drawn(tries)

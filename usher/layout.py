@@ -170,17 +170,20 @@ class Plan:
         self.n1_bottom = self.bridge[1] + r.Gat_d
         self.stack_bottom = self.bridge[1] + r.Gat_b + r.Gat_c                   # N2 and N4 endcaps clear the bridge
         self.foot_line = (t.rail // 2 + r.M1_e, t.rail // 2 + r.M1_e + r.M1_a)
-        self.section_top = self.foot_line[1] + r.M1_b + r.M1_c1 + r.Cnt_a + r.Cnt_c
-        self.fb_contact = self.section_top + r.Cnt_e
         self.pad_track = t.pin_tracks[2]
         self.pad_contact = self.pad_track - r.Cnt_a // 2
         self.via_pad = r.V1_a // 2 + r.V1_c                                      # half height of a pin pad
         self.via_reach = r.V1_a // 2 + r.V1_c1                                   # half width of a pin pad
         area = round(self.rules.kit.rule("M1_d") * 1e6)
         self.pad_length = -(-area // (2 * self.via_pad) // r.grid) * r.grid           # M1_d over the pad height
+        self.poly_pad = (self.pad_contact - r.Cnt_d, self.pad_contact + r.Cnt_a + r.Cnt_d)
+        # N3's fb pad sits under the channel's poly bridges, as high as Gat_b allows, so that it
+        # can stand anywhere along the N strip; the inner line and the section follow from it
+        self.fb_contact = self.poly_pad[0] - r.Gat_b - r.Cnt_d - r.Cnt_a
+        self.n3_top = self.fb_contact - r.Cnt_e
+        self.section_top = self.fb_contact - r.M1_b + r.Cnt_c
         if self.pad_track - self.via_pad < self.fb_contact + r.Cnt_a + r.M1_b:
             raise LayoutError("template: the pin track above the fb line is too low")
-        self.poly_pad = (self.pad_contact - r.Cnt_d, self.pad_contact + r.Cnt_a + r.Cnt_d)
         self.p_bottom = max(self.pad_contact + r.Cnt_a + r.Cnt_e, self.poly_pad[1] + r.Gat_d)
         self.well = self.p_bottom - r.NW_c
         self.n_top = self.well - r.NW_d
@@ -190,6 +193,14 @@ class Plan:
         self.step = r.Gat_a // 2 + r.Cnt_f + r.Cnt_a // 2                          # gate to contact, 255 nm
         self.wide_step = r.Gat_a // 2 + r.Gat_d + r.Cnt_c + r.Cnt_a // 2           # where the column outgrows the device
         self.column = r.Cnt_a // 2 + r.Cnt_c                                     # half width of a contact column
+        self.riser_reach = r.Gat_a // 2 + r.Gat_d + self.column                  # CLK riser to a column
+        # the pad ends flush with N3's first gate; from a column shared with N1, whose diffusion may
+        # stand taller than the pad's bottom and reaches Act_c past N1's gate, N3's gate keeps the
+        # pad Gat_d and its contact Cnt_e clear of that diffusion
+        pad_shift = r.Gat_a // 2 - r.Cnt_d - r.Cnt_a // 2
+        n1_reach = max(0, r.Gat_a // 2 + r.Act_c - self.step)
+        self.n3_lead = n1_reach + max(r.Gat_d + r.Cnt_a // 2 + r.Cnt_d - pad_shift,
+                                      r.Cnt_e + r.Cnt_a // 2 - pad_shift)
         self.foot_contact = self.foot_line[0] + r.M1_c1 + r.Cnt_a // 2
         # A poly contact sits beside its gate, off centre, so that the column wire on the far side keeps
         # M1_b and the gate beyond the near side keeps Gat_b; the offset is the middle of that window.
@@ -201,7 +212,7 @@ class Plan:
 
         # horizontal Metal1 lines that join the columns of one net along a strip
         self.outer_line = self.foot_line                                         # N4's Y, foot
-        self.inner_line = (self.section_top - r.Cnt_c - r.Cnt_a, self.section_top - r.Cnt_c)   # N1's VSS, N-block dyn
+        self.inner_line = (self.section_top - r.Cnt_c - r.Cnt_a, self.section_top - r.Cnt_c)   # N1's VSS, N3's and the N-block's dyn
         self.fb_line = (self.fb_contact, self.fb_contact + r.Cnt_a)
         self.p_line = self.dyn_line                                              # P2's Y, P3's fb, P1's dyn
         self.clk_bridge = self.bridge_dyn                                        # N1 and P1 gates meet here
@@ -220,9 +231,10 @@ class Plan:
         if pcell == "AntGate":
             p_room = self.p_top - self.p_bottom
             section = self.section_top - r.Gat_b // 2 - r.Gat_c
-            return {"N1": self.n_top - self.n1_bottom, "N2": self.n_top - self.stack_bottom,
-                    "N4": self.bridge_dyn[0] - r.Gat_b - r.Gat_c - self.n1_bottom,
-                    "P1": p_room, "P2": p_room, "P3": p_room, "N3": section, "block": section}
+            under_bridge = self.bridge_dyn[0] - r.Gat_b - r.Gat_c - self.n1_bottom
+            return {"N1": under_bridge, "N2": self.n_top - self.stack_bottom, "N4": under_bridge,
+                    "P1": p_room, "P2": p_room, "P3": p_room,
+                    "N3": self.n3_top - self.stack_bottom, "block": section}
         if pcell == "Inverter":
             return {"N": self.n_top - self.n1_bottom, "P": self.p_top - self.p_bottom}
         return {}

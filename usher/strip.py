@@ -15,6 +15,7 @@ class Gate:
     low: int
     high: int
     x: int = 0
+    lead: int = 0                   # least distance from the column before it
 
 
 @dataclass(eq=False)
@@ -119,7 +120,7 @@ def place_run(plan, run, x, least=None):
     run[0].x = x
     for index in range(1, len(run), 2):
         before, gate, after = run[index - 1], run[index], run[index + 1]
-        gate.x = before.x + gap(plan, before, gate)
+        gate.x = before.x + max(gap(plan, before, gate), gate.lead)
         if least:
             gate.x = max(gate.x, least(gate))
         after.x = gate.x + gap(plan, after, gate)

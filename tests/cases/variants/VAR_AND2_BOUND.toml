@@ -11,5 +11,5 @@ N4 = 0.56
 P1 = 1.12
 P2 = 1.12
 P3 = 0.34
-NA = 3
-NB = 3
+NA = 2.96
+NB = 2.96

@@ -6,7 +6,7 @@ function = "A - B"
 [widths]
 N1 = 2.145
 N2 = 1.573
-N3 = 2.742
+N3 = 1.6
 N4 = 0.371
 P1 = 3.036
 P2 = 2.584

@@ -4,7 +4,7 @@ pcell = "AntGate"
 function = "A // B"
 
 [widths]
-N1 = 3.96
+N1 = 3.52
 N2 = 0.56
 N3 = 0.17
 N4 = 0.56

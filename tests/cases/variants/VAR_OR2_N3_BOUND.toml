@@ -6,7 +6,7 @@ function = "A // B"
 [widths]
 N1 = 0.84
 N2 = 0.56
-N3 = 3
+N3 = 1.6
 N4 = 0.56
 P1 = 1.12
 P2 = 1.12

@@ -4,12 +4,12 @@ pcell = "AntGate"
 function = "A // B"
 
 [widths]
-N1 = 0.99
+N1 = 0.88
 N2 = 0.7
-N3 = 0.75
+N3 = 0.4
 N4 = 0.88
 P1 = 1.16
 P2 = 1.16
 P3 = 1.16
-NA = 0.75
-NB = 0.75
+NA = 0.74
+NB = 0.74

@@ -4,7 +4,7 @@ pcell = "AntGate"
 function = "A // B"
 
 [widths]
-N1 = 3.907
+N1 = 3.52
 N2 = 1.757
 N3 = 0.184
 N4 = 0.355
