@@ -576,3 +576,119 @@ the dyn rule, leakage from the DC point with a held Y, and clock energy only whe
 The reviewer accepted the Liberty groups on condition (H7) and the batched runs with two
 additions, both now in: a run that still fails after its retry stops the characterisation and
 names the cell, and the bisection never counts it as a pass or a fail.
+
+Review of the floor plan for the light load
+-------------------------------------------
+
+The new AntGate floor plan (N1 and N3 beside N2, CLK through a riser before the N-block, N3's
+contact under the channel bars, Y on P2's outer columns), the Nelder-Mead search and the guard
+band went to one fresh reviewer who had only the requirement, the plan and the new text of
+"Changes to the plan". The reviewer did not read the code. J1 was checked with the kit's DRC
+deck on small scratch layouts of the reviewer's own, J2 with a Nelder-Mead of the reviewer's
+own on 300 synthetic four-width bowls, and J4 and J9 with a pre-layout ANT_BUF_X1 in ngspice
+with lumped capacitors (dip 42.6 % of VDD at its baseline). The other cases are worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 8 30 30
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - J1
+     - N3's fb contact at 1.12 um breaks Cnt.e and Gat.d against N1's shared column and N3's dyn
+       column.
+     - The reviewer's layout with the contact flush with the gate's left edge, N3's gate
+       0.345 um from the shared column and N1 at 0.84 um: Cnt.e 0.13 um and Gat.d 0.06 um.
+     - high
+     - Already drawn otherwise. The drawn contact ends flush with the gate's right edge, away
+       from the dyn column, the 0.345 um lead covers N1's diffusion reaching Act_c past its
+       gate, and N3's fingers meet on a bar at 1.22 to 1.35 um, 0.21 um over the dyn columns'
+       active. The case of a lead taken from the column centre alone failed the kit's DRC while
+       the plan was drawn and set the lead.
+     - signoff's drc on the library and on the variants, with four new ones: N1 at its room on
+       a shared column, N1 in three fingers, N3 in two and in three fingers.
+   * - J2
+     - Clipping every point to the width bounds lets Nelder-Mead stop on a bound.
+     - 300 bowls with the optimum inside: clipped and kept, 182 starts end more than 10 % off
+       (157 on a bound); rejected without a simulation, 12.
+     - high
+     - Adopted. A point past a bound is not drawn and ranks below every evaluated candidate by
+       its distance outside.
+     - ``tests/test_simplex.py``: INV_X1 from P at its bound reaches an optimum 30 % inside it
+       within 5 %.
+   * - J3
+     - The judge does not hold max_capacitance to the loads each cell drives in the adder.
+     - ANT_AND2_X1 at ss had max_capacitance 2.49 fF, under its own A pin (3.06 fF).
+     - high
+     - Not adopted in the loop. The judge's 5 fF end-of-evaluation check holds some drive, and
+       the adder's loads are not known before the block exists. max_capacitance at ss is set
+       beside the pins each cell drives in the plan's adder in the README, and the row
+       ``plan:case:X1_drive`` stays open.
+     - The Liberty's max_capacitance; the block's own check when it exists.
+   * - J4
+     - The guard band is not well defined: reference, direction and sizing dependence.
+     - Pre-layout dip 42.57 % at 0.1 ps, 41.99 % at 5 ps; the error is one-sided.
+     - medium
+     - Adopted in part. The guard is the measured one-sided error of the bench's steps against
+       0.005 of the step (0.01 at 300 and 1000 ps), per section, taken off the limit. It is
+       fixed in the source and stated in "Changes to the plan". The chosen cells are run again
+       at a finer step. Solver tolerances were not varied.
+     - ``tests/test_judge.py`` (each section's guard, just inside and just past); the fine-step
+       runs of the chosen cells in the README.
+   * - J5
+     - The CLK contact's place is not stated, and the N-block's dyn riser may crowd it.
+     - By hand: a contact on the riser above 1.15 um is 0.125 um from the dyn column's Metal1.
+     - medium
+     - Already drawn otherwise. The CLK contact stays on the channel CLK bar at 0.61 um right of
+       the last dyn gate, and the N-block moves right by up to three half sites when the CLK
+       pin finds no Metal2 track.
+     - signoff's drc; VAR_BUF_LONG_P needs the shift.
+   * - J6
+     - A cache shared by parallel starts makes counts depend on timing.
+     - By hand.
+     - medium
+     - Already so. Each start has its own cache, and the limit is per start.
+     - ``tests/test_simplex.py`` (one and two workers give the same records).
+   * - J7
+     - N2 starts at 0.58 um for the CLK bar, so the shared fb column is taller than N2.
+     - By hand: the column grows from 0.28 to about 0.53 um at N2 = N4 = 0.28 um, about 0.1 fF
+       more on fb.
+     - medium
+     - Not adopted now. Top-aligning N4 and N2 needs N4's Y column off the outer line. Listed
+       as the next lever on fb.
+     - ``usher nodes`` gives the junction part of fb.
+   * - J8
+     - fb still crosses dyn and CLK.
+     - Over N2's dyn gates, N1's CLK gates and the channel dyn bar, about 0.02 um2 each.
+     - low
+     - Stated in "Changes to the plan", with fb's coupling to dyn and CLK measured there.
+     - The extracted netlists.
+   * - J9
+     - The Y column choice changes the width and Y's capacitance in steps with P2's count.
+     - Pre-layout: 0.3 fF more on Y takes the dip from 42.6 to 39.1 %, 0.86 fF less on fb to
+       39.8 %.
+     - low
+     - Stated. The area objective sees the width.
+     - The loop's records.
+   * - J10
+     - The load at which spread is ranked is not stated.
+     - By hand.
+     - low
+     - Stated: 5 fF, the load of the signoff rows.
+     - ``tests/test_size.py``.
+   * - J11
+     - The text given for review was cut off in two places.
+     - By hand.
+     - low
+     - The excerpt, not the document, was cut.
+     - None needed.
+   * - J12
+     - The CLK poly path is longer.
+     - About 28 squares of poly to N4, RC well under 1 ps; 0.05 to 0.1 fF more on CLK.
+     - low
+     - Stated. CLK's pin capacitance before and after is in the README.
+     - The Liberty.

@@ -227,10 +227,16 @@ Benches
   Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6).
 - Every deck of the benches, the energy deck too, uses ``reltol=1e-4 trtol=1`` and a largest step
   of 100 ps (edges, energy) or 500 ps (slow wave). A 1 ns step through the slow wave gave a wrong
-  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. Against a run at a
-  tenth of the step (ANT_OR2_X1, ss), these settings put dips within 0.8 % of VDD and delays
-  within 0.8 ps at the 10, 30 and 100 ps edges, and within 2.9 % and 4 ps at 300 and 1000 ps,
-  where a delay is 150 to 350 ps.
+  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. ``usher bench edges
+  --step-scale S`` scales both steps of every deck. Against runs at 0.005 of the step (0.01 at the
+  300 and 1000 ps edges, where the whole fast deck at 0.005 stops on a time step too small), on
+  ANT_BUF_X1 at tt and ANT_OR2_X1 at ss as committed before the second sizing, the bench reads
+  every dip shallow: by up to 1.1 % of VDD at the 1 ns periods, 1.8 % at 300 ps, 2.4 % at 1000 ps
+  and 2.8 % in the slow wave, all at 1 fF. Sags and end errors move by 0.15 % at most, and delays
+  by 0.8 ps at the 1 ns periods, 1.4 ps at 300 ps and 4 ps at 1000 ps and in the slow wave. A run
+  at a tenth of the step is no reference, because its dips are off by up to 1.8 % as well.
+  ANT_BUF_X1 as sized before dipped 50.9 % at the finest step against its row's 50 %, and passed
+  the row only by the bench's error.
 - The energy bench (``usher bench energy NAME``) gives the energy per clock cycle at 5 fF, over
   eight cycles at 100 ps edges and 1 ns with CLK half low, after the warm-up. The states go stop,
   stop, pass, pass, so that each change of state comes twice (static cells: A toggles each
@@ -238,6 +244,16 @@ Benches
   delivers times VDD, which is what a CMOS driver would draw (G3). No row of the specification
   reads it, so ``signoff run`` leaves it out; ``signoff sim signoff/usher.toml energy_NAME
   --corner CORNER`` prints it, and the loop runs it itself.
+- ``usher nodes NAME ... --corner tt,ss`` gives each ANT cell's capacitance on fb and on Y in the
+  state just before CLK rises in a pass after a pass (fb at 0 V, Y at VDD): the wiring from the
+  extracted netlist, the junctions of the drain areas it gives, with the kit's JUNCAP2
+  parameters at that bias, the gate of N3, and the gate overlap and fringe of every device on the
+  net. It sets the charge-sharing estimate of the first dip at 1 fF, VDD (C_fb - C_Yfb) /
+  (C_fb + C_Y - 2 C_Yfb + 1 fF), beside the edge bench's own dip at 1 fF. The Y-fb wiring
+  capacitor is taken off both nodes because N4 shorts it. The estimate stays 3 to 11 % of VDD
+  under the bench, because N4 and N2 go on pulling Y down until dyn has fallen. On ANT_BUF_X1 at
+  tt the totals were within 11 % (fb) and 6 % (Y) of an AC measurement in ngspice, higher because
+  the overlap is taken at its full oxide value and N3's gate as W L Cox.
 - Every state of the N-block is run. The wide ORs will need a chosen subset (each input alone and
   all together) when they are built.
 
@@ -280,8 +296,27 @@ Sign-off
   ``signoff extract signoff/usher.toml NAME -D build=RUN``, which is why the configuration takes
   its layout and schematic paths from ``$build``. It simulates with the locked corners' models,
   temperature and supply.
+- The search is Nelder-Mead in log width from fixed starts (``usher size NAME --starts K --limit
+  N``). Start 1 is the cell's sizing file, start k scales each of its widths by a factor drawn
+  log-uniformly in [1/2, 2] by a generator seeded with the run's seed and k. Vertices are compared
+  by the loop's ranking alone, with coefficients 1, 2, 0.5 and 0.5, and the first simplex steps
+  each log width by 1.3. A point past a width bound is not drawn and ranks below every evaluated
+  candidate by its distance outside, because a clipped point would flatten the simplex onto the
+  bound (J2). Points inside are snapped and made drawable, and a start takes drawn widths that it
+  has run already from its own cache without counting them. Each start stops at N counted
+  evaluations, when every vertex is within 5 % of its best width by width, or when the simplex
+  repeats itself with no new evaluation. Starts run in parallel, one worker a start, and the
+  chosen candidate is the best over all starts, the earlier start on a tie. The pattern search
+  below stays as ``--method pattern``. The first four cells were sized with three starts of 70
+  evaluations (two of 30 for INV_X1), against the plan's 160 a cell, because an eight-width
+  simplex takes nine evaluations before its first step.
+- Every function figure must clear its limit by more than its section's guard, the bench's
+  measured step error rounded up to 0.5 % of VDD: 1.5 % at 10 ps edges, 1 % at 30 and 100 ps,
+  2 % at 300 ps, 2.5 % at 1000 ps and 3 % in the slow wave. The error is one-sided (the bench
+  reads dips shallow), so the guard is taken off the limit. The signoff rows are unchanged.
+- Spread is ranked at the bench load of 5 fF, where the signoff rows read it (J10).
 - Feasibility and the objectives are one search. A working candidate always ranks above one that
-  fails, and failing candidates rank by their least function margin. The first factor is 2, and
+  fails, and failing candidates rank by their least function margin. In the pattern search the first factor is 2, and
   halving it takes 2 to 1.5, 1.25, 1.125 and 1.0625, where the search stops. The factor starts
   again at 2 when the first working candidate is found (G2). Candidates are known by their drawn
   widths, so a clipped or rounded step that repeats one is not run again. The plan's rule that

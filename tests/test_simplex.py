@@ -97,24 +97,32 @@ def test_cached_repeat_is_not_counted():
     assert one.cached == 1
 
 
-def test_repeats_at_the_lower_bound_come_from_the_cache():
-    """Every device at Act_a on a landscape that wants them narrower: reflections clip back onto
-    candidates already run."""
+def test_repeats_near_the_lower_bound_come_from_the_cache():
+    """Near Act_a a 5 nm snap is a few per cent, so late contractions land on candidates already
+    run; those come from the cache and are not counted."""
     base = sizing.load_cell("ANT_OR2_X1", CELLS)
-    narrowest = size.drawn(base, {device: 0.15 for device in base.widths})
+    narrow = size.drawn(base, {device: 0.16 for device in base.widths})
     calls = []
-    spread = landscape(works, spread=lambda w: 30.0 + sum(math.log(v) for v in w.values()), calls=calls)
-    run = start(spread, widths=narrowest, limit=200).run()
+    spread = landscape(works, spread=lambda w: 30.0 + 50 * sum(math.log(v / 0.17) ** 2 for v in w.values()),
+                       calls=calls)
+    run = start(spread, widths=narrow, limit=200).run()
     assert run["cached"] > 0
     keys = [tuple(sorted(candidate.items())) for candidate in calls]
     assert len(keys) == len(set(keys)) == len(run["records"]) < 200
 
 
 def test_expands_along_a_slope():
+    """An expansion follows only a reflection that beat every vertex before it."""
     run = start(landscape(works, spread=lambda w: 30.0 - 5 * math.log(w["P2"])), limit=30).run()
-    best = min(run["records"], key=size.rank)
-    assert best.move == "expand"
-    assert best.widths["P2"] > 2 * run["records"][0].widths["P2"]
+    records = run["records"]
+    expansions = [k for k, record in enumerate(records) if record.move == "expand"]
+    assert expansions
+    for k in expansions:
+        reflected = records[k - 1]
+        assert reflected.move == "reflect"
+        assert size.rank(reflected) < min(size.rank(record) for record in records[:k - 1])
+    best = min(records, key=size.rank)
+    assert best.widths["P2"] > 1.7 * records[0].widths["P2"]
 
 
 RANKED = {
@@ -218,3 +226,20 @@ def test_pattern_search_still_selectable(tmp_path, monkeypatch):
     report = json.loads(record.read_text())
     assert report["method"] == "pattern" and report["evaluations"] == 20
     assert report["generator"].startswith("usher size ANT_BUF_X1 --method pattern --corners tt")
+
+
+def test_a_start_at_a_bound_finds_an_optimum_inside_it():
+    """Points past a bound are ranked without being drawn, so the simplex is not flattened onto
+    the bound: from P at its upper bound, the search ends near the optimum 30 % inside it."""
+    base = sizing.load_cell("INV_X1", CELLS)
+    most = size.bounds(base, "P")[1]
+    best_p, best_n = 0.7 * most, 0.74
+    widths = size.drawn(base, dict(base.widths, P=most))
+
+    def spread(w):
+        return 10.0 + 40 * (math.log(w["P"] / best_p) ** 2 + math.log(w["N"] / best_n) ** 2)
+
+    run = start(landscape(works, spread=spread), cell="INV_X1", widths=widths, limit=60).run()
+    best = min(run["records"], key=size.rank)
+    assert best.widths["P"] == pytest.approx(best_p, rel=0.05)
+    assert all(record.widths["P"] <= most for record in run["records"])

@@ -30,6 +30,9 @@ SIMPLEX_STEP = 1.3
 REFLECT, EXPAND, CONTRACT, SHRINK = 1.0, 2.0, 0.5, 0.5
 # a start ends once every vertex is within this factor of the best, width by width
 SIMPLEX_STOP = 1.05
+# points past a bound by more than this (log width) rank after every real failure, by distance
+OUTSIDE_TOLERANCE = 1e-6
+OUTSIDE_RANK = 10.0
 CONFIG = "signoff/usher.toml"
 LIMITS = "signoff/usher.limits.toml"
 
@@ -397,6 +400,7 @@ class SimplexStart:
         self.widths = widths
         self.base = sizing.load_cell(search.name, search.cells)
         self.devices = list(self.base.widths)
+        self.bounds = {device: bounds(self.base, device) for device in self.devices}
         self.cache = {}
         self.records = []
         self.cached = 0
@@ -406,7 +410,15 @@ class SimplexStart:
         return rank(vertex.record, self.search.objectives)
 
     def vertex(self, point, move):
-        """The drawn candidate nearest a point; evaluated unless its widths are in the cache."""
+        """The drawn candidate nearest a point; evaluated unless its widths are in the cache. A point
+        past a width bound is not drawn: it ranks below every evaluated one by how far out it lies,
+        since clipping it would flatten the simplex onto the bound."""
+        outside = sum(max(0.0, math.log(self.bounds[device][0]) - x, x - math.log(self.bounds[device][1]))
+                      for device, x in zip(self.devices, point))
+        if outside > OUTSIDE_TOLERANCE:
+            record = Record(0, self.iteration, {}, working=False, margin=-OUTSIDE_RANK - outside,
+                            error="past a width bound", start=self.k, move=move)
+            return Vertex(tuple(point), record)
         want = {device: math.exp(x) for device, x in zip(self.devices, point)}
         widths = drawable(self.base, want)
         refused = widths is None
@@ -444,7 +456,7 @@ class SimplexStart:
                 point = list(origin.point)
                 point[i] += math.log(factor)
                 vertex = self.vertex(tuple(point), "simplex")
-                if vertex.point != origin.point:
+                if vertex.point != origin.point and vertex.record.n:
                     break
             simplex.append(vertex)
         return simplex
