@@ -108,7 +108,7 @@ def test_repeats_near_the_lower_bound_come_from_the_cache():
     run = start(spread, widths=narrow, limit=200).run()
     assert run["cached"] > 0
     keys = [tuple(sorted(candidate.items())) for candidate in calls]
-    assert len(keys) == len(set(keys)) == len(run["records"]) < 200
+    assert len(keys) == len(set(keys)) == len(run["records"]) <= 200
 
 
 def test_expands_along_a_slope():
@@ -243,3 +243,15 @@ def test_a_start_at_a_bound_finds_an_optimum_inside_it():
     best = min(run["records"], key=size.rank)
     assert best.widths["P"] == pytest.approx(best_p, rel=0.05)
     assert all(record.widths["P"] <= most for record in run["records"])
+
+
+def test_a_shrunk_simplex_starts_again_from_the_best():
+    """On a sharp bowl the first simplex shrinks well before the limit; the start goes on from its
+    best candidate with a fresh simplex, and ends only when a restart runs nothing new."""
+    base = sizing.load_cell("INV_X1", CELLS)
+    bowl = landscape(works, spread=lambda w: 10.0 + 400 * (math.log(w["P"] / 1.3) ** 2
+                                                           + math.log(w["N"] / 0.6) ** 2))
+    run = start(bowl, cell="INV_X1", widths=size.drawn(base, base.widths), limit=200).run()
+    assert run["restarts"] >= 1
+    assert run["stopped_by"] in ("shrunk", "stalled")
+    assert len(run["records"]) < 200

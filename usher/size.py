@@ -446,10 +446,10 @@ class SimplexStart:
             raise _Stop("limit")
         return vertex
 
-    def first_simplex(self):
+    def first_simplex(self, widths):
         """The start and one vertex a device, its log width stepped by SIMPLEX_STEP (down instead
         where a bound keeps the step from moving it)."""
-        origin = self.vertex(tuple(math.log(self.widths[device]) for device in self.devices), "start")
+        origin = self.vertex(tuple(math.log(widths[device]) for device in self.devices), "start")
         simplex = [origin]
         for i in range(len(self.devices)):
             for factor in (SIMPLEX_STEP, 1 / SIMPLEX_STEP):
@@ -462,14 +462,23 @@ class SimplexStart:
         return simplex
 
     def run(self):
+        """A simplex that shrinks or stalls before the limit starts again, fresh, from the best
+        candidate so far, because a collapsed simplex has lost the directions it needs; a restart
+        that runs nothing new ends the start."""
+        reasons, origin = [], self.widths
         try:
-            simplex = self.first_simplex()
-            reason = self.iterate(simplex)
+            while True:
+                counted = len(self.records)
+                reasons.append(self.iterate(self.first_simplex(origin)))
+                if len(self.records) == counted:
+                    break
+                best = min(self.records, key=lambda record: rank(record, self.search.objectives))
+                origin = best.widths
         except _Stop as stop:
-            reason = str(stop)
+            reasons.append(str(stop))
         return {"start": self.k, "seed": start_seed(self.search.seed, self.k), "widths": self.widths,
                 "records": self.records, "cached": self.cached, "iterations": self.iteration,
-                "stopped_by": reason}
+                "restarts": len(reasons) - 1, "stopped_by": reasons[-1]}
 
     def iterate(self, simplex):
         seen, counted = set(), len(self.records)
