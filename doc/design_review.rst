@@ -617,7 +617,8 @@ with lumped capacitors (dip 42.6 % of VDD at its baseline). The other cases are 
        (157 on a bound); rejected without a simulation, 12.
      - high
      - Adopted. A point past a bound is not drawn and ranks below every evaluated candidate by
-       its distance outside.
+       its distance outside. A simplex that shrinks or stalls before the limit starts again from
+       its best candidate, as the reviewer also proposed.
      - ``tests/test_simplex.py``: INV_X1 from P at its bound reaches an optimum 30 % inside it
        within 5 %.
    * - J3

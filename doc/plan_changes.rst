@@ -52,8 +52,10 @@ Cells and layout
   a break. The contact ends flush with N3's first gate, away from N3's dyn column.
 
   The N strip starts under P2's first Y column, where Y joins the strips. fb joins the strips at
-  P3's first fb column and runs on the fb line to N3, so it crosses the channel once and passes
-  over N2's dyn gate and N1 only. dyn joins at the dyn poly contact and at the N-block's first
+  P3's first fb column and runs on the fb line to N3, so it crosses the channel once. It still
+  crosses N2's dyn gates, N1's CLK gates and the channel's dyn bar, and runs over N1's VSS line
+  where N1 has more than one VSS column: in the extracted cells as sized, fb couples 0.21 to
+  0.23 fF to dyn, 0.09 to 0.17 fF to CLK and 0.44 to 0.50 fF to VSS (J8). dyn joins at the dyn poly contact and at the N-block's first
   column, which rises to the P line. The N-block starts 0.285 um right of the CLK riser, and
   further right, up to three half sites, when the CLK pin finds no Metal2 track there. Rail
   columns reach their rail directly. N1's first VSS column reaches both the rail and the inner
@@ -61,7 +63,7 @@ Cells and layout
 
   Y's own capacitance is a floor plan choice. P2 starts on Y, so that Y takes P2's outer columns
   (an even finger count gives Y one column more than VDD). An odd count gives Y the same columns
-  from either end, and there the narrower cell is drawn. On the committed sizing at tt, 0.3 fF
+  from either end, and there the narrower cell is drawn. On the sizing before this plan, at tt, 0.3 fF
   more on Y lowered ANT_BUF_X1's dip at 1 fF by 4.1 % of VDD, while removing all of fb's wiring
   (0.86 fF) lowered it by 4.3 %, because the dip is mostly N4 and N2 pulling Y down until dyn has
   fallen, not charge sharing alone.
@@ -303,13 +305,16 @@ Sign-off
   each log width by 1.3. A point past a width bound is not drawn and ranks below every evaluated
   candidate by its distance outside, because a clipped point would flatten the simplex onto the
   bound (J2). Points inside are snapped and made drawable, and a start takes drawn widths that it
-  has run already from its own cache without counting them. Each start stops at N counted
-  evaluations, when every vertex is within 5 % of its best width by width, or when the simplex
-  repeats itself with no new evaluation. Starts run in parallel, one worker a start, and the
+  has run already from its own cache without counting them. A simplex that shrinks within 5 %
+  of its best vertex width by width, or repeats itself with no new evaluation, starts again fresh
+  from the start's best candidate. A start stops at N counted evaluations, or when a restart runs
+  nothing new. Starts run in parallel, one worker a start, and the
   chosen candidate is the best over all starts, the earlier start on a tie. The pattern search
-  below stays as ``--method pattern``. The first four cells were sized with three starts of 70
-  evaluations (two of 30 for INV_X1), against the plan's 160 a cell, because an eight-width
-  simplex takes nine evaluations before its first step.
+  below stays as ``--method pattern``. The first four cells were sized in two passes of three starts of
+  70 evaluations (two of 30 for INV_X1), the second from the first's choice and with restarts,
+  against the plan's 160 evaluations a cell, because an eight-width simplex takes nine
+  evaluations before its first step. The first pass's records are kept beside the second's as
+  ``runs/size/NAME.first.json``.
 - Every function figure must clear its limit by more than its section's guard, the bench's
   measured step error rounded up to 0.5 % of VDD: 1.5 % at 10 ps edges, 1 % at 30 and 100 ps,
   2 % at 300 ps, 2.5 % at 1000 ps and 3 % in the slow wave. The error is one-sided (the bench

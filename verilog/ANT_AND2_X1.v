@@ -14,16 +14,16 @@ module ANT_AND2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A & B)) = (0.10647, 0.122868);
-    (A => Y) = (0.0993005, 0.0993005);
-    (B => Y) = (0.112651, 0.112651);
-    $setup(negedge A, posedge CLK, 0.0651);
-    $hold(posedge CLK, negedge A, 0.13578);
-    $setup(posedge A, negedge CLK, 0.11066);
-    $hold(negedge CLK, posedge A, -0.05534);
-    $setup(negedge B, posedge CLK, 0.19531);
-    $hold(posedge CLK, negedge B, 0.14138);
-    $setup(posedge B, negedge CLK, 0.1251);
-    $hold(negedge CLK, posedge B, -0.06966);
+    (posedge CLK => (Y +: A & B)) = (0.113799, 0.118021);
+    (A => Y) = (0.102387, 0.102387);
+    (B => Y) = (0.116464, 0.116464);
+    $setup(negedge A, posedge CLK, 0.03385);
+    $hold(posedge CLK, negedge A, 0.13898);
+    $setup(posedge A, negedge CLK, 0.11904);
+    $hold(negedge CLK, posedge A, -0.0625);
+    $setup(negedge B, posedge CLK, 0.05404);
+    $hold(posedge CLK, negedge B, 0.14531);
+    $setup(posedge B, negedge CLK, 0.13367);
+    $hold(negedge CLK, posedge B, -0.07943);
   endspecify
 endmodule

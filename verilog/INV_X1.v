@@ -9,6 +9,6 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0577954, 0.057576);
+    (A => Y) = (0.0583432, 0.0569073);
   endspecify
 endmodule

@@ -9,14 +9,19 @@ every schematic from a netlister that reads only the cell's function and widths.
 
 | cell | function | PCell | size (um) |
 |---|---|---|---|
-| ANT_BUF_X1 | Y = A, evaluated while CLK is high | AntGate | 5.28 x 3.36 |
-| ANT_OR2_X1 | Y = A \| B | AntGate | 5.76 x 3.36 |
+| ANT_BUF_X1 | Y = A, evaluated while CLK is high | AntGate | 5.76 x 3.36 |
+| ANT_OR2_X1 | Y = A \| B | AntGate | 6.72 x 3.36 |
 | ANT_AND2_X1 | Y = A & B | AntGate | 9.60 x 3.36 |
 | INV_X1 | Y = !A | Inverter | 1.92 x 3.36 |
 | TAP | NWell and substrate ties | Tap | 0.96 x 3.36 |
 
 Sizes are those that `signoff run signoff/usher.toml` reports as CELL.area_um2. The widths in
 `cells/NAME.toml` are those that the sizing loop chose (below).
+
+In the AntGate the N strip holds N4, N2, N1 and N3, then the N-block after a break. N1 and N4
+take CLK from a poly bar under the N strip that rises to the channel in that break, so fb runs a
+short line from N4 and N2 to N3, and Y takes P2's outer columns. The floor plan and the reasons
+for it are in Changes to the plan (AntGate floor plan).
 
 A device wider than its room is drawn in fingers, at most four, and the netlister writes the
 drawn width. The rooms and the bounds they give are in Changes to the plan (Fingers), and a wider
@@ -41,38 +46,69 @@ two warm-up cycles. It prints `spread_pct` for each edge at 5 fF and, on ANT cel
 and `dip_pct` for every section and load. signoff runs it on the extracted netlist at tt and ss,
 where the spread, droop and dip rows judge it. The energy bench (`usher bench energy NAME`)
 gives the energy a clock cycle at 5 fF from VDD and the input drivers; `signoff sim
-signoff/usher.toml energy_NAME --corner tt` runs it. The states, windows and time steps are in
+signoff/usher.toml energy_NAME --corner tt` runs it. `--step-scale S` scales the time steps of
+either bench. At its own steps the edge bench reads a dip up to 1.1 % of VDD shallow at the 1 ns
+periods and up to 2.8 % in the slow wave. The states, windows, time steps and that error are in
 Changes to the plan (Benches).
 
-`usher size NAME --corners tt,ss --objective spread,energy,area --jobs 3` sizes one cell: every
+`usher size NAME --starts 3 --limit 70 --jobs 3` sizes one cell by Nelder-Mead in log width from
+fixed starts: the widths of `cells/NAME.toml` and two more drawn from them with fixed seeds. Every
 candidate is drawn and extracted in its own folder under `build/size/NAME`, both benches run at
-both corners, and the candidate must pass the function judge (Y within 10 % of its rail at the
-end of evaluation and while it floats, dyn not under 0.9 VDD while it floats high, a dip under
-50 %) before its spread, energy and area count. The search starts from the plan's seed and writes
-the chosen widths to `cells/NAME.toml` and every candidate to `runs/size/NAME.json`. The table is
-from those records of the committed sizing files, at tt and ss:
+tt and ss, and the candidate must pass the function judge before its spread, energy and area
+count. The judge asks Y to be within 10 % of its rail at the end of evaluation and while it
+floats, dyn not under 0.9 VDD while it floats high and a dip under 50 %, each by more than the
+bench's step error for that section (a guard of 1 to 3 % of VDD). The chosen widths go to
+`cells/NAME.toml` and every candidate to `runs/size/NAME.json`. The cells were sized in two
+passes, the first from the sizing of the earlier floor plan (its records are
+`runs/size/NAME.first.json`), the second from the first's choice. From those records, at tt and
+ss:
 
-| cell | seed: function | seed: spread, energy, area | chosen: spread, energy, area | evaluations, stop |
+| cell | start: function | start: spread, energy, area | chosen: spread, energy, area | nearest limit of the chosen | evaluations |
+|---|---|---|---|---|---|
+| ANT_BUF_X1 | works | 36.7 %, 21.1 fJ, 17.7 um2 | 27.5 %, 22.4 fJ, 19.4 um2 | dip 48.1 % at tt, 10 ps, 1 fF (guard 1.5) | 189 + 210 |
+| ANT_OR2_X1 | dyn sags 8.0 % at ss (guard 3) | | 30.8 %, 22.1 fJ, 22.6 um2 | dip 47.4 % at tt, 1000 ps, 1 fF (guard 2.5) | 210 + 210 |
+| ANT_AND2_X1 | dyn sags 9.5 % at ss (guard 2) | | 32.0 %, 35.0 fJ, 32.3 um2 | dip 47.0 % at tt, 1000 ps, 1 fF (guard 2.5) | 210 + 210 |
+| INV_X1 | works | 13.7 %, 15.4 fJ, 6.5 um2 | 9.2 %, 15.3 fJ, 6.5 um2 | | 45 + 47 |
+
+Spread is the worst over both corners and the five edges at 5 fF, energy the worse corner (tt).
+INV_X1 meets the 10 % of the specification. The ANT cells miss it at the 300 and 1000 ps clock
+edges (BUF 27.5 % and OR2 30.8 % at 1000 ps, AND2 32.0 % at 1000 ps, all at ss); at 10 to 100 ps
+edges their spreads are 20 to 25 % (BUF), 1 to 11 % (OR2) and 19 to 24 % (AND2). Each miss
+stands in `signoff/pending`. The fall is the slower arc, and every chosen ANT cell is held by
+its dip at 1 fF. Run again at a hundredth of the step, the chosen ANT_BUF_X1 dips 48.7 % (tt,
+10 ps, against 48.1 % at its own step) and its worst spread is 27.4 %, and INV_X1's worst spread
+is 9.4 % (against 9.2 %).
+
+`usher nodes NAME ... --corner tt,ss` sets each ANT cell's capacitance on fb and Y beside the
+charge-sharing estimate of the first dip and the bench's dip at 1 fF. In `runs/nodes`, at tt:
+
+| cell | layout, sizing | fb wiring, total (fF) | Y total (fF) | estimate, bench dip (%) |
 |---|---|---|---|---|
-| ANT_BUF_X1 | dips 82.2 % at 1 fF | 57.6 %, 17.3 fJ, 14.5 um2 | 31.8 %, 20.9 fJ, 17.7 um2 | 160, limit |
-| ANT_OR2_X1 | dips 84.7 % at 1 fF | 62.9 %, 18.8 fJ, 16.1 um2 | 41.9 %, 22.3 fJ, 19.4 um2 | 160, factor |
-| ANT_AND2_X1 | dips 96.2 % at 1 fF | 84.9 %, 18.5 fJ, 16.1 um2 | 47.5 %, 36.6 fJ, 32.3 um2 | 160, limit |
-| INV_X1 | works | 15.7 %, 14.9 fJ, 4.8 um2 | 13.7 %, 15.4 fJ, 6.5 um2 | 20, factor |
+| ANT_BUF_X1 | earlier floor plan, earlier sizing (`before.txt`) | 0.86, 2.48 | 2.03 | 44.8, 49.8 |
+| ANT_BUF_X1 | new floor plan, earlier sizing (`floorplan.txt`) | 0.64, 2.26 | 2.60 | 38.2, 43.0 |
+| ANT_OR2_X1 | earlier floor plan, earlier sizing | 1.08, 2.36 | 2.22 | 42.0, 50.0 |
+| ANT_OR2_X1 | new floor plan, earlier sizing | 0.99, 2.26 | 2.78 | 36.9, 43.0 |
+| ANT_AND2_X1 | earlier floor plan, earlier sizing | 1.41, 2.57 | 3.65 | 35.2, 43.4 |
+| ANT_AND2_X1 | new floor plan, earlier sizing | 0.95, 2.12 | 4.21 | 27.9, 38.4 |
+| ANT_BUF_X1 | new floor plan, committed sizing (`sized.txt`) | 1.02, 2.69 | 2.55 | 42.9, 48.1 |
+| ANT_OR2_X1 | new floor plan, committed sizing | 1.21, 2.94 | 2.72 | 43.7, 47.4 |
+| ANT_AND2_X1 | new floor plan, committed sizing | 0.95, 2.15 | 3.09 | 33.9, 47.7 |
 
-Spread is the worst over both corners and the five edges, energy the worse corner (tt). Every
-spread misses the 10 % of the specification and stands in `signoff/pending` with its corner and
-edge. The chosen ANT cells sit at the edge of the function judge at 1 fF (the dip of
-ANT_BUF_X1 and ANT_OR2_X1 at 49.8 and 50.0 %, the dyn sag of ANT_AND2_X1 at 9.3 %). Of the 36
-candidates that ANT_BUF_X1's search ran after its chosen one, 22 failed the judge.
+The earlier floor plan's figures were taken on the layouts of commit d798c99. At the same widths
+the new floor plan takes 9 to 32 % off fb's wiring and adds 0.2 to 0.6 fF to Y, and the bench's
+dip falls by 5 to 7 % of VDD. The search then spent that room on faster edges: it chose N1 in
+two fingers for ANT_BUF_X1 (0.89 um against a room of 0.88 um) and N4 and N1 in two for
+ANT_OR2_X1, which put N3 after a break and give fb its longer line again. The estimate stays 4 to
+14 % of VDD under the bench's dip, because N4 and N2 go on pulling Y down until dyn has fallen.
 
 `usher hold ANT_BUF_X1 ANT_OR2_X1 ANT_AND2_X1` is the hold run at ff, 1.32 V and 125 C, with 1 ns
 clock edges and 5 us floating phases, on the netlists that `signoff extract signoff/usher.toml
---to build/extracted` writes. Its records are in `runs/hold`. In
-the committed sizing, Y at 1 fF leaves its 10 % band during CLK's falling edge after a pass in
-all three cells, so no phase length keeps every node in its band and there is no lowest clock
-frequency to state. Y held low at 1 fF leaves its band after 13.5 ns (ANT_BUF_X1), 15.8 ns
-(ANT_OR2_X1) and 9.6 ns (ANT_AND2_X1). ff is not a signed-off corner, and it stays on the
-pending list.
+--to build/extracted` writes. Its records are in `runs/hold`. In the committed sizing, Y at 1 fF
+leaves its 10 % band during CLK's falling edge after a pass in all three cells, so no phase
+length keeps every node in its band and there is no lowest clock frequency to state. Y held low
+at 1 fF leaves its band after 15.6 ns (ANT_BUF_X1), 29.5 ns (ANT_OR2_X1) and 11.6 ns
+(ANT_AND2_X1), and dyn in ANT_OR2_X1 after 193 ns. ff is not a signed-off corner, and it stays
+on the pending list.
 
 ## Liberty and Verilog
 
@@ -106,23 +142,36 @@ edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.43 fF | 95.1, 103.1 ps at 3.07 fF | 491.7, 396.2 ps | 4.2 fF |
-| ANT_BUF_X1 | ss | 4.27 fF | 132.0, 131.5 ps at 2.07 fF | 489.8, 438.0 ps | 4.1 fF |
-| ANT_OR2_X1 | tt | 14.11 fF | 86.6, 93.3 ps at 3.76 fF | 494.9, 425.5 ps | 5.3 fF |
-| ANT_OR2_X1 | ss | 7.06 fF | 128.2, 117.6 ps at 2.66 fF | 492.2, 471.7 ps | 5.1 fF |
-| ANT_AND2_X1 | tt | 7.62 fF | 106.5, 122.9 ps at 2.76 fF | 498.4, 359.6 ps | 8.5 fF |
-| ANT_AND2_X1 | ss | 2.49 fF | 158.1, 161.3 ps at 1.58 fF | 472.0, 397.7 ps | 8.1 fF |
-| INV_X1 | tt | 23.49 fF | 57.8, 57.6 ps at 4.85 fF | | |
-| INV_X1 | ss | 12.40 fF | 69.3, 69.3 ps at 3.52 fF | | |
+| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 497.3, 386.7 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 489.9, 426.3 ps | 4.8 fF |
+| ANT_OR2_X1 | tt | 15.22 fF | 96.5, 92.8 ps at 3.90 fF | 496.1, 458.5 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 497.4, 511.2 ps | 5.5 fF |
+| ANT_AND2_X1 | tt | 8.09 fF | 113.8, 118.0 ps at 2.84 fF | 492.1, 357.4 ps | 8.1 fF |
+| ANT_AND2_X1 | ss | 3.03 fF | 168.6, 154.9 ps at 1.74 fF | 493.3, 397.0 ps | 7.7 fF |
+| INV_X1 | tt | 22.61 fF | 58.3, 56.9 ps at 4.75 fF | | |
+| INV_X1 | ss | 11.93 fF | 70.0, 68.5 ps at 3.45 fF | | |
 
-That run made 9,337 transients in 43 CPU-minutes (12 minutes with 8 jobs), over the plan's
-budget; the count by kind is printed at the end of each run. At ss, max_capacitance of
-ANT_AND2_X1 is less than one of its own A pins, and the low time of ANT_OR2_X1 and, at ss,
-ANT_BUF_X1 is over the loop's 400 ps. signoff's logic and liberty checks pass, and its arcs
-check passes 224 of 238 items. The 14 others are in `signoff/pending`: 13 setups that signoff
-finds larger than it needs, because it judges neither dyn nor the heavier load, and one clock
-energy.
+That run made 9,294 transients in 805 s with 8 jobs, over the plan's budget; the count by kind
+is printed at the end of each run (its CPU time was not taken). The CLK pin grew by 0.4 to
+0.8 fF from the sizing before, partly for the CLK bar and riser of the new floor plan.
+signoff's logic and liberty checks pass, and its arcs check passes 212 of 225 items. The 13
+others are in `signoff/pending`: 12 setups that signoff finds larger than it needs, because it
+judges neither dyn nor the heavier load, and one clock energy.
 
+Each ANT output of the plan's adder drives static inverters, ANT data pins and wire. Against the
+pins it must drive (pin capacitance at ss, without wire), max_capacitance at ss falls short for
+three of the four cells:
+
+| cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
+|---|---|---|---|---|
+| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.03 fF |
+| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.87 fF |
+| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.50 fF |
+| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.93 fF |
+
+The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
+The low time of ANT_OR2_X1 (458.5 ps at tt, 511.2 ps at ss) and of ANT_BUF_X1 at ss (426.3 ps)
+is over the loop's 400 ps.
 ## Use
 
 Set up once, then build the cells and views and run the sign-off:
