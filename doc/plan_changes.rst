@@ -54,19 +54,19 @@ Cells and layout
   The N strip starts under P2's first Y column, where Y joins the strips. fb joins the strips at
   P3's first fb column and runs on the fb line to N3, so it crosses the channel once. It still
   crosses N2's dyn gates, N1's CLK gates and the channel's dyn bar, and runs over N1's VSS line
-  where N1 has more than one VSS column: in the extracted cells as sized, fb couples 0.21 to
-  0.23 fF to dyn, 0.09 to 0.17 fF to CLK and 0.44 to 0.50 fF to VSS (J8). dyn joins at the dyn poly contact and at the N-block's first
-  column, which rises to the P line. The N-block starts 0.285 um right of the CLK riser, and
-  further right, up to three half sites, when the CLK pin finds no Metal2 track there. Rail
-  columns reach their rail directly. N1's first VSS column reaches both the rail and the inner
-  line, so the foot line never crosses a rail column.
+  where N1 has more than one VSS column: in the extracted cells as sized, fb couples 0.21 to 0.23
+  fF to dyn, 0.09 to 0.17 fF to CLK and 0.44 to 0.50 fF to VSS (J8). dyn joins at the dyn poly
+  contact and at the N-block's first column, which rises to the P line. The N-block starts 0.285
+  um right of the CLK riser, and further right, up to three half sites, when the CLK pin finds no
+  Metal2 track there. Rail columns reach their rail directly. N1's first VSS column reaches both
+  the rail and the inner line, so the foot line never crosses a rail column.
 
   Y's own capacitance is a floor plan choice. P2 starts on Y, so that Y takes P2's outer columns
   (an even finger count gives Y one column more than VDD). An odd count gives Y the same columns
-  from either end, and there the narrower cell is drawn. On the sizing before this plan, at tt, 0.3 fF
-  more on Y lowered ANT_BUF_X1's dip at 1 fF by 4.1 % of VDD, while removing all of fb's wiring
-  (0.86 fF) lowered it by 4.3 %, because the dip is mostly N4 and N2 pulling Y down until dyn has
-  fallen, not charge sharing alone.
+  from either end, and there the narrower cell is drawn. On the sizing before this plan, at tt,
+  0.3 fF more on Y lowered ANT_BUF_X1's dip at 1 fF by 4.1 % of VDD, while removing all of fb's
+  wiring (0.86 fF) lowered it by 4.3 %, because the dip is mostly N4 and N2 pulling Y down until
+  dyn has fallen, not charge sharing alone.
 
   Neighbouring finger groups share a column where their end nets agree and are split by a
   diffusion break (0.51 um) where they do not. P3 and N2 start on whichever net makes them end
