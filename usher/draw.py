@@ -249,7 +249,7 @@ class AntFloor:
         # dyn: the pad and the N-block's first dyn column rise to the P line
         d.add("m1", self.dyn_pad - m, plan.pad_contact - r.M1_c1, self.dyn_pad + m, plan.p_line[1], "dyn")
         section_dyn = [column for column in self.section[::2] if column.net == "dyn"]
-        n3_dyn = [column for column in self.n3_run[::2] if column.net == "dyn" and column not in section_dyn]
+        n3_dyn = [column for column in self.n3_run[::2] if column.net == "dyn"]
         riser = section_dyn[0]
         d.add("m1", riser.x - m, plan.inner_line[1], riser.x + m, plan.p_line[1], "dyn")
 
