@@ -693,3 +693,98 @@ with lumped capacitors (dip 42.6 % of VDD at its baseline). The other cases are 
      - low
      - Stated. CLK's pin capacitance before and after is in the README.
      - The Liberty.
+
+Review of the first routed block
+--------------------------------
+
+The block's part of "Changes to the plan" (cla1, the clock inverter, TAP fill and the odd-site
+shift, the default Via2, one SPEF, the STA's period) went to one fresh reviewer with the
+requirement and that text. The reviewer read ``flow/block.tcl``, ``flow/sta.tcl``, the kit's
+files, the Liberty and the cla1 outputs of an earlier run, and OpenSTA's latch code, but ran no
+flow. K6's Metal4 case and K5's couplings are read from that run's DEF and SPEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 8 30 30
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - K1
+     - Slew and capacitance violations do not fail the period, so the ss figures use the
+       Liberty tables past their last load.
+     - cla1 at ss: clkb_inv/Y 18.1 fF against 11.9 fF, p4_buf_CO/Y 7.2 fF against 3.87 fF,
+       p1_buf_C0/Y 5.0 fF against 3.87 fF.
+     - high
+     - Adopted in part. Each report's second line counts the violations and the row
+       ``plan:block:electrical`` holds them. They are not a gate of the period, because the X1
+       cells cannot drive the adder's loads at ss until stronger cells exist
+       (``plan:case:X1_drive``), and CLKB gets its own buffer with CLKBUF_X4.
+     - ``runs/block``; ``signoff/pending``
+   * - K2
+     - The overlap hold check uses an ideal CLK port, no uncertainty and no fast corner.
+     - Overlap hold margin 43 ps at tt and 97 ps at ss, at p4_buf_CO/A.
+     - high
+     - Not adopted yet. The CLK driver and tree come with CLKBUF_X4, and the fast corner with
+       ``plan:corner:ff``. No uncertainty figure is given by the specification.
+     - ``plan:block:clock_trees``, ``plan:corner:ff``
+   * - K3
+     - The output constraint has no hold side, so the next block's CLK stage is not checked
+       against a change of S or CO at CLKB's rise.
+     - ``set_output_delay 0`` against CLK's rise gives a hold check half a cycle before launch.
+     - medium
+     - Adopted. Outputs have a minimum delay of 0 against CLK's fall, where the reader closes.
+       The maximum stays at CLK's rise, so the reader's wire and inverter have no budget.
+     - ``flow/sta.tcl``
+   * - K4
+     - Inputs arrive at one fixed time and slew that need not match what the outputs allow.
+     - Inputs at 0.1 ns after CLK's fall for both minimum and maximum.
+     - medium
+     - Not adopted. cla1's inputs are its own primary inputs, and the block-to-block budget
+       comes with the hierarchical adder.
+     - ``plan:block:cla64``
+   * - K5
+     - Floating ANT outputs are not checked for coupled noise.
+     - cla1's SPEF: C0 to CLKB 0.27 fF of about 5 fF, roughly 60 mV at CLKB's rise.
+     - medium
+     - Not adopted yet. The row ``plan:block:noise`` holds it, and the longest period is the
+       hold time of the cells' own run (``runs/hold``), which the STA does not set.
+     - ``plan:block:noise``
+   * - K6
+     - The double-cut Via2 leaves the same island one layer up, Via4 on Via3 over Metal4.
+     - Metal4 island of about 0.06 um2 against 0.144 um2 if signals use Metal5.
+     - medium
+     - Adopted. Signals route on Metal2 to Metal4. The double cut's tall Metal3 pad crowds the
+       horizontal tracks, which cla8 will show.
+     - signoff's routed DRC
+   * - K7
+     - Antennas are checked nowhere, and the cell LEFs carry no antenna areas.
+     - Metal2 cumulative ratio 200 without a diode.
+     - medium
+     - Not adopted yet. Row ``plan:block:antenna``.
+     - ``plan:block:antenna``
+   * - K8
+     - One nominal SPEF serves both corners.
+     - Wire resistance some 35 to 40 % higher at 125 C.
+     - low
+     - Not adopted. The kit's OpenRCX file has one model. Row ``plan:block:rc_corners``.
+     - ``plan:block:rc_corners``
+   * - K9
+     - The fill argument cites NW.b, while untied NWell is the real reason, and the odd-site shift
+       depends on every cell being a whole number of site pairs.
+     - A future cell of odd width would leave a one-site gap.
+     - low
+     - Adopted. The flow stops on a master that is not a whole number of site pairs, and the
+       text gives both reasons.
+     - ``flow/block.tcl``; signoff's routed DRC and LVS
+   * - K10
+     - The report hides margins: setup slack is always zero, the edge table has no times and the
+       limiting check is not named.
+     - cla1's period is set by pulse width.
+     - low
+     - Adopted in part. The edge table gives each edge's time, and the first line names what fails
+       1 ps below the period. Setup slack stays as OpenSTA gives it.
+     - ``tests/test_flow.py``

@@ -286,6 +286,38 @@ Adder block
 - The block's STA checks hold_falling for both clock phases (S1).
 - The function bench reads S and CO together during the CLK-high phase that follows phase 4,
   with the next addition behind them (S2).
+- The first routed block is ``cla1`` from ``usher block cla --bits 1 --carries``, the carry
+  network alone with the propagate A + B from ANT_OR2_X1, which is right for carries and needs
+  only the first five cells. It has the 11 cells of C_1 = G_0 + P_0 C_0 and the clock inverter.
+  The full adder follows with ANT_XOR2_X1.
+- CLKB comes from one INV_X1 on CLK, and the CLK cells take the port directly. The trees of equal
+  depth come with CLKBUF_X4.
+- Until FILL cells exist the row gaps are filled with TAP cells. Every row cell is a whole number
+  of site pairs and the rows start on an even site, so after detailed placement the flow moves
+  each cell that sits on an odd site one site left into its gap. Every gap is then an even
+  number of sites, which two-site TAPs fill. The flow stops on a cell that is not a whole number
+  of site pairs. No gap may stay empty, because a cell between two gaps would have an NWell with
+  no tie, and because a cell's NWell reaches 0.205 um past its sides, so an empty gap of one or
+  two sites leaves two NWells closer than NW.b (0.62 um).
+- The core is sized for 55 % of its area in logic cells, about twice as wide as high, with one row
+  of margin at the top and bottom and four sites at the sides for the pins.
+- Signals route on Metal2 to Metal4, and the router's default Via2 is the kit's double-cut
+  Via2_DC1B. With the single Via2, the detailed router stacks a Via2 on a pin's Via1 and leaves
+  a Metal2 island of 0.06 um2, which the kit's DRC flags (M2.d, 0.144 um2). The double cut lands
+  on 0.147 um2. Via4 on Via3 would leave the same island on Metal4.
+- Parasitics come from OpenRCX with the kit's IHP_rcx_patterns.rules, one nominal SPEF for both
+  corners.
+- The block's STA (``flow/sta.tcl``) clocks CLK with a 50 % duty cycle, propagated through the
+  clock inverter, so the CLKB latches' hold check covers the CLK and CLKB overlap. Inputs change
+  0.1 ns after CLK falls with 0.1 ns slews. Outputs drive 5 fF, are required at the next rising
+  CLK edge and must not change before CLK falls. The shortest period is found by bisection to
+  1 ps. At that period setup, hold and pulse width slacks must not be negative and no ANT data
+  pin may borrow, and the period 1 ps shorter must fail. OpenSTA reads rising data as a latch
+  opened by the rising edge, so a rising arrival after that edge is borrowing, which the block
+  forbids. It reads falling data as a latch opened by the falling edge and closed by the rising
+  one, so its borrowing stays in the low phase and its setup_rising check falls at the rising
+  edge, as the cells need. The report lists the edges of each check, with their times, for one
+  pin on each clock, and counts slew and capacitance violations without failing on them.
 
 Sign-off
 --------

@@ -224,6 +224,7 @@ def main(argv=None):
     lib.add_argument("--verilog", default="build/verilog")
     commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")
     commands.add_parser("nodes", help="capacitance on fb and Y, and the charge-sharing dip (usher nodes -h)")
+    commands.add_parser("block", help="the adder block: netlist, phase check and bench (usher block -h)")
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["hold"]:
         from . import hold
@@ -231,6 +232,9 @@ def main(argv=None):
     if argv[:1] == ["nodes"]:
         from . import nodes
         return nodes.main(argv[1:])
+    if argv[:1] == ["block"]:
+        from . import block
+        return block.main(argv[1:])
     args = parser.parse_args(argv)
     try:
         return {"cell": cmd_cell, "bench": cmd_bench, "size": cmd_size,

@@ -172,12 +172,45 @@ three of the four cells:
 The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
 The low time of ANT_OR2_X1 (458.5 ps at tt, 511.2 ps at ss) and of ANT_BUF_X1 at ss (426.3 ps)
 is over the loop's 400 ps.
+## Adder block
+
+`usher block cla --bits N` writes the two-OR-plane PLA carry-lookahead adder as structural
+Verilog, in four phases on CLK and CLKB, with the transistor count beside the paper's equation
+(4). `--carries` builds the carry network alone with the propagate A + B from ANT_OR2_X1. That is
+what the first five cells can build, and at one bit it is C_1 = G_0 + P_0 C_0:
+
+| phase | clock | cells of cla1 |
+|---|---|---|
+| 1 | CLK | P_0 = A + B (ANT_OR2_X1), G_0 = A & B (ANT_AND2_X1), C_0 = CI captured (ANT_BUF_X1) |
+| 2 | CLKB | !(P_0 C_0) over INV_X1 of P_0 and C_0 (ANT_OR2_X1), G_0 retimed (ANT_BUF_X1) |
+| 3 | CLK | C_1 = G_0 + P_0 C_0 (ANT_OR2_X1 over G_0 and the inverted term) |
+| 4 | CLKB | CO = C_1 (ANT_BUF_X1) |
+
+`make block` generates `cla1`, runs the function bench (Icarus, every input, a new addition each
+cycle, against integer addition), places and routes it in OpenROAD (`flow/block.tcl`), merges the
+cells' GDS into `build/block/cla1.gds` with KLayout (`flow/merge.py`) and times it with OpenSTA
+at tt and ss (`flow/sta.tcl`). `signoff run` checks the routed block's DRC and LVS. The flow's
+choices are in Changes to the plan (Adder block).
+
+| figure (make block) | cla1 |
+|---|---|
+| die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
+| logic cells | 12 (183.9 um2, 55 % of the core), with 47 TAP cells as row ends and fill |
+| transistors | 68, against 67 from equation (4) at n = 1 |
+| shortest period, tt | 1.009 ns, set by CLK's minimum pulse width at the CLKB cells |
+| shortest period, ss | 1.023 ns, likewise, with three outputs over max_capacitance |
+
+The count, with each difference from equation (4), and the timing reports are in `runs/block`.
+The period is the shortest at which setup, hold and pulse width are met and no ANT input
+borrows, and 1 ps less fails.
+
 ## Use
 
 Set up once, then build the cells and views and run the sign-off:
 
     python3 -m pip install -e '.[test]'
     make lib
+    make block
     make signoff
 
 The tests run with `make test` (under a CPU-minute, ngspice included). `make variants` draws the width variants of
@@ -187,7 +220,7 @@ bound, two mixed cases and three inverters) into `build/variants`, and
 of the second plan review in `benches/review` (about half a CPU-minute). `usher cell NAME --w N1=0.9 P3=0.4 --out build` draws one cell with other
 widths and writes `build/gds/NAME.gds`, `build/cdl/NAME.cdl` and `build/lef/NAME.lef`.
 
-The project needs these tools on PATH: `signoff` (the project's sign-off), KLayout, Magic, Netgen
-and ngspice, with the ihp-sg13g2 kit under `$PDK_ROOT`. Only a `signoff run signoff/usher.toml`
+The project needs these tools on PATH: `signoff` (the project's sign-off), KLayout, Magic, Netgen,
+ngspice, OpenROAD and OpenSTA (`openroad`, `sta`) and Icarus Verilog (`iverilog`, `vvp`), with the ihp-sg13g2 kit under `$PDK_ROOT`. Only a `signoff run signoff/usher.toml`
 whose last line is SIGNOFF PASS is signed off. What is not met yet is listed with its reason in
 `signoff/pending`, which CI prints on every run.
