@@ -288,7 +288,7 @@ Adder block
   with the next addition behind them (S2).
 - The first routed block is ``cla1`` from ``usher block cla --bits 1 --carries``, the carry
   network alone with the propagate A + B from ANT_OR2_X1, which is right for carries and needs
-  only the first five cells. It has the 11 cells of C_1 = G_0 + P_0 C_0 and the clock inverter.
+  only the first five cells. It has the 10 cells of C_1 = G_0 + P_0 C_0 and the clock inverter.
   The full adder follows with ANT_XOR2_X1.
 - CLKB comes from one INV_X1 on CLK, and the CLK cells take the port directly. The trees of equal
   depth come with CLKBUF_X4.

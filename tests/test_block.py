@@ -7,7 +7,7 @@ import pytest
 from usher import block
 from usher.kit import Kit, KitError, default_kit
 
-from conftest import CASES, ROOT, run_usher
+from conftest import CASES, ROOT, copy_kit, run_usher
 
 CELLS = ROOT / "cells"
 CONFIG = ROOT / "signoff" / "usher.toml"
@@ -24,13 +24,8 @@ def cla1(tmp_path_factory):
 
 
 def _kit_with(tmp_path, **rules):
-    source = default_kit()
-    root = tmp_path / "kit"
-    for path in (source.tech_json, source.layer_properties):
-        target = root / path.relative_to(source.root)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, target)
-    tech = root / source.tech_json.relative_to(source.root)
+    root = copy_kit(tmp_path)
+    tech = root / default_kit().tech_json.relative_to(default_kit().root)
     data = json.loads(tech.read_text())
     data["techParams"].update(rules)
     tech.write_text(json.dumps(data))

@@ -1,9 +1,10 @@
 import json
-import shutil
 
 import pytest
 
 from usher.kit import Kit, KitError, default_kit
+
+from conftest import copy_kit
 
 
 def test_rules_match_the_kit_documentation():
@@ -36,18 +37,8 @@ def test_missing_kit_root_is_named(tmp_path):
         Kit(root=tmp_path / "absent")
 
 
-def _copy_kit(tmp_path):
-    source = default_kit()
-    root = tmp_path / "kit"
-    for path in (source.tech_json, source.layer_properties):
-        target = root / path.relative_to(source.root)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, target)
-    return root
-
-
 def test_a_rule_missing_from_the_kit_file_fails(tmp_path):
-    root = _copy_kit(tmp_path)
+    root = copy_kit(tmp_path)
     path = root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
     data = json.loads(path.read_text())
     del data["techParams"]["M1_b"]
@@ -57,7 +48,7 @@ def test_a_rule_missing_from_the_kit_file_fails(tmp_path):
 
 
 def test_a_garbled_rule_file_fails(tmp_path):
-    root = _copy_kit(tmp_path)
+    root = copy_kit(tmp_path)
     path = root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
     path.write_text("{ not json")
     with pytest.raises(KitError, match="techParams"):
@@ -65,7 +56,7 @@ def test_a_garbled_rule_file_fails(tmp_path):
 
 
 def test_a_garbled_rule_value_fails(tmp_path):
-    root = _copy_kit(tmp_path)
+    root = copy_kit(tmp_path)
     path = root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
     data = json.loads(path.read_text())
     data["techParams"]["Cnt_a"] = "wide"

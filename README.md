@@ -195,10 +195,10 @@ choices are in Changes to the plan (Adder block).
 | figure (make block) | cla1 |
 |---|---|
 | die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
-| logic cells | 12 (183.9 um2, 55 % of the core), with 47 TAP cells as row ends and fill |
+| logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
-| shortest period, tt | 1.009 ns, set by CLK's minimum pulse width at the CLKB cells |
-| shortest period, ss | 1.023 ns, likewise, with three outputs over max_capacitance |
+| shortest period, tt | 1.009 ns, set by the high pulse of the CLKB cells (min_pulse_width_high 0.497 ns), which the clock inverter shortens by 8 ps |
+| shortest period, ss | 1.023 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.511 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
 The period is the shortest at which setup, hold and pulse width are met and no ANT input
