@@ -20,9 +20,19 @@ link_design $design
 # floorplan
 set utilization 0.55
 set aspect 2.0
-# Die and core edges lie on both grids: 0.48 um sites in x, 0.42 um Metal1 tracks in y.
-set site_width 0.48
-set row_height 3.36
+# Die and core edges lie on both grids: sites in x, 0.42 um Metal1 tracks in y.
+set site_master ""
+foreach lib [[ord::get_db] getLibs] {
+    set found [$lib findSite $site]
+    if {$found ne "NULL"} {
+        set site_master $found
+    }
+}
+if {$site_master eq ""} {
+    error "no LEF defines site $site"
+}
+set site_width [ord::dbu_to_microns [$site_master getWidth]]
+set row_height [ord::dbu_to_microns [$site_master getHeight]]
 set cell_area 0
 foreach inst [[ord::get_db_block] getInsts] {
     set master [$inst getMaster]

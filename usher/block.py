@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -102,15 +101,6 @@ def cell_inputs(cell, cells="cells"):
     return function_of(cell, cells).inputs
 
 
-def library(config="signoff/usher.toml"):
-    """The library's cells and its tap cell."""
-    try:
-        data = tomllib.loads(Path(config).read_text())["library"]
-        return list(data["cells"]), data["tap"]
-    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as err:
-        raise BlockError(f"{config}: no [library] cells and tap ({err})") from None
-
-
 class Builder:
     def __init__(self, module):
         self.netlist = Netlist(module)
@@ -147,7 +137,7 @@ def cla(bits, carries=False, cells="cells", config="signoff/usher.toml"):
     if not 1 <= bits <= WIDEST_OR - 1:
         raise BlockError(f"--bits {bits}: C_n needs an OR of n + 1 inputs, "
                          f"so n runs from 1 to {WIDEST_OR - 1}")
-    library_cells, tap = library(config)
+    library_cells, tap = sizing.library(config)
     built = Builder(f"cla{bits}")
     ports = [("input", CLOCK, None), ("input", "A", bits), ("input", "B", bits), ("input", "CI", None),
              ("output", "CO", None)]
@@ -608,6 +598,15 @@ def testbench(bits, carries, module, command):
         format="%b" if carries else "%b %b", values="CO" if carries else "S, CO")
 
 
+def models_of(cells, models="verilog"):
+    """Each cell's Verilog model file, refusing a cell that has none."""
+    files = [Path(models) / f"{cell}.v" for cell in cells]
+    missing = [cell for cell, path in zip(cells, files) if not path.is_file()]
+    if missing:
+        raise BlockError(f"no Verilog model in {models} for {', '.join(missing)}")
+    return files
+
+
 def simulate(netlist_path, bits, carries, models="verilog", work="build/block/sim", command=None):
     """Run every addition at this width through the netlist in Icarus; returns the count checked."""
     for tool in ("iverilog", "vvp"):
@@ -620,9 +619,7 @@ def simulate(netlist_path, bits, carries, models="verilog", work="build/block/si
     if parsed.module != f"cla{bits}":
         raise BlockError(f"{netlist_path}: module {parsed.module}, expected cla{bits}")
     cells = sorted({instance.cell for instance in parsed.instances})
-    missing = [cell for cell in cells if not (Path(models) / f"{cell}.v").is_file()]
-    if missing:
-        raise BlockError(f"no Verilog model in {models} for {', '.join(missing)}")
+    model_files = models_of(cells, models)
 
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -631,7 +628,7 @@ def simulate(netlist_path, bits, carries, models="verilog", work="build/block/si
     command = command or f"usher block sim --bits {bits}" + (" --carries" if carries else "")
     bench.write_text(testbench(bits, carries, parsed.module, command))
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(program), str(bench), str(netlist_path),
-                               *(str(Path(models) / f"{cell}.v") for cell in cells)],
+                               *map(str, model_files)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise BlockError(f"iverilog failed:\n{compiled.stderr.strip()}")
@@ -676,11 +673,9 @@ def judge(output, bits, carries):
 
 def cmd_cla(args):
     from .cli import _write_all
-    library_cells, tap = library(args.config)
+    _, tap = sizing.library(args.config)
     netlist = cla(args.bits, args.carries, args.cells, args.config)
-    missing = [cell for cell in netlist.cells() if not (Path(args.verilog) / f"{cell}.v").is_file()]
-    if missing:
-        raise BlockError(f"no Verilog model in {args.verilog} for {', '.join(missing)}")
+    models_of(netlist.cells(), args.verilog)
     pitch, distance = tap_spacing(tap=tap, cells=args.cells)
 
     command = command_line(args.bits, args.carries)

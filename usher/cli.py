@@ -146,11 +146,7 @@ def cmd_size(args):
 
 
 def library_cells(config="signoff/usher.toml"):
-    import tomllib
-    try:
-        return tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as err:
-        raise ValueError(f"{config}: no [library] cells ({err})") from None
+    return sizing.library(config)[0]
 
 
 def cmd_lib(args):

@@ -86,6 +86,15 @@ def load_cell(name, folder="cells"):
     return load(Path(folder) / f"{name}.toml")
 
 
+def library(config="signoff/usher.toml"):
+    """The library's cells and its tap cell, as the signoff configuration lists them."""
+    try:
+        data = tomllib.loads(Path(config).read_text())["library"]
+        return list(data["cells"]), data["tap"]
+    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as err:
+        raise SizingError(f"{config}: no [library] cells and tap ({err})") from None
+
+
 def parse_overrides(items):
     overrides = {}
     for item in items or []:
