@@ -1,7 +1,7 @@
 PYTHON ?= python3
 USHER = $(PYTHON) -m usher.cli
 
-.PHONY: cells test signoff views clean review variants extract lib lib-views block
+.PHONY: cells test signoff views clean review variants extract lib lib-views block setups
 
 # the module form runs the usher of this tree, also in signoff's fault copies
 cells:
@@ -11,7 +11,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the library's cells as signoff/usher.toml lists them
-CELLS = $(shell $(PYTHON) -c "from usher.cli import library_cells; print(' '.join(library_cells()))")
+CELLS = $(shell $(PYTHON) -c "from usher.sizing import library; print(' '.join(library()[0]))")
 JOBS ?= $(shell nproc)
 
 extract: cells
@@ -19,6 +19,10 @@ extract: cells
 
 lib: extract
 	$(USHER) lib --corner tt,ss --jobs $(JOBS)
+
+# every setup of build/char at both loads and 30 % short, by the project's own definition
+setups:
+	$(USHER) setups --corner tt,ss
 
 lib-views:
 	cp build/lib/*.lib lib/

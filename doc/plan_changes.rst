@@ -156,18 +156,22 @@ Characterisation
   high, 300 ps edges), is within 10 % of its rail at CLK's falling 50 % point and stays there
   while it floats. min_pulse_width_high is Y's settling time from CLK's rising 50 % point at that
   load (H2). A static cell settles after a 1 ns input edge that stays.
-- Constraints are found by bisection to 1 ps on 3 by 3 grids, data slews 10, 100 and 1000 ps by
-  clock slews 10, 100 and 300 ps, hold_falling too (H1). The data edge's 50 % point is taken
-  against CLK's 50 % point, and the bisection finds the boundary between a side where the cell
-  works and one where it fails, whichever side that is.
+- Constraints are found to 1 ps on 3 by 3 grids, data slews 10, 100 and 1000 ps by clock slews
+  10, 100 and 300 ps, hold_falling too (H1). The data edge's 50 % point is taken against CLK's
+  50 % point. Each point is a search for the boundary between a side where the cell works and
+  one where it fails (below).
 
   - setup_rising: the latest fall, before or after CLK rises into a stop after a pass, for which
-    Y is within 10 % of 0 by the end of evaluation, its fall is pushed out by at most 10 %, and
-    dyn stays at or above 0.9 VDD through evaluation (H4).
+    Y is within 10 % of 0 at the end of evaluation and through a 10 ns float after it, and its
+    fall is pushed out by at most 10 %. The push-out stays because the block's STA adds the
+    table's delay to a falling Y, and the next phase must see Y low before it evaluates.
   - hold_rising: the earliest fall after CLK rises into a pass after a stop for which Y rises
     pushed out by at most 10 % and ends within 10 % of VDD.
   - setup_falling: the latest rise before CLK falls, in a stop after a stop, for which Y is
-    within 10 % of VDD through a 10 ns float that follows and the next pass is right (H8).
+    within 10 % of VDD from the end of CLK's falling edge through a 10 ns float, and the next
+    pass is right (H8). Y is judged from the end of CLK's fall and not from the end of
+    evaluation, because a rising Y may go on rising into the next phase's evaluation: a
+    dynamic input may rise then, and the data-to-Y arc times it.
   - hold_falling: the earliest rise for which Y stays within 10 % of 0 through that float and
     the next pass is right (C2, S1), in a stop after a pass. There N4 lets Y's charge into fb
     as CLK rises, N3 opens for a moment and dyn is left at 0.95 VDD instead of 1.13 VDD, so a
@@ -176,13 +180,49 @@ Characterisation
     and hold_falling there moves from -60.6 ps to -49.5 ps. signoff's arcs check had found the
     cell failing at -57.5 ps with the earlier history.
 
-  Every point is taken at 1 fF and at max_capacitance and the worse is kept, because Liberty's
-  constraint tables have no load index and neither load is the worse for every kind (H3). The
-  search at max_capacitance starts within 20 ps or 25 % of the 1 fF figure and widens from
-  there when both ends agree.
+  Every point holds at 1 fF and at max_capacitance, because Liberty's constraint tables have no
+  load index and neither load is the worse for every kind (H3). The search runs at one load (the
+  heavier at the grid's middle point, then the middle point's load), its value is run at the
+  other, and where the other fails there, the search runs again at it from that value. The
+  result file names the load that set each point (``set_by_ff``).
+
+  The dyn rule of H4 (dyn at or above 0.9 VDD through evaluation in setup_rising) is taken out.
+  ``benches/char/dyn_rule.py`` runs every setup_rising point of the new tables at each load,
+  after a pass after a pass and after a stop after a stop, with the characterisation's
+  evaluation and with a 50 ns one, each followed by a 10 ns float and a pass
+  (``runs/char/dyn_rule.txt``): @DYN_TTSS@ The same run at ff, 1.32 V and 125 C with a 50 ns
+  evaluation (H4's case) fails as often with the tables made under the dyn rule as without it
+  (@DYN_HOT@), so the rule does not keep that corner working, and ff is not signed off
+  (``plan:corner:ff``).
+- The search is regula falsi on a margin: the least of Y's distance inside its band at the
+  judging time (a share of VDD) and, for falling data, the push-out left (a share of the table's
+  delay), positive where the cell works. A bracket takes the secant's root, Illinois-weighted,
+  and a point within 1 ps of the last goes 1 ps past it, until the bracket is 1 ps wide; the
+  working end is the figure, rounded up to 0.01 ps. In a search a point works where its margin is
+  at least 0.5 %: the margin jitters by up to 0.4 % from one data edge time to the next 0.2 ps
+  away (ANT_OR2_X1 at tt, setup_rising of B), and without that guard two table points failed
+  by 0.1 % at their own values in ``usher setups``. The middle point of each pin and kind starts
+  from a bracket of the delay or the ramp; its clock-slew neighbours and the 10 ps data edge
+  start from its value, the 1000 ps data edge from the line through the two faster ones in ramp
+  time, and the corners from the sum of their two sides' changes. A search with a neighbour's
+  value starts from one point there and goes along the middle point's slope, half as far again
+  past the root. Points on one side move towards the boundary, which a setup has below and a
+  hold above. Bisection stays in the code as the
+  reference that the tests hold regula falsi to (within 1 ps or 2 %).
 - min_pulse_width_low is the shortest low time, 50 % to 50 %, after which a stop that follows
   a pass is within 10 % of 0 at the end of evaluation, keeps dyn at or above 0.9 VDD and floats
-  within 10 % of 0, at 1 fF and 5 fF, the worst over the five clock slews (C5).
+  within 10 % of 0, at 1 fF and 5 fF, the worst over the five clock slews (C5). Liberty keeps
+  only that worst, which is the 300 ps edge's in every cell so far: that edge is searched as a
+  constraint is, and the other four slews are run at its value at both loads. One that fails
+  there is searched from it, and the worst is kept.
+- signoff's arcs check takes a setup by its own definition (one load, Y judged about 2.2 ns
+  after the edge, under 1 % push-out) and finds the tables larger than it needs. The
+  configuration states ours under ``[models] differs``, and ``usher setups`` (``make setups``,
+  a CI stage) runs every setup point of ``build/char`` instead: the cell works at the table's
+  value at both loads and fails 30 % short of it (at least 2 ps) at the load that set it
+  (``runs/char/setups.txt``). A point that misses stands in ``signoff/pending`` as a
+  ``plan:setup:`` row, and ``usher setups`` fails on a miss that is not listed and on a row
+  under which nothing misses.
 - Leakage is the DC operating point of each state, with nodesets from a transient that leaves
   the cell in it, and counts the power of every source (VDD, CLK and the inputs). With CLK high
   every input state is a state; with CLK low each input state comes with Y high and with Y low.
@@ -191,20 +231,36 @@ Characterisation
   last quarter of a 10 ns high phase at a 1 ps step, because holding Y there would meet a
   driven output (H5).
 - Internal energy. Each clock edge's window runs from the start of that edge to the start of
-  the next, so that a cycle's two windows cover it once. CLK to Y carries the energy of the
-  edge that switches Y, less the load's C V^2 where Y rises. CLK's own internal power holds the
-  edges that leave Y at rest, under ``when`` conditions: a pass after a pass and the precharge
-  after it (``A & Y``), and a stop after a stop and the edge after it (``!A & !Y``). A data pin's
-  own energy is an edge while CLK is low (H6).
+  the next, so that a cycle's two windows cover it once. CLK to Y carries the whole cycle in
+  which Y switches, the precharge after it included, less the load's C V^2 where Y rises and
+  less the CLK fall energy that CLK's own table gives for the state after it (a pass after a
+  pass where Y rose, a stop after a stop where it fell), so that a power tool that adds that
+  CLK fall charges the cycle its energy from VDD. CLK's own internal power holds the edges that
+  leave Y at rest, under ``when`` conditions: a pass after a pass and the precharge after it
+  (``A & Y``), and a stop after a stop and the edge after it (``!A & !Y``). A data pin's own
+  energy is an edge while CLK is low (H6). In ANT_AND2_X1 at tt the precharge after a stop in
+  which Y falls draws 7.25 fJ from VDD against 5.65 fJ after a stop after a stop; that
+  difference had landed in no table.
+- signoff's energy trial of ``!(A & B) & !Y`` started from the DC point, which leaves the
+  floating Y near VDD, so its first evaluation was a stop in which Y fell. Every ANT cell's
+  ``[[cell]]`` gives ``start = {Y = "0"}``: with the inputs low, as signoff starts them, every
+  evaluation is a stop that leaves Y at 0, and Y then floats low.
 - Droop, dip and the hold run are measured at 1 fF as well as 5 fF, and the worse figure is
   reported (S5).
 - Wide ORs are characterised at both ends and the middle of their walk, with a check that the
   other pins agree (C7).
-- Runs. The probes of one step (a grid row, one bisection step of every constraint of a cell)
+- Runs. The probes of one step (a grid row, one search step of every constraint of a cell)
   share one ngspice process and run one after another by alterparam and reset, so that the
   models load once a batch. A run that stops on a time step too small is run once more at a
-  tenth of the largest step and counted. Every characterisation prints its transients by kind
-  and fails over 15,000 for the library (C7).
+  tenth of the largest step and counted. Every probe but max_capacitance's starts from the DC
+  point with one cycle fewer than before, so that one warm-up cycle sets the state before the
+  cycles measured, and that warm-up cycle has phases of the clock's ramp and 500 ps.
+  max_capacitance's runs on the 1 ns clock and only loses its first cycle. On ANT_OR2_X1 at ss
+  every constraint kind at three grid points and both loads moved by 1.5 ps at most against the
+  longer history. A largest step of 250 ps in the constraint probes moved hold_falling by 11 ps
+  (1 ns data edge), so they keep 100 ps. ``usher lib`` takes each batch from the library's limit of 15,000
+  transients before it runs, across its workers, and stops there; it prints the transients and
+  the ngspice CPU seconds by kind and by cell and writes them to ``runs/char/budget.txt`` (C7).
 
 Benches
 -------

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from usher import char, edges, size, sizing
+from usher import edges, size, sizing
+from usher.char import arcs, records, runs, search, stimuli
+from usher.char.cell import MAX_CAP_RATIO, Characteriser, slowest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "char_bench"
@@ -15,11 +17,12 @@ CASES = Path(__file__).parent / "cases" / "char_bench"
 
 # --- searches and picks ---------------------------------------------------------------------
 
-class Point(char.Bracket):
+class Point(search.Bracket):
     kind_name = "points"
 
     def __init__(self, limit, above=True, window=(-100.0, 100.0), start=(-10.0, 10.0)):
         self.limit, self.above, self._window, self.start = limit, above, window, start
+        self.works_above = above
 
     def describe(self):
         return f"point {self.limit}"
@@ -34,65 +37,142 @@ class Point(char.Bracket):
         return x
 
     def probe(self, x, key):
-        return char.Probe(key, {}, 1.0, meta={"x": x})
+        return stimuli.Probe(key, {}, 1.0, meta={"x": x})
 
-    def works(self, view, probe):
+    def margin(self, view, probe):
         x = probe.meta["x"]
-        return x >= self.limit if self.above else x <= self.limit
+        return x - self.limit if self.above else self.limit - x
 
 
 class Counter:
     def __init__(self):
         self.transients = 0
 
-    def run(self, kind, probes, stop_ps=None):
+    def run(self, kind, probes, stop_ps=None, tmax_ps=None):
         self.transients += len(probes)
         return None
+
+
+class Sigmoid(Point):
+    """Y's level at the judging time: a plateau of +0.1 where the cell works, -0.9 where it
+    fails, and a logistic step of WIDTH ps between."""
+
+    def __init__(self, limit, above=True, width=8.0, **kwargs):
+        super().__init__(limit, above, **kwargs)
+        self.width = width
+
+    def margin(self, view, probe):
+        x = probe.meta["x"]
+        distance = (x - self.limit) if self.above else (self.limit - x)
+        # zero at the limit: the logistic is 0.9 there
+        return 1 / (1 + math.exp(-(distance / self.width + math.log(9)))) - 0.9
 
 
 @pytest.mark.parametrize("limit", [-7.3, 0.0, 8.9])
 @pytest.mark.parametrize("above", [True, False])
 def test_bisection_ends_on_the_working_side(limit, above):
     point = Point(limit, above)
-    char.bisect(Counter(), [point])
-    assert abs(point.value - limit) <= char.RESOLUTION_PS
+    search.bisect(Counter(), [point])
+    assert abs(point.value - limit) <= search.RESOLUTION_PS
     assert (point.value >= limit) if above else (point.value <= limit)
 
 
 def test_bisection_widens_inside_its_window():
     point = Point(63.0)
     runner = Counter()
-    char.bisect(runner, [point])
+    search.bisect(runner, [point])
     assert 63.0 <= point.value <= 64.0
     assert runner.transients < 30
 
 
 def test_bisection_that_never_changes_fails():
-    with pytest.raises(char.CharError, match="works from -100 to 100 ps"):
-        char.bisect(Counter(), [Point(-500.0)])
-    with pytest.raises(char.CharError, match="fails from -100 to 100 ps"):
-        char.bisect(Counter(), [Point(500.0)])
+    with pytest.raises(runs.CharError, match="works from -100 to 100 ps"):
+        search.bisect(Counter(), [Point(-500.0)])
+    with pytest.raises(runs.CharError, match="fails from -100 to 100 ps"):
+        search.bisect(Counter(), [Point(500.0)])
+
+
+@pytest.mark.parametrize("limit", [-37.3, 0.4, 58.9])
+@pytest.mark.parametrize("above", [True, False])
+def test_regula_falsi_and_bisection_agree_on_a_sigmoid(limit, above):
+    found = {}
+    for method in (search.bisect, search.falsi):
+        point = Sigmoid(limit, above, window=(-200.0, 200.0), start=(-20.0, 20.0))
+        counter = Counter()
+        method(counter, [point])
+        found[method.__name__] = (point.value, counter.transients)
+        assert abs(point.value - limit) <= search.RESOLUTION_PS
+        assert (point.value >= limit) if above else (point.value <= limit)
+    assert abs(found["falsi"][0] - found["bisect"][0]) <= search.RESOLUTION_PS
+
+
+def test_regula_falsi_from_a_guess_and_a_slope():
+    point = Sigmoid(23.0, True, window=(-200.0, 200.0), start=(15.0, 15.0))
+    point.guess, point.slope = 15.0, 0.02
+    counter = Counter()
+    search.falsi(counter, [point])
+    assert 23.0 <= point.value <= 24.0
+    assert counter.transients <= 8
+
+
+@pytest.mark.parametrize("limit, says", [(-500.0, "works"), (500.0, "fails")])
+def test_regula_falsi_with_no_boundary_in_its_window_fails(limit, says):
+    with pytest.raises(runs.CharError, match=f"{says} from"):
+        search.falsi(Counter(), [Point(limit, True)])
+
+
+class Loaded(Sigmoid):
+    """A point whose limit depends on the load it is run at."""
+
+    def __init__(self, limits, load, guess=None, slope=None):
+        super().__init__(limits[load], True, window=(-200.0, 200.0), start=(-20.0, 20.0))
+        self.limits, self.load, self.all_loads = limits, load, tuple(limits)
+        self.guess, self.slope = guess, slope
+
+    def bounds(self):
+        return (self.guess - 8, self.guess + 8) if self.guess is not None else self.start
+
+    def twin(self, load, guess=None, slope=None):
+        return Loaded(self.limits, load, guess, slope)
+
+
+@pytest.mark.parametrize("first", [1.0, 9.0])
+@pytest.mark.parametrize("limits", [{1.0: 10.0, 9.0: 31.0}, {1.0: 31.0, 9.0: 10.0}])
+def test_the_load_that_sets_a_point_in_both_orders(first, limits):
+    worst = max(limits, key=limits.get)
+    final = search.at_every_load(Counter(), [Loaded(limits, first)])[0]
+    assert final.load == worst
+    assert 31.0 <= final.value <= 31.0 + search.RESOLUTION_PS
+    other = next(load for load in limits if load != worst)
+    assert final.others[other][0] >= 0
+
+
+def test_a_constraint_rounds_to_the_safe_side():
+    from usher.char.cell import _up
+    assert _up(-13.021) == -13.02
+    assert _up(13.021) == 13.03
+    assert _up(13.02) == 13.02
 
 
 def test_slowest_state_in_both_orders():
     a, b = frozenset({"A"}), frozenset({"B"})
-    assert char.slowest([(a, 90.0), (b, 95.0)], "rise") == b
-    assert char.slowest([(b, 95.0), (a, 90.0)], "rise") == b
-    assert char.slowest([(a, 95.0), (b, 90.0)], "rise") == a
+    assert slowest([(a, 90.0), (b, 95.0)], "rise") == b
+    assert slowest([(b, 95.0), (a, 90.0)], "rise") == b
+    assert slowest([(a, 95.0), (b, 90.0)], "rise") == a
 
 
 @pytest.mark.parametrize("bad", [None, math.nan])
 def test_slowest_state_with_a_missing_delay_fails(bad):
-    with pytest.raises(char.CharError, match="no delay in state B"):
-        char.slowest([(frozenset({"A"}), 90.0), (frozenset({"B"}), bad)], "rise")
-    with pytest.raises(char.CharError, match="no state"):
-        char.slowest([], "rise")
+    with pytest.raises(runs.CharError, match="no delay in state B"):
+        slowest([(frozenset({"A"}), 90.0), (frozenset({"B"}), bad)], "rise")
+    with pytest.raises(runs.CharError, match="no state"):
+        slowest([], "rise")
 
 
 # --- waveforms ------------------------------------------------------------------------------
 
 def view_of(times, values, vdd=1.0):
-    return char.View({"k": edges.Wave({"time": times, "v(y_k)": values})}, vdd)
+    return runs.View({"k": edges.Wave({"time": times, "v(y_k)": values})}, vdd)
 
 
 def test_settle_takes_the_last_entry_into_the_band():
@@ -110,43 +190,43 @@ def test_settle_fails_outside_the_band_at_the_end():
 
 
 def test_ramp_points_and_a_runt_pulse():
-    points = char.Signal(0).to(100, 60, 1).to(400, 60, 0).points(1.2)
+    points = stimuli.Signal(0).to(100, 60, 1).to(400, 60, 0).points(1.2)
     assert points == [(0.0, 0.0), (50.0, 0.0), (150.0, 1.2), (350.0, 1.2), (450.0, 0.0)]
     # a low phase shorter than the edges flattens where the edges meet
-    runt = dict(char.Signal(1).to(1000, 600, 0).to(1200, 600, 1).points(1.0))
+    runt = dict(stimuli.Signal(1).to(1000, 600, 0).to(1200, 600, 1).points(1.0))
     assert sorted(runt) == [0.0, 500.0, 700.0, 1500.0, 1700.0]
     assert runt[700.0] == runt[1500.0] == pytest.approx(0.8)
     assert runt[1700.0] == pytest.approx(1.0)
 
 
 def test_max_capacitance_search_stays_under_the_limit(tmp_path, monkeypatch):
-    characteriser = char.Characteriser.__new__(char.Characteriser)
+    characteriser = Characteriser.__new__(Characteriser)
     characteriser.cell = edges.Cell("X", ["A"])
     monkeypatch.setattr(characteriser, "settling", lambda loads, states: [20.0 * load for load in loads],
                         raising=False)
     found, settle = characteriser.max_capacitance(None)
-    assert found <= 25.0 < found * char.MAX_CAP_RATIO + 0.01
-    assert settle <= char.SETTLE_PS
+    assert found <= 25.0 < found * MAX_CAP_RATIO + 0.01
+    assert settle <= stimuli.SETTLE_PS
 
 
 def test_max_capacitance_just_under_a_failed_load(monkeypatch):
     # 40.3 fF works and the first round's sixth load, 40.32 fF, does not, so every load of
     # the second round works
-    characteriser = char.Characteriser.__new__(char.Characteriser)
+    characteriser = Characteriser.__new__(Characteriser)
     characteriser.cell = edges.Cell("X", ["A"])
     monkeypatch.setattr(characteriser, "settling",
                         lambda loads, states: [400.0 if load <= 40.3 else 600.0 for load in loads],
                         raising=False)
     found, _ = characteriser.max_capacitance(None)
-    assert 40.3 / char.MAX_CAP_RATIO <= found <= 40.3
+    assert 40.3 / MAX_CAP_RATIO <= found <= 40.3
 
 
 def test_max_capacitance_fails_without_a_settling_load(monkeypatch):
-    characteriser = char.Characteriser.__new__(char.Characteriser)
+    characteriser = Characteriser.__new__(Characteriser)
     characteriser.cell = edges.Cell("X", ["A"])
     monkeypatch.setattr(characteriser, "settling", lambda loads, states: [None for _ in loads],
                         raising=False)
-    with pytest.raises(char.CharError, match="does not settle"):
+    with pytest.raises(runs.CharError, match="does not settle"):
         characteriser.max_capacitance(None)
 
 
@@ -158,8 +238,8 @@ def schematic(name, tmp_path):
     header.write_text(corner.header())
     path = ROOT / "cdl" / f"{name}.cdl"
     cell = edges.cell_of(sizing.load_cell(name, ROOT / "cells"))
-    netlist = char.Netlist(cell, path, edges.netlist_ports(path, name), header, corner.vdd)
-    return char.Characteriser(netlist, tmp_path / "run", 1.0), corner
+    netlist = runs.Netlist(cell, path, edges.netlist_ports(path, name), header, corner.vdd)
+    return Characteriser(netlist, tmp_path / "run", 1.0), corner
 
 
 def gate_area_um2(path, pin):
@@ -204,9 +284,9 @@ def test_pin_capacitance_against_the_gate_oxide(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_energy_against_a_plain_deck(tmp_path):
     characteriser, corner = schematic("INV_X1", tmp_path)
-    probe = char.static_probe(characteriser.cell, "k", 100, 5.0)
+    probe = arcs.static_probe(characteriser.cell, "k", 100, 5.0)
     view = characteriser.runner.run("energy", [probe])
-    figures = char.static_figures(view, probe, 5.0, 0.0)
+    figures = arcs.static_figures(view, probe, 5.0, 0.0)
 
     # the same edges from PULSE sources, and VDD's charge by .meas
     deck = (CASES / "inv_energy.sp").read_text().replace("@HEADER@", str(tmp_path / "header.sp"))
@@ -228,61 +308,12 @@ def test_energy_against_a_plain_deck(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_setup_by_bisection_against_direct_runs(tmp_path):
-    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
-    search = char.Search(characteriser, "setup_falling", "A", frozenset(), 100, 100, 5.0, 100.0)
-    char.bisect(characteriser.runner, [search])
-    setup = search.value
-    assert 40 < setup < 200
-    # direct runs: A rising SETUP before CLK falls is kept through the float; 30 % later it is not
-    probes = [search.probe(-setup, "at"), search.probe(-0.7 * setup, "short")]
-    view = characteriser.runner.run("direct", probes)
-    lowest = {}
-    for probe in probes:
-        clock = probe.meta["clock"]
-        floating = (clock.fall(2) + clock.half(), clock.rise(3) - clock.half())
-        lowest[probe.key] = view.least(probe.key, "y", *floating)
-    assert lowest["at"] >= 1 - char.BAND
-    assert lowest["short"] < 1 - char.BAND
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_loads_either_side_of_max_capacitance(tmp_path):
     characteriser, _ = schematic("INV_X1", tmp_path)
     found, _ = characteriser.max_capacitance(None)
     under, past = characteriser.settling([found * 0.99, found * 1.02], None)
-    assert under is not None and under <= char.SETTLE_PS
-    assert past is None or past > char.SETTLE_PS
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_low_time_by_bisection_against_direct_runs(tmp_path):
-    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
-    search = char.LowSearch(characteriser, 100, 5.0)
-    char.bisect(characteriser.runner, [search])
-    low = search.value
-    assert 50 < low < 500
-    # a stop after a pass, after a low phase of LOW and of 30 % less
-    probes = [search.probe(low, "at"), search.probe(0.7 * low, "short")]
-    view = characteriser.runner.run("direct", probes)
-    figures = {}
-    for probe in probes:
-        clock = probe.meta["clock"]
-        up, down = clock.rise(3), clock.fall(3)
-        figures[probe.key] = (view.level(probe.key, down - clock.half()),
-                              view.least(probe.key, "dyn", up - clock.half(), down - clock.half()))
-    assert figures["at"][0] <= char.BAND and figures["at"][1] >= 1 - char.BAND
-    assert figures["short"][0] > char.BAND or figures["short"][1] < 1 - char.BAND
-
-
-def test_transient_count_over_the_limit_fails(monkeypatch, tmp_path, capsys):
-    from usher import cli, liberty
-    monkeypatch.setattr(liberty, "write_all", lambda *args, **kwargs: [])
-    for total, code in ((char.TRANSIENT_LIMIT, 0), (char.TRANSIENT_LIMIT + 1, 1)):
-        monkeypatch.setattr(char, "run_library",
-                            lambda *args, total=total, **kwargs: ([("X", "tt", total, {}, 1)], total, {"k": total}))
-        assert cli.main(["lib", "--corner", "tt", "--cells", "X"]) == code
-    assert "over the limit" in capsys.readouterr().err
+    assert under is not None and under <= stimuli.SETTLE_PS
+    assert past is None or past > stimuli.SETTLE_PS
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
@@ -298,3 +329,207 @@ def test_leakage_operating_point_against_a_transient(tmp_path):
     settled = characteriser._transient_leakage(levels)
     assert 50 < point < 5000
     assert settled == pytest.approx(point, rel=0.25)
+
+
+# --- the transient limit and the costs ------------------------------------------------------
+
+class Stopped(runs.Runner):
+    def _deck(self, kind, probes, tmax_ps, write):
+        self.decks = getattr(self, "decks", 0) + 1
+        return [edges.Wave({"time": [0.0, 1.0]}) for _ in probes]
+
+
+@pytest.mark.parametrize("shared", [False, True])
+def test_transient_limit_at_the_limit_and_one_past_it(tmp_path, shared):
+    import multiprocessing
+    counter = multiprocessing.get_context("fork").Value("q", 0) if shared else None
+    budget = runs.Budget(limit=5, counter=counter)
+    runner = Stopped(runs.Netlist(edges.Cell("X", []), tmp_path, [], tmp_path, 1.2), tmp_path, budget)
+    probe = stimuli.Probe("p", {}, 1.0, meta={"stop": 10.0})
+    runner.run("k", [probe] * 3)
+    runner.run("k", [probe] * 2)
+    assert runner.counts == {"k": 5} and runner.decks == 2
+    # the next batch would pass the limit: it stops before its deck runs
+    with pytest.raises(runs.CharError, match="6 transients, over the limit of 5"):
+        runner.run("k", [probe])
+    assert runner.decks == 2
+
+
+def test_a_library_run_over_the_limit_fails(monkeypatch, capsys):
+    from usher import cli
+    from usher.char import records
+
+    def over(*args, **kwargs):
+        raise runs.CharError("X constraints: 15001 transients, over the limit of 15000")
+    monkeypatch.setattr(records, "run_library", over)
+    assert cli.main(["lib", "--corner", "tt", "--cells", "X", "--budget", ""]) == 1
+    assert "over the limit" in capsys.readouterr().err
+
+
+def test_costs_add_up_by_kind_and_cell():
+    done = [{"cell": "A", "corner": "tt", "transients": 3, "by_kind": {"k": 2, "m": 1},
+             "cpu_by_kind": {"k": 1.5, "m": 0.5}, "runs": 2, "python_cpu_s": 0.25, "data_pins": 1},
+            {"cell": "B", "corner": "ss", "transients": 4, "by_kind": {"k": 4},
+             "cpu_by_kind": {"k": 2.0}, "runs": 1, "python_cpu_s": 0.75, "data_pins": 2}]
+    costs = records.Costs(done, 10.0, 2)
+    assert costs.total == 7
+    assert costs.by_kind() == {"k": [6, 3.5], "m": [1, 0.5]}
+    text = costs.report("usher lib --corner tt,ss --jobs 2", 15000)
+    assert text.startswith("# generated by usher lib --corner tt,ss --jobs 2\n")
+    assert "CPU: 5.0 s (0.08 min), ngspice 4.0 s, python 1.0 s" in text
+    assert "data pins: 3, 0.03 CPU-min a data pin" in text
+
+
+# --- the precharge in the energy tables --------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_a_cycle_in_which_y_falls_against_a_plain_deck(tmp_path):
+    characteriser, corner = schematic("ANT_BUF_X1", tmp_path)
+    characteriser.slews = (100,)
+    characteriser.leak_pw = 0.0
+    tables, rest = characteriser.clock_grid([1.0, 5.0], (frozenset({"A"}), frozenset()))
+    # the arc's fall energy and CLK's own fall under !A & !Y sum to the whole cycle
+    table_fj = tables["fall_energy"][0][1] + rest["rest_fall_fj"][0]
+
+    deck = (CASES / "ant_cycle.sp").read_text().replace("@HEADER@", str(tmp_path / "header.sp"))
+    deck = deck.replace("@NETLIST@", str(ROOT / "cdl/ANT_BUF_X1.cdl"))
+    (tmp_path / "plain").mkdir()
+    shutil.copy(edges.spiceinit(), tmp_path / "plain/.spiceinit")
+    (tmp_path / "plain/ant_cycle.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "ant_cycle.sp"], cwd=tmp_path / "plain",
+                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = dict(re.findall(r"^(q_\w+)\s*=\s*([-\d.e+]+)", done.stdout, re.MULTILINE))
+    assert set(found) == {"q_cycle", "q_stop"}, done.stdout[-2000:]
+    cycle_fj = -float(found["q_cycle"]) * corner.vdd * 1e15
+    stop_fj = -float(found["q_stop"]) * corner.vdd * 1e15
+    assert table_fj == pytest.approx(cycle_fj, abs=0.2)
+    # the precharge after Y fell is in the arc: the cycle is more than a stop after a stop
+    assert cycle_fj > stop_fj + 0.5
+
+
+# --- setups against direct runs ----------------------------------------------------------------
+
+def reference_grid(characteriser, loads):
+    """CLK-to-Y tables at 10 and 100 ps for the push-out of setup_rising."""
+    characteriser.slews = (10, 100)
+    tables, _ = characteriser.clock_grid(loads, (frozenset({"A"}), frozenset()))
+    characteriser.grid = (loads, tables)
+
+
+def direct(characteriser, found, x, key):
+    """The cell at one load a transient, each load of FOUND's point: margins by load."""
+    single = [search.Search(characteriser, found.kind, found.pin, found.side, found.data_slew,
+                            found.clock_slew, found.all_loads, 0.0, load=load) for load in found.all_loads]
+    for s in single:
+        # the definition itself, without the search's guard
+        s.guard = 0.0
+    probes = [s.probe(x, f"{key}{i}") for i, s in enumerate(single)]
+    view = characteriser.runner.run("direct", probes)
+    return {s.load: s.margin(view, probe) for s, probe in zip(single, probes)}
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_setups_set_by_either_load_against_direct_runs(tmp_path):
+    from usher.char.check import short_of
+    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
+    loads = (1.0, 9.0)
+    reference_grid(characteriser, list(loads))
+    # setup_falling at 100 ps edges is set by the heavier load, setup_rising with a 1 ns data edge
+    # by 1 fF (the extracted cells at tt behave alike)
+    points = [search.Search(characteriser, "setup_falling", "A", frozenset(), 100, 100, loads, 100.0, load=1.0),
+              search.Search(characteriser, "setup_rising", "A", frozenset(), 1000, 10, loads, 100.0, load=9.0)]
+    points = search.at_every_load(characteriser.runner, points)
+    assert [p.load for p in points] == [9.0, 1.0]
+    for found in points:
+        at = direct(characteriser, found, -found.value, "at")
+        short = direct(characteriser, found, -short_of(found.value), "short")
+        assert all(m >= 0 for m in at.values()), (found.kind, at)
+        assert short[found.load] < 0, (found.kind, short)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_regula_falsi_and_bisection_agree_on_a_real_setup(tmp_path):
+    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
+    found = {}
+    for method in (search.bisect, search.falsi):
+        point = search.Search(characteriser, "setup_falling", "A", frozenset(), 100, 10, (5.0,), 100.0)
+        method(characteriser.runner, [point])
+        found[method.__name__] = point.value
+    assert 40 < found["bisect"] < 250
+    assert abs(found["falsi"] - found["bisect"]) <= max(search.RESOLUTION_PS, 0.02 * found["bisect"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_low_time_against_direct_runs(tmp_path):
+    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
+    low = search.LowSearch(characteriser, 100, (5.0,))
+    search.falsi(characteriser.runner, [low])
+    assert 50 < low.value < 500
+    probes = [low.probe(low.value, "at"), low.probe(0.7 * low.value, "short")]
+    view = characteriser.runner.run("direct", probes)
+    at, short = (low.margin(view, probe) for probe in probes)
+    assert at >= 0 and short < 0
+
+
+def test_cpu_is_shared_by_the_probes_of_a_deck():
+    runner = runs.Runner(runs.Netlist(edges.Cell("X", []), Path("."), [], Path("."), 1.2), Path("."))
+    runner.charge({"setup_rising": 3, "hold_rising": 1}, 2.0)
+    runner.charge({"setup_rising": 1}, 0.5)
+    assert runner.cpu == pytest.approx({"setup_rising": 2.0, "hold_rising": 0.5})
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_cpu_of_a_run_against_its_wall_time(tmp_path):
+    import time
+    characteriser, _ = schematic("INV_X1", tmp_path)
+    probes = [arcs.static_probe(characteriser.cell, f"k{i}", 100, 5.0) for i in range(6)]
+    start = time.perf_counter()
+    characteriser.runner.run("clock_arcs", probes, tmax_ps=runs.ARC_TMAX_PS)
+    wall = time.perf_counter() - start
+    cpu = characteriser.runner.cpu["clock_arcs"]
+    # one ngspice thread: its CPU time is its wall time less the reading of the waves
+    assert 0.5 * wall < cpu <= 1.05 * wall
+
+
+class FakeLow(search.Bracket):
+    """A low-time search whose limit is a table of (slew, load)."""
+    kind_name, kind, works_above = "pulse_low", "min_pulse_width_low", True
+    limits = {}
+
+    def __init__(self, owner, clock_slew, loads, guess=None, slope=None, load=None):
+        self.owner, self.clock_slew, self.all_loads = owner, clock_slew, tuple(loads)
+        self.load = self.all_loads[0] if load is None else load
+        self.guess, self.slope = guess, slope
+
+    def window(self):
+        return 0.0, 2000.0
+
+    def bounds(self):
+        return (self.guess - 8, self.guess + 8) if self.guess is not None else self.window()
+
+    def probe(self, x, key):
+        return stimuli.Probe(key, {}, self.load, meta={"x": x})
+
+    def margin(self, view, probe):
+        return probe.meta["x"] - self.limits[(self.clock_slew, self.load)]
+
+    def twin(self, load, guess=None, slope=None):
+        return FakeLow(self.owner, self.clock_slew, self.all_loads, guess, slope, load)
+
+
+@pytest.mark.parametrize("worst", [300, 100])
+def test_the_worst_low_time_over_the_slews(monkeypatch, worst):
+    from usher.char import cell as cell_module
+    limits = {(slew, load): 50.0 + slew / 2 + load for slew in stimuli.CLOCK_SLEWS_PS for load in (1.0, 5)}
+    limits[(worst, 1.0)] = 400.0
+    monkeypatch.setattr(FakeLow, "limits", limits)
+    monkeypatch.setattr(cell_module, "LowSearch", FakeLow)
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.runner = Counter()
+    low, rows = characteriser.min_low()
+    assert 400.0 <= low <= 400.0 + search.RESOLUTION_PS
+    by_slew = {row["slew_ps"]: row for row in rows}
+    assert sorted(by_slew) == list(stimuli.CLOCK_SLEWS_PS)
+    assert by_slew[worst]["set_by_ff"] == 1.0
+    # the others work at the worst's value, or were searched and are no worse
+    assert all(row.get("low_ps", row.get("works_at_ps")) <= low for row in rows)

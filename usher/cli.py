@@ -6,44 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import edges, lef, sizing, topology
+from . import edges, lef, sizing
 from .kit import KitError
 from .layout import LayoutError, Template
-
-
-def _write_all(outputs):
-    """Write every file through a temporary name, so that a failure leaves nothing half written."""
-    staged = []
-    for path, data in outputs:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(path.name + ".part")
-        if isinstance(data, bytes):
-            temporary.write_bytes(data)
-        else:
-            temporary.write_text(data)
-        staged.append((temporary, path))
-    for temporary, path in staged:
-        os.replace(temporary, path)
-
-
-def build_cell(cell_sizing, out, command):
-    """The cell's GDS, CDL and LEF as (path, contents), nothing written yet."""
-    import tempfile
-
-    import klayout.db as db
-
-    from . import pcells
-    layout, top = pcells.produce(cell_sizing)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as folder:
-        scratch = Path(folder) / "cell.gds"
-        layout.write(str(scratch), options)
-        gds = scratch.read_bytes()
-    return [(out / "gds" / f"{cell_sizing.cell}.gds", gds),
-            (out / "cdl" / f"{cell_sizing.cell}.cdl", topology.cdl(cell_sizing, command)),
-            (out / "lef" / f"{cell_sizing.cell}.lef", lef.abstract(layout, top, cell_sizing, command))]
+from .views import build_cell, write_staged
 
 
 def cmd_cell(args):
@@ -61,7 +27,7 @@ def cmd_cell(args):
         cell_sizing = sizing.load_cell(name, args.cells).with_widths(overrides)
         command = f"usher cell {name}" + (" --w " + " ".join(args.w) if args.w else "")
         outputs += build_cell(cell_sizing, out, command)
-    _write_all(outputs)
+    write_staged(outputs)
     for name in names:
         print(f"{name}: {out / 'gds' / (name + '.gds')}")
     return 0
@@ -145,30 +111,24 @@ def cmd_size(args):
     return 0
 
 
-def library_cells(config="signoff/usher.toml"):
-    return sizing.library(config)[0]
-
-
 def cmd_lib(args):
-    import time
-
-    from . import char, liberty, size
+    from . import liberty, size
+    from .char import records
+    from .char.runs import TRANSIENT_LIMIT
     corners = [name for item in args.corner for name in item.split(",") if name]
-    names = args.cells.split(",") if args.cells else library_cells()
+    names = args.cells.split(",") if args.cells else sizing.library()[0]
     command = f"usher lib --corner {','.join(corners)}"
     if not args.write_only:
-        start = time.time()
-        done, total, by_kind = char.run_library(
+        costs = records.run_library(
             names, size.corners(corners), jobs=args.jobs, netlist_dir=args.netlists,
             out_dir=args.char, lef_dir=args.lef)
-        for name, corner, count, _, runs in done:
-            print(f"{name} {corner}: {count} transients in {runs} ngspice runs")
-        kinds = ", ".join(f"{kind} {count}" for kind, count in sorted(by_kind.items()))
-        print(f"transients: {total} ({kinds}); limit {char.TRANSIENT_LIMIT}; "
-              f"{time.time() - start:.0f} s with {args.jobs} jobs")
-        if total > char.TRANSIENT_LIMIT:
-            print(f"usher: {total} transients, over the limit of {char.TRANSIENT_LIMIT}", file=sys.stderr)
-            return 1
+        for item in costs.done:
+            print(f"{item['cell']} {item['corner']}: {item['transients']} transients in {item['runs']} ngspice runs")
+        report = costs.report(f"{command} --jobs {args.jobs}", TRANSIENT_LIMIT)
+        print(report, end="")
+        if args.budget:
+            write_staged([(Path(args.budget), report)])
+            print(f"wrote {args.budget}")
     written = liberty.write_all(args.char, args.lib, args.verilog, corners, names, command=command)
     for path in written:
         print(f"wrote {path}")
@@ -218,9 +178,12 @@ def main(argv=None):
     lib.add_argument("--lef", default="build/lef")
     lib.add_argument("--lib", default="build/lib")
     lib.add_argument("--verilog", default="build/verilog")
+    lib.add_argument("--budget", default="runs/char/budget.txt",
+                     help="transients and CPU time by kind (default runs/char/budget.txt; '' for none)")
     commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")
     commands.add_parser("nodes", help="capacitance on fb and Y, and the charge-sharing dip (usher nodes -h)")
     commands.add_parser("block", help="the adder block: netlist, phase check and bench (usher block -h)")
+    commands.add_parser("setups", help="every setup of build/char against direct runs (usher setups -h)")
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["hold"]:
         from . import hold
@@ -228,6 +191,9 @@ def main(argv=None):
     if argv[:1] == ["nodes"]:
         from . import nodes
         return nodes.main(argv[1:])
+    if argv[:1] == ["setups"]:
+        from .char import check
+        return check.main(argv[1:])
     if argv[:1] == ["block"]:
         from . import block
         return block.main(argv[1:])

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from .cli import _write_all
+from .views import write_staged
 
 KINDS = ("ant", "static", "physical")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -780,7 +780,7 @@ def verilog_text(result, cell, command):
 def _write(outputs):
     """Write through temporary names, so that a failure leaves no file half written."""
     try:
-        _write_all([(Path(path), text) for path, text in outputs])
+        write_staged([(Path(path), text) for path, text in outputs])
     except OSError as error:
         raise LibertyError(f"{str(error.filename).removesuffix('.part')}: {error.strerror}") from None
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import edges, pcells, sizing  # noqa: F401  (pcells: loaded before the workers fork)
-from .cli import _write_all, build_cell
+from .views import build_cell, write_staged
 from .layout import LayoutError, Plan, Rules, Template
 
 LIMIT = 160
@@ -221,7 +221,7 @@ def netlist_for(name, run):
 def draw(cell_sizing, run):
     command = f"usher size {cell_sizing.cell} (candidate)"
     outputs = build_cell(cell_sizing, Path(run), command)
-    _write_all(outputs)
+    write_staged(outputs)
     lef = next(data for path, data in outputs if path.suffix == ".lef")
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef)
     return round(float(size.group(1)) * float(size.group(2)), 4)

@@ -14,16 +14,16 @@ module ANT_AND2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A & B)) = (0.113799, 0.118021);
-    (A => Y) = (0.102387, 0.102387);
-    (B => Y) = (0.116464, 0.116464);
-    $setup(negedge A, posedge CLK, 0.03385);
-    $hold(posedge CLK, negedge A, 0.13898);
-    $setup(posedge A, negedge CLK, 0.11904);
-    $hold(negedge CLK, posedge A, -0.0625);
-    $setup(negedge B, posedge CLK, 0.05404);
-    $hold(posedge CLK, negedge B, 0.14531);
-    $setup(posedge B, negedge CLK, 0.13367);
-    $hold(negedge CLK, posedge B, -0.07943);
+    (posedge CLK => (Y +: A & B)) = (0.113803, 0.118022);
+    (A => Y) = (0.102388, 0.102388);
+    (B => Y) = (0.116277, 0.116277);
+    $setup(negedge A, posedge CLK, -0.05554);
+    $hold(posedge CLK, negedge A, 0.13921);
+    $setup(posedge A, negedge CLK, 0.11918);
+    $hold(negedge CLK, posedge A, -0.06231);
+    $setup(negedge B, posedge CLK, -0.06881);
+    $hold(posedge CLK, negedge B, 0.14579);
+    $setup(posedge B, negedge CLK, 0.13335);
+    $hold(negedge CLK, posedge B, -0.07872);
   endspecify
 endmodule

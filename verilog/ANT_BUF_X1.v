@@ -14,11 +14,11 @@ module ANT_BUF_X1 (CLK, A, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A)) = (0.101087, 0.106202);
-    (A => Y) = (0.0965166, 0.0965166);
-    $setup(negedge A, posedge CLK, -0.01302);
-    $hold(posedge CLK, negedge A, 0.13904);
-    $setup(posedge A, negedge CLK, 0.12689);
-    $hold(negedge CLK, posedge A, -0.06706);
+    (posedge CLK => (Y +: A)) = (0.101088, 0.106202);
+    (A => Y) = (0.0965168, 0.0965168);
+    $setup(negedge A, posedge CLK, -0.06545);
+    $hold(posedge CLK, negedge A, 0.13894);
+    $setup(posedge A, negedge CLK, 0.12715);
+    $hold(negedge CLK, posedge A, -0.06757);
   endspecify
 endmodule

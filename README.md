@@ -113,9 +113,10 @@ on the pending list.
 ## Liberty and Verilog
 
 `make lib` extracts the library's cells with `signoff extract signoff/usher.toml ... --to
-build/extracted` and runs `usher lib --corner tt,ss --jobs N`. The characteriser (`usher/char.py`)
-simulates each cell at each corner on its extracted netlist, with the kit's models and
-`.spiceinit` and one ngspice thread a run, and stores every figure in `build/char/CORNER/NAME.json`.
+build/extracted` and runs `usher lib --corner tt,ss --jobs N`. The characteriser (`usher/char`:
+stimuli, runs, search, arcs, cell, records) simulates each cell at each corner on its extracted
+netlist, with the kit's models and `.spiceinit` and one ngspice thread a run, and stores every
+figure in `build/char/CORNER/NAME.json`.
 The writer (`usher/liberty.py`) reads only those files and writes `build/lib/usher_tt.lib`,
 `build/lib/usher_ss.lib` and the models `build/verilog/NAME.v`, whose `specify` values are the tt
 tables' middle points; `usher lib --corner tt,ss --write-only` rewrites them without simulating.
@@ -132,31 +133,62 @@ An ANT cell is a latch enabled by CLK. Its arcs and constraints:
 | setup_falling, hold_falling (rise_constraint) | CLK | rising | 3 data by 3 CLK slews |
 
 CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power
-for the edges that leave Y at rest. The loads run from 1 fF to max_capacitance, the largest
-load at which Y is within 10 % of its rail at CLK's falling 50 % point on a 1 ns clock with
-300 ps edges. The definitions and the reasons for them are in Changes to the plan
-(Characterisation) and in the design review (Review of the characterisation changes, H1 to H8).
+for the edges that leave Y at rest. CLK to Y carries the whole cycle in which Y switches, the
+precharge after it included, so that a cycle adds up to its energy from VDD. The loads run from
+1 fF to max_capacitance, the largest load at which Y is within 10 % of its rail at CLK's falling
+50 % point on a 1 ns clock with 300 ps edges. A setup is the least data lead at which the cell
+works at 1 fF and at max_capacitance: Y within 10 % of its rail at the end of evaluation
+(falling data) or from the end of CLK's fall (rising data) and through a 10 ns float, a
+falling Y pushed out by at most 10 %, and for rising data the next pass right. signoff takes
+setups by another definition (`[models] differs`), and `make setups` (`usher setups --corner
+tt,ss`) runs every setup point instead: the cell works at the table's value at both loads and
+fails 30 % short of it at the load that set it. The definitions and the reasons for them are in
+Changes to the plan (Characterisation) and in the design review (Review of the
+characterisation changes, H1 to H8).
 
 Figures of `usher lib --corner tt,ss` on the committed cells (build/char; delays at 100 ps
 edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 497.3, 386.7 ps | 5.0 fF |
-| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 489.9, 426.3 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 15.22 fF | 96.5, 92.8 ps at 3.90 fF | 496.1, 458.5 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 497.4, 511.2 ps | 5.5 fF |
-| ANT_AND2_X1 | tt | 8.09 fF | 113.8, 118.0 ps at 2.84 fF | 492.1, 357.4 ps | 8.1 fF |
-| ANT_AND2_X1 | ss | 3.03 fF | 168.6, 154.9 ps at 1.74 fF | 493.3, 397.0 ps | 7.7 fF |
+| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 490.2, 386.7 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 481.6, 426.9 ps | 4.8 fF |
+| ANT_OR2_X1 | tt | 15.22 fF | 96.5, 92.8 ps at 3.90 fF | 493.7, 458.9 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 499.0, 511.9 ps | 5.5 fF |
+| ANT_AND2_X1 | tt | 8.09 fF | 113.8, 118.0 ps at 2.84 fF | 492.1, 358.0 ps | 8.1 fF |
+| ANT_AND2_X1 | ss | 3.01 fF | 168.6, 155.1 ps at 1.73 fF | 495.0, 396.3 ps | 7.7 fF |
 | INV_X1 | tt | 22.61 fF | 58.3, 56.9 ps at 4.75 fF | | |
 | INV_X1 | ss | 11.93 fF | 70.0, 68.5 ps at 3.45 fF | | |
 
-That run made 9,294 transients in 805 s with 8 jobs, over the plan's budget; the count by kind
-is printed at the end of each run (its CPU time was not taken). The CLK pin grew by 0.4 to
-0.8 fF from the sizing before, partly for the CLK bar and riser of the new floor plan.
-signoff's logic and liberty checks pass, and its arcs check passes 212 of 225 items. The 13
-others are in `signoff/pending`: 12 setups that signoff finds larger than it needs, because it
-judges neither dyn nor the heavier load, and one clock energy.
+The run's cost is in `runs/char/budget.txt`, which `usher lib` writes with the command that
+made it:
+
+| kind | transients before | transients | ngspice CPU (s) |
+|---|---|---|---|
+| capacitance | 40 | 40 | 7.1 |
+| clock_arcs | 200 | 200 | 122.0 |
+| data_arcs | 250 | 250 | 121.4 |
+| hold_falling | 1,878 | 779 | 235.3 |
+| hold_rising | 1,947 | 786 | 227.1 |
+| leakage | 67 | 67 | 30.6 |
+| max_capacitance | 208 | 208 | 42.3 |
+| min_pulse_width_low | 768 | 146 | 49.6 |
+| pin_energy | 50 | 50 | 12.4 |
+| setup_falling | 2,014 | 628 | 178.1 |
+| setup_rising | 1,852 | 944 | 294.4 |
+| states | 20 | 20 | 7.9 |
+| all | 9,294 | 4,118 | 1328.1 |
+
+Before is the earlier characteriser (bisection, more warm-up cycles, each point searched at
+each load) on the same cells: 9,294 transients in 665 s with 8 jobs, and 43.4 CPU-minutes for
+the whole `make lib` (its CPU was not taken by kind). This run
+took 4,118 transients and 22.5 CPU-minutes (355 s with 8 jobs), 4.5 CPU-minutes a data pin
+against about 8.6: under half, and short of the quarter that the budget asks for
+(`signoff/pending`). Against the earlier tables, every hold and setup_falling point of the
+three ANT cells at tt and ss moved by at most 1 ps or 2 %, but two hold_falling points (1.8 ps,
+3.3 %, and 1.1 ps, 2.0 %), the delay and slew tables by 1.6 ps (0.6 %) at most,
+min_pulse_width_low by 0.7 ps and min_pulse_width_high by 8.4 ps (1.7 %). setup_rising and the
+CLK-to-Y energies changed by definition.
 
 Each ANT output of the plan's adder drives static inverters, ANT data pins and wire. Against the
 pins it must drive (pin capacitance at ss, without wire), max_capacitance at ss falls short for
@@ -164,13 +196,13 @@ three of the four cells:
 
 | cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
 |---|---|---|---|---|
-| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.03 fF |
+| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.01 fF |
 | ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.87 fF |
 | ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.50 fF |
 | INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.93 fF |
 
 The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
-The low time of ANT_OR2_X1 (458.5 ps at tt, 511.2 ps at ss) and of ANT_BUF_X1 at ss (426.3 ps)
+The low time of ANT_OR2_X1 (458.9 ps at tt, 511.9 ps at ss) and of ANT_BUF_X1 at ss (426.9 ps)
 is over the loop's 400 ps.
 ## Adder block
 
@@ -197,8 +229,8 @@ choices are in Changes to the plan (Adder block).
 | die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
-| shortest period, tt | 1.009 ns, set by the high pulse of the CLKB cells (min_pulse_width_high 0.497 ns), which the clock inverter shortens by 8 ps |
-| shortest period, ss | 1.023 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.511 ns), with three outputs over max_capacitance |
+| shortest period, tt | 1.001 ns, set by a pulse width (at 1.000 ns one pulse width check fails); ANT_OR2_X1's min_pulse_width_high is 0.494 ns |
+| shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
 The period is the shortest at which setup, hold and pulse width are met and no ANT input
