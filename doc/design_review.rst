@@ -788,3 +788,83 @@ flow. K6's Metal4 case and K5's couplings are read from that run's DEF and SPEF.
      - Adopted in part. The edge table gives each edge's time, and the first line names what fails
        1 ps below the period. Setup slack stays as OpenSTA gives it.
      - ``tests/test_flow.py``
+
+Review of the characterisation budget and setup changes
+-------------------------------------------------------
+
+The Characterisation section of "Changes to the plan", as changed for the budget, the setup
+definition and the energy tables, went to one reviewer who had only the issue and that section.
+The reviewer read no code and ran no simulation, so its figures are estimates or quotes from the
+section. It read OpenSTA's power code for R8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - R1
+     - hold_rising is judged at the end of evaluation only, with no float, next cycle or dyn
+       condition.
+     - A fall just after CLK rises into a pass after a stop leaves dyn part way down, and Y may
+       leave its band in the float at max_capacitance with a 1 ns data edge.
+     - high
+     - Not adopted yet. Row ``plan:review:R1_hold_rising_float``.
+     - ``plan:review:R1_hold_rising_float``
+   * - R2
+     - setup_falling bounds no push-out of Y's rise, which the block's STA times by the data-to-Y
+       table.
+     - ANT_OR2_X1 at ss, 300 ps clock edges, 7.06 fF, data near its setup: Y's rise later than
+       the table says.
+     - high
+     - Not adopted yet. Row ``plan:review:R2_setup_falling_push_out``.
+     - ``plan:review:R2_setup_falling_push_out``
+   * - R3
+     - A listed miss could excuse a table value at which the cell fails.
+     - A point that fails at its own value, listed, passes CI with an optimistic constraint.
+     - high
+     - Adopted. ``usher setups`` fails on every point that fails at its value, listed or not;
+       rows stand only for points that work 30 % short.
+     - ``tests/test_setups.py``
+   * - R4
+     - min_pulse_width_low and the droop, dip and hold runs stop at 5 fF, under max_capacitance.
+     - A heavier Y in a stop after a pass sends more charge into fb, so the low time may grow
+       past 5 fF.
+     - medium
+     - Not adopted yet. Row ``plan:review:R4_low_time_load``.
+     - ``plan:review:R4_low_time_load``
+   * - R5
+     - The dyn rule stands in for a high-phase length that nothing states.
+     - The run that keeps the rule fails only with a 50 ns evaluation, and nothing longer ran.
+     - medium
+     - Not adopted yet. Row ``plan:review:R5_longest_high``.
+     - ``plan:review:R5_longest_high``
+   * - R6
+     - Only regula falsi is tested against bisection, and the shorter history once by a run.
+     - hold_falling moves with its history.
+     - medium
+     - Adopted in part. A test holds hold_falling with one warm-up cycle and regula falsi to
+       the longer history and bisection, and a search from a neighbour's value to one from its
+       bounds. A wide OR is not built yet.
+     - ``tests/test_char.py``
+   * - R7
+     - Nothing checks the constraint between the 3 by 3 grid's slews, which OpenSTA interpolates.
+     - setup_rising with a 300 ps data edge, between the 100 and 1000 ps points.
+     - medium
+     - Not adopted yet. Row ``plan:review:R7_between_points``.
+     - ``plan:review:R7_between_points``
+   * - R8
+     - OpenSTA weights CLK's ``when`` groups as if Y were independent of the inputs.
+     - ANT_BUF_X1 with A at OpenSTA's default activity: resting clock energy charged at little
+       over half its value (estimate).
+     - medium
+     - Not adopted yet. Row ``plan:review:R8_when_weights``.
+     - ``plan:review:R8_when_weights``
+
+Since these changes the result files name the load that set each constraint point
+(``set_by_ff``) in place of the ``by_load_ps`` entries of H3, and ``usher setups`` covers H4's
+setups where signoff's arcs check no longer compares them.

@@ -162,9 +162,10 @@ Characterisation
   one where it fails (below).
 
   - setup_rising: the latest fall, before or after CLK rises into a stop after a pass, for which
-    Y is within 10 % of 0 at the end of evaluation and through a 10 ns float after it, and its
-    fall is pushed out by at most 10 %. The push-out stays because the block's STA adds the
-    table's delay to a falling Y, and the next phase must see Y low before it evaluates.
+    Y is within 10 % of 0 at the end of evaluation and through a 10 ns float after it, its fall
+    is pushed out by at most 10 %, and dyn stays at or above 0.9 VDD through evaluation (H4).
+    The push-out stays because the block's STA adds the table's delay to a falling Y, and the
+    next phase must see Y low before it evaluates.
   - hold_rising: the earliest fall after CLK rises into a pass after a stop for which Y rises
     pushed out by at most 10 % and ends within 10 % of VDD.
   - setup_falling: the latest rise before CLK falls, in a stop after a stop, for which Y is
@@ -186,29 +187,34 @@ Characterisation
   other, and where the other fails there, the search runs again at it from that value. The
   result file names the load that set each point (``set_by_ff``).
 
-  The dyn rule of H4 (dyn at or above 0.9 VDD through evaluation in setup_rising) is taken out.
-  ``benches/char/dyn_rule.py`` runs every setup_rising point of the new tables at each load,
-  after a pass after a pass and after a stop after a stop, with the characterisation's
-  evaluation and with a 50 ns one, each followed by a 10 ns float and a pass
-  (``runs/char/dyn_rule.txt``): @DYN_TTSS@ The same run at ff, 1.32 V and 125 C with a 50 ns
-  evaluation (H4's case) fails as often with the tables made under the dyn rule as without it
-  (@DYN_HOT@), so the rule does not keep that corner working, and ff is not signed off
-  (``plan:corner:ff``).
-- The search is regula falsi on a margin: the least of Y's distance inside its band at the
-  judging time (a share of VDD) and, for falling data, the push-out left (a share of the table's
-  delay), positive where the cell works. A bracket takes the secant's root, Illinois-weighted,
-  and a point within 1 ps of the last goes 1 ps past it, until the bracket is 1 ps wide; the
-  working end is the figure, rounded up to 0.01 ps. In a search a point works where its margin is
-  at least 0.5 %: the margin jitters by up to 0.4 % from one data edge time to the next 0.2 ps
-  away (ANT_OR2_X1 at tt, setup_rising of B), and without that guard two table points failed
-  by 0.1 % at their own values in ``usher setups``. The middle point of each pin and kind starts
-  from a bracket of the delay or the ramp; its clock-slew neighbours and the 10 ps data edge
-  start from its value, the 1000 ps data edge from the line through the two faster ones in ramp
-  time, and the corners from the sum of their two sides' changes. A search with a neighbour's
-  value starts from one point there and goes along the middle point's slope, half as far again
-  past the root. Points on one side move towards the boundary, which a setup has below and a
-  hold above. Bisection stays in the code as the
-  reference that the tests hold regula falsi to (within 1 ps or 2 %).
+  The dyn rule of H4 stays, because a run shows the cell failing without it.
+  ``benches/char/dyn_rule.py`` runs every setup_rising point at each load, after a pass after a pass
+  and after a stop after a stop, with the characterisation's evaluation and with a 50 ns one, each
+  followed by a 10 ns float and a pass. On tables searched without the dyn rule
+  (``runs/char/dyn_rule_without.txt``), where dyn falls to 65 % of VDD, every trial with the
+  characterisation's own evaluation is right, but 6 of ANT_AND2_X1's B fail after the 50 ns
+  evaluation, 3 at tt and 3 at ss, all at 1 fF after a pass after a pass: Y floats up to 10.9 % of
+  VDD with dyn at 68 to 71 %. On the tables with the rule (``runs/char/dyn_rule.txt``) every trial
+  at tt and ss is right with both evaluations. At ff, 1.32 V and 125 C with the tt values, 65 of 360
+  trials fail with the rule and 270 without it, so the rule does not keep that corner working
+  either, and ff stays unsigned (``plan:corner:ff``).
+- The search is regula falsi on a margin: the least of Y's distance inside its band at the judging
+  time (a share of VDD), for falling data the push-out left (a share of the table's delay), and in
+  setup_rising dyn's distance inside its band, positive where the cell works. A bracket takes the
+  secant's root, Illinois-weighted, and a point within 1 ps of the last goes 1 ps past it, until
+  the bracket is 1 ps wide; the working end is the figure, rounded up to 0.01 ps. In a search Y's
+  and the push-out's margins must be at least 0.5 %: they jitter by up to 0.4 % from one data edge
+  time to the next 0.2 ps away (ANT_OR2_X1 at tt, setup_rising of B), and without that guard two
+  table points failed by 0.1 % at their own values in ``usher setups``. dyn's margin moves
+  smoothly (0.033 % a ps in ANT_OR2_X1 at tt, 100 ps edges) and takes no guard: with one,
+  setup_rising moved by up to 115 ps at 1 ns data edges, and 26 points worked 30 % short. The
+  middle point of each pin and kind starts from a bracket of the delay or the ramp; its clock-slew
+  neighbours and the 10 ps data edge start from its value, the 1000 ps data edge from the line
+  through the two faster ones in ramp time, and the corners from the sum of their two sides'
+  changes. A search with a neighbour's value starts from one point there and goes along the middle
+  point's slope, half as far again past the root. Points on one side move towards the boundary,
+  which a setup has below and a hold above. Bisection stays in the code as the reference that the
+  tests hold regula falsi to (within 1 ps or 2 %).
 - min_pulse_width_low is the shortest low time, 50 % to 50 %, after which a stop that follows
   a pass is within 10 % of 0 at the end of evaluation, keeps dyn at or above 0.9 VDD and floats
   within 10 % of 0, at 1 fF and 5 fF, the worst over the five clock slews (C5). Liberty keeps
@@ -221,8 +227,8 @@ Characterisation
   a CI stage) runs every setup point of ``build/char`` instead: the cell works at the table's
   value at both loads and fails 30 % short of it (at least 2 ps) at the load that set it
   (``runs/char/setups.txt``). A point that misses stands in ``signoff/pending`` as a
-  ``plan:setup:`` row, and ``usher setups`` fails on a miss that is not listed and on a row
-  under which nothing misses.
+  ``plan:setup:`` row, and ``usher setups`` fails on a miss that is not listed, on a row under
+  which nothing misses and on every point that fails at its own value, listed or not (R3).
 - Leakage is the DC operating point of each state, with nodesets from a transient that leaves
   the cell in it, and counts the power of every source (VDD, CLK and the inputs). With CLK high
   every input state is a state; with CLK low each input state comes with Y high and with Y low.
@@ -235,12 +241,18 @@ Characterisation
   which Y switches, the precharge after it included, less the load's C V^2 where Y rises and
   less the CLK fall energy that CLK's own table gives for the state after it (a pass after a
   pass where Y rose, a stop after a stop where it fell), so that a power tool that adds that
-  CLK fall charges the cycle its energy from VDD. CLK's own internal power holds the edges that
-  leave Y at rest, under ``when`` conditions: a pass after a pass and the precharge after it
-  (``A & Y``), and a stop after a stop and the edge after it (``!A & !Y``). A data pin's own
-  energy is an edge while CLK is low (H6). In ANT_AND2_X1 at tt the precharge after a stop in
-  which Y falls draws 7.25 fJ from VDD against 5.65 fJ after a stop after a stop; that
-  difference had landed in no table.
+  CLK fall charges the cycle its energy from VDD. The precharge after a stop in which Y fell
+  draws more than after a stop after a stop, and that difference had landed in no table.
+  CLK's own internal power holds the edges that leave Y at rest, under ``when`` conditions: a
+  pass after a pass and the precharge after it (``A & Y``), and a stop after a stop and the
+  edge after it (``!A & !Y``). signoff's arcs check takes an arc's energy from its edge alone
+  (ANT_AND2_X1 at ss: 5.1 fJ in ngspice against the table's 7.7 fJ for Y's rise and fall), so
+  the configuration states ours under ``[models] differs``, and ``tests/test_char.py`` holds a
+  cycle in which Y falls, a stop after a stop and a data pin's edges to plain decks.
+- A data pin's own energy is an edge while CLK is low (H6): after a pass, every input falls
+  early in the low phase, then the pin rises and falls while Y floats high. Before, the pin was
+  still high when its rise was due, so the table's rise was an empty window (0.04 to 0.37 fJ in
+  ANT_BUF_X1 at tt), and in the two-input cells the other input fell inside its fall's window.
 - signoff's energy trial of ``!(A & B) & !Y`` started from the DC point, which leaves the
   floating Y near VDD, so its first evaluation was a stop in which Y fell. Every ANT cell's
   ``[[cell]]`` gives ``start = {Y = "0"}``: with the inputs low, as signoff starts them, every
@@ -252,13 +264,13 @@ Characterisation
 - Runs. The probes of one step (a grid row, one search step of every constraint of a cell)
   share one ngspice process and run one after another by alterparam and reset, so that the
   models load once a batch. A run that stops on a time step too small is run once more at a
-  tenth of the largest step and counted. Every probe but max_capacitance's starts from the DC
-  point with one cycle fewer than before, so that one warm-up cycle sets the state before the
-  cycles measured, and that warm-up cycle has phases of the clock's ramp and 500 ps.
-  max_capacitance's runs on the 1 ns clock and only loses its first cycle. On ANT_OR2_X1 at ss
-  every constraint kind at three grid points and both loads moved by 1.5 ps at most against the
-  longer history. A largest step of 250 ps in the constraint probes moved hold_falling by 11 ps
-  (1 ns data edge), so they keep 100 ps. ``usher lib`` takes each batch from the library's limit of 15,000
+  tenth of the largest step and counted. Each probe starts from the DC point and has one cycle
+  fewer than before: one warm-up cycle, with phases of the clock's ramp and 500 ps, before the
+  cycles that set the state and those measured (the max_capacitance probe, on the 1 ns clock
+  throughout, loses its first cycle). On ANT_OR2_X1 at ss every constraint kind at three grid
+  points and both loads moved by 1.5 ps at most against the longer history. A largest step of
+  250 ps in the constraint probes moved hold_falling by 11 ps (1 ns data edge), so they keep
+  100 ps. ``usher lib`` takes each batch from the library's limit of 15,000
   transients before it runs, across its workers, and stops there; it prints the transients and
   the ngspice CPU seconds by kind and by cell and writes them to ``runs/char/budget.txt`` (C7).
 

@@ -269,6 +269,21 @@ def oxide_ff_per_um2():
     return out
 
 
+def plain_deck(tmp_path, deck_name, cell, names):
+    """A second simulation: the deck of tests/cases/char_bench on CELL's schematic, and the
+    charges its .meas lines print, by name."""
+    deck = (CASES / deck_name).read_text().replace("@HEADER@", str(tmp_path / "header.sp"))
+    deck = deck.replace("@NETLIST@", str(ROOT / f"cdl/{cell}.cdl"))
+    (tmp_path / "plain").mkdir()
+    shutil.copy(edges.spiceinit(), tmp_path / "plain/.spiceinit")
+    (tmp_path / "plain" / deck_name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=tmp_path / "plain",
+                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = dict(re.findall(r"^(q_\w+)\s*=\s*([-\d.e+]+)", done.stdout, re.MULTILINE))
+    assert set(found) == set(names), done.stdout[-2000:]
+    return {name: float(value) for name, value in found.items()}
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_pin_capacitance_against_the_gate_oxide(tmp_path):
     characteriser, _ = schematic("INV_X1", tmp_path)
@@ -289,15 +304,7 @@ def test_energy_against_a_plain_deck(tmp_path):
     figures = arcs.static_figures(view, probe, 5.0, 0.0)
 
     # the same edges from PULSE sources, and VDD's charge by .meas
-    deck = (CASES / "inv_energy.sp").read_text().replace("@HEADER@", str(tmp_path / "header.sp"))
-    deck = deck.replace("@NETLIST@", str(ROOT / "cdl/INV_X1.cdl"))
-    (tmp_path / "plain").mkdir()
-    shutil.copy(edges.spiceinit(), tmp_path / "plain/.spiceinit")
-    (tmp_path / "plain/inv_energy.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "inv_energy.sp"], cwd=tmp_path / "plain",
-                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    found = dict(re.findall(r"^(q_\w+)\s*=\s*([-\d.e+]+)", done.stdout, re.MULTILINE))
-    assert set(found) == {"q_rise", "q_fall"}, done.stdout[-2000:]
+    found = plain_deck(tmp_path, "inv_energy.sp", "INV_X1", {"q_rise", "q_fall"})
     vdd, load = corner.vdd, 5e-15
     rise_fj = (-float(found["q_rise"]) * vdd - load * vdd * vdd) * 1e15
     fall_fj = -float(found["q_fall"]) * vdd * 1e15
@@ -391,20 +398,28 @@ def test_a_cycle_in_which_y_falls_against_a_plain_deck(tmp_path):
     # the arc's fall energy and CLK's own fall under !A & !Y sum to the whole cycle
     table_fj = tables["fall_energy"][0][1] + rest["rest_fall_fj"][0]
 
-    deck = (CASES / "ant_cycle.sp").read_text().replace("@HEADER@", str(tmp_path / "header.sp"))
-    deck = deck.replace("@NETLIST@", str(ROOT / "cdl/ANT_BUF_X1.cdl"))
-    (tmp_path / "plain").mkdir()
-    shutil.copy(edges.spiceinit(), tmp_path / "plain/.spiceinit")
-    (tmp_path / "plain/ant_cycle.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ant_cycle.sp"], cwd=tmp_path / "plain",
-                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    found = dict(re.findall(r"^(q_\w+)\s*=\s*([-\d.e+]+)", done.stdout, re.MULTILINE))
-    assert set(found) == {"q_cycle", "q_stop"}, done.stdout[-2000:]
-    cycle_fj = -float(found["q_cycle"]) * corner.vdd * 1e15
-    stop_fj = -float(found["q_stop"]) * corner.vdd * 1e15
+    found = plain_deck(tmp_path, "ant_cycle.sp", "ANT_BUF_X1", {"q_cycle", "q_stop"})
+    cycle_fj = -found["q_cycle"] * corner.vdd * 1e15
+    stop_fj = -found["q_stop"] * corner.vdd * 1e15
     assert table_fj == pytest.approx(cycle_fj, abs=0.2)
     # the precharge after Y fell is in the arc: the cycle is more than a stop after a stop
     assert cycle_fj > stop_fj + 0.5
+    # CLK's own rise and fall under !A & !Y are that stop after a stop
+    assert rest["rest_rise_fj"][0] + rest["rest_fall_fj"][0] == pytest.approx(stop_fj, abs=0.2)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_a_data_pins_energy_against_a_plain_deck(tmp_path):
+    characteriser, corner = schematic("ANT_BUF_X1", tmp_path)
+    characteriser.leak_pw = 0.0
+    found = characteriser.pin_energy()["A"][0]
+    index = list(stimuli.INPUT_SLEWS_PS).index(100)
+
+    plain = plain_deck(tmp_path, "ant_pin_energy.sp", "ANT_BUF_X1", {"q_rise", "q_fall"})
+    for edge in ("rise", "fall"):
+        assert found[edge][index] == pytest.approx(-plain[f"q_{edge}"] * corner.vdd * 1e15, abs=0.05)
+    # A's edges draw unlike energies, so swapped edges would show
+    assert abs(found["fall"][index] - found["rise"][index]) > 0.2
 
 
 # --- setups against direct runs ----------------------------------------------------------------
@@ -533,3 +548,35 @@ def test_the_worst_low_time_over_the_slews(monkeypatch, worst):
     assert by_slew[worst]["set_by_ff"] == 1.0
     # the others work at the worst's value, or were searched and are no worse
     assert all(row.get("low_ps", row.get("works_at_ps")) <= low for row in rows)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_the_short_history_and_a_guess_against_bisection(tmp_path):
+    """The faster methods at one point each: one warm-up cycle against the longer history,
+    and regula falsi from a neighbour's value and slope against bisection from the bounds."""
+    characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
+    layout = search.Search.layout
+
+    def longer(self):
+        levels, k, level, edge = layout(self)
+        return [frozenset(), *levels], k + 1, level, edge
+
+    found = {}
+    for name, method, history in (("bisect", search.bisect, longer), ("falsi", search.falsi, layout)):
+        search.Search.layout = history
+        try:
+            point = search.Search(characteriser, "hold_falling", "A", frozenset(), 100, 100, (1.0,), 100.0)
+            method(characteriser.runner, [point])
+        finally:
+            search.Search.layout = layout
+        found[name] = point.value
+    assert abs(found["falsi"] - found["bisect"]) <= max(search.RESOLUTION_PS, 0.02 * abs(found["bisect"]))
+
+    wide = search.Search(characteriser, "setup_falling", "A", frozenset(), 100, 100, (1.0,), 100.0)
+    search.bisect(characteriser.runner, [wide])
+    guided = search.Search(characteriser, "setup_falling", "A", frozenset(), 100, 10, (1.0,), 100.0,
+                           guess=wide.value, slope=-0.02)
+    reference = search.Search(characteriser, "setup_falling", "A", frozenset(), 100, 10, (1.0,), 100.0)
+    search.falsi(characteriser.runner, [guided])
+    search.bisect(characteriser.runner, [reference])
+    assert abs(guided.value - reference.value) <= max(search.RESOLUTION_PS, 0.02 * abs(reference.value))

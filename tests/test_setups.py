@@ -82,6 +82,9 @@ def test_a_listed_miss_passes_an_unlisted_one_or_a_stale_row_fails():
     rows = [row("met"), ("X", "tt", "B", "setup_rising", 10, 10, 0.2, -1.8, 9.0, {1.0: 0.0, 9.0: -0.001}, -0.1,
                          "fails at value")]
     key = "plan:setup:X/tt/B/setup_rising/10/10"
+    # a point that fails at its own value is never excused
+    assert check.judge(rows, {key}) == ([key], [])
+    rows[1] = rows[1][:-1] + ("works short",)
     assert check.judge(rows, {key}) == ([], [])
     assert check.judge(rows, set()) == ([key], [])
     stale = "plan:setup:X/tt/A/setup_falling/10/10"

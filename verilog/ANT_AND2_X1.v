@@ -17,13 +17,13 @@ module ANT_AND2_X1 (CLK, A, B, Y);
     (posedge CLK => (Y +: A & B)) = (0.113803, 0.118022);
     (A => Y) = (0.102388, 0.102388);
     (B => Y) = (0.116277, 0.116277);
-    $setup(negedge A, posedge CLK, -0.05554);
-    $hold(posedge CLK, negedge A, 0.13921);
-    $setup(posedge A, negedge CLK, 0.11918);
-    $hold(negedge CLK, posedge A, -0.06231);
-    $setup(negedge B, posedge CLK, -0.06881);
-    $hold(posedge CLK, negedge B, 0.14579);
-    $setup(posedge B, negedge CLK, 0.13335);
-    $hold(negedge CLK, posedge B, -0.07872);
+    $setup(negedge A, posedge CLK, 0.03374);
+    $hold(posedge CLK, negedge A, 0.13962);
+    $setup(posedge A, negedge CLK, 0.11939);
+    $hold(negedge CLK, posedge A, -0.0614);
+    $setup(negedge B, posedge CLK, 0.05455);
+    $hold(posedge CLK, negedge B, 0.14621);
+    $setup(posedge B, negedge CLK, 0.13386);
+    $hold(negedge CLK, posedge B, -0.07827);
   endspecify
 endmodule

@@ -16,9 +16,9 @@ module ANT_BUF_X1 (CLK, A, Y);
   specify
     (posedge CLK => (Y +: A)) = (0.101088, 0.106202);
     (A => Y) = (0.0965168, 0.0965168);
-    $setup(negedge A, posedge CLK, -0.06545);
-    $hold(posedge CLK, negedge A, 0.13894);
-    $setup(posedge A, negedge CLK, 0.12715);
-    $hold(negedge CLK, posedge A, -0.06757);
+    $setup(negedge A, posedge CLK, -0.0127);
+    $hold(posedge CLK, negedge A, 0.13942);
+    $setup(posedge A, negedge CLK, 0.12725);
+    $hold(negedge CLK, posedge A, -0.06676);
   endspecify
 endmodule

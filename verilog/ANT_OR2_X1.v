@@ -17,13 +17,13 @@ module ANT_OR2_X1 (CLK, A, B, Y);
     (posedge CLK => (Y +: A | B)) = (0.0964736, 0.0927628);
     (A => Y) = (0.114328, 0.114328);
     (B => Y) = (0.107331, 0.107331);
-    $setup(negedge A, posedge CLK, -0.04103);
-    $hold(posedge CLK, negedge A, 0.13484);
-    $setup(posedge A, negedge CLK, 0.13708);
-    $hold(negedge CLK, posedge A, -0.05719);
-    $setup(negedge B, posedge CLK, -0.03475);
-    $hold(posedge CLK, negedge B, 0.12378);
-    $setup(posedge B, negedge CLK, 0.13016);
-    $hold(negedge CLK, posedge B, -0.05471);
+    $setup(negedge A, posedge CLK, 0.02297);
+    $hold(posedge CLK, negedge A, 0.13564);
+    $setup(posedge A, negedge CLK, 0.13792);
+    $hold(negedge CLK, posedge A, -0.05638);
+    $setup(negedge B, posedge CLK, 0.03807);
+    $hold(posedge CLK, negedge B, 0.12418);
+    $setup(posedge B, negedge CLK, 0.13104);
+    $hold(negedge CLK, posedge B, -0.05509);
   endspecify
 endmodule

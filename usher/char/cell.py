@@ -349,21 +349,27 @@ class Characteriser:
 
     # data pins' own energy: rising and falling while CLK is low and Y rests
     def pin_energy(self):
+        """A pass leaves Y high; every input falls early in the low phase after it, then PIN
+        rises and falls while Y floats, and a stop follows."""
         cell = self.cell
         probes = []
+        side_ramp = ramp_ps(SIDE_SLEW_PS)
         for pin in cell.data:
             for slew in INPUT_SLEWS_PS:
-                gap = ramp_ps(slew) + 1000
-                clock = Clock(SIDE_SLEW_PS, 2000 + 2 * gap, 1000, 2)
-                levels = [every(cell), frozenset()]
+                width = ramp_ps(slew)
+                gap = width + 1000
+                off = 300 + side_ramp / 2
+                up = off + side_ramp / 2 + 500 + width / 2
+                low = up + gap + width / 2 + 800
+                clock = Clock(SIDE_SLEW_PS, 1000, 1000, 2, lows={1: low})
                 signals = {"CLK": clock.signal()}
                 for other in cell.data:
-                    signals[other] = data_signal(clock, levels, other)
-                up = clock.fall(0) + 1000
-                signals[pin] = data_signal(clock, levels, pin).to(up, slew, 1).to(up + gap, slew, 0)
+                    signals[other] = Signal(0).to(clock.mid_low(0), SIDE_SLEW_PS, 1) \
+                        .to(clock.fall(0) + off, SIDE_SLEW_PS, 0)
+                edges_at = (clock.fall(0) + up, clock.fall(0) + up + gap)
+                signals[pin].to(edges_at[0], slew, 1).to(edges_at[1], slew, 0)
                 probes.append(Probe(f"e{len(probes)}", signals, MIN_LOAD_FF,
-                                    meta={"pin": pin, "slew": slew, "edges": (up, up + gap),
-                                          "stop": clock.end}))
+                                    meta={"pin": pin, "slew": slew, "edges": edges_at, "stop": clock.end}))
         view = self.runner.run("pin_energy", probes)
         out = {pin: [{"when": None, "slews_ps": list(INPUT_SLEWS_PS), "rise": [], "fall": []}]
                for pin in cell.data}

@@ -30,6 +30,13 @@ class Bracket:
         raise NotImplementedError
 
     def margin(self, view, probe):
+        """The least of margin_at() over the probe's loads, each kept in its meta."""
+        margins = {load: self.margin_at(view, probe, key, load)
+                   for key, load in zip(instance_keys(probe), self.loads)}
+        probe.meta["margins"] = margins
+        return min(margins.values())
+
+    def margin_at(self, view, probe, key, load):
         raise NotImplementedError
 
     def works(self, view, probe):
@@ -100,8 +107,9 @@ def bisect(runner, searches):
 
 WORKS_PLATEAU = 0.09
 FAILS_PLATEAU = -0.85
-# a point works in a search with a margin of at least this: the margin jitters by up to 0.4 %
-# of VDD from one data edge time to the next, 0.2 ps apart (ANT_OR2_X1, tt, setup_rising of B)
+# a point works in a search with Y's and the push-out's margins at least this: they jitter by up
+# to 0.4 % from one data edge time to the next, 0.2 ps apart (ANT_OR2_X1, tt, setup_rising of B);
+# dyn's moves smoothly and takes none
 GUARD = 0.005
 FIRST_STEP_PS = 16.0
 
@@ -373,21 +381,16 @@ class Search(Bracket):
         return Probe(key, signals, self.loads,
                      meta={"clock": clock, "stop": clock.end, "x": x, "count_as": self.kind})
 
-    def margin(self, view, probe):
-        margins = {load: self.margin_at(view, probe, key, load)
-                   for key, load in zip(instance_keys(probe), self.loads)}
-        probe.meta["margins"] = margins
-        return min(margins.values()) - self.guard
-
     def margin_at(self, view, probe, key, load):
-        """Falling data: Y within the band of its rail at the end of evaluation and through the
-        float after it, and (setup_rising, hold_rising) pushed out by at most PUSH_OUT. Rising
-        data near CLK's fall: Y at one rail through the float, the new value for setup_falling
-        and the old for hold_falling, and the next pass right."""
+        """Falling data: Y within the band of its rail at the end of evaluation, pushed out by at
+        most PUSH_OUT, and for setup_rising through the float after it, with dyn within the band
+        of VDD through evaluation. Rising data near CLK's fall: Y at one rail through the float,
+        the new value for setup_falling and the old for hold_falling, and the next pass right."""
         clock = probe.meta["clock"]
         half = clock.half()
         _, k, _, _ = self.layout()
         up, down = clock.rise(k), clock.fall(k)
+        g = self.guard
         if self.kind in ("setup_rising", "hold_rising"):
             rising = self.kind == "hold_rising"
             reference = self.owner.reference(self.clock_slew, load, rising)
@@ -395,18 +398,21 @@ class Search(Bracket):
             push = NO_EDGE if delay is None else ((1 + PUSH_OUT) * reference - delay) / reference
             end = view.level(key, down - half)
             if rising:
-                return min(push, end - (1 - BAND))
+                return min(push, end - (1 - BAND)) - g
             floating = BAND - view.most(key, "y", down + half, clock.end)
-            # dyn is recorded, not judged (Changes to the plan, Characterisation)
-            probe.meta.setdefault("dyn", {})[load] = view.least(key, "dyn", up - half, down - half)
-            return min(push, BAND - end, floating)
+            # a stop keeps dyn up through evaluation (H4): without it Y floats out of its band
+            # after a 50 ns evaluation (Changes to the plan, Characterisation); dyn moves
+            # smoothly with the data edge, so it takes no guard
+            dyn = view.least(key, "dyn", up - half, down - half)
+            probe.meta.setdefault("dyn", {})[load] = dyn
+            return min(min(push, BAND - end, floating) - g, dyn - (1 - BAND))
         floating = (down + half, clock.rise(k + 1) - half)
         if self.kind == "setup_falling":
             held = view.least(key, "y", *floating) - (1 - BAND)
         else:
             held = BAND - view.most(key, "y", *floating)
         # the next evaluation (a pass) is right
-        return min(held, view.level(key, clock.fall(k + 1) - half) - (1 - BAND))
+        return min(held, view.level(key, clock.fall(k + 1) - half) - (1 - BAND)) - g
 
 
 def instance_keys(probe):
@@ -462,15 +468,10 @@ class LowSearch(Bracket):
         return Probe(key, signals, self.loads,
                      meta={"clock": clock, "stop": clock.end, "x": x, "count_as": self.kind})
 
-    def margin(self, view, probe):
-        margins = {load: self.margin_at(view, probe, key) for key, load in zip(instance_keys(probe), self.loads)}
-        probe.meta["margins"] = margins
-        return min(margins.values()) - self.guard
-
-    def margin_at(self, view, probe, key):
+    def margin_at(self, view, probe, key, load):
         clock = probe.meta["clock"]
         half = clock.half()
         up, down = clock.rise(2), clock.fall(2)
-        return min(BAND - view.level(key, down - half),
-                   view.least(key, "dyn", up - half, down - half) - (1 - BAND),
-                   BAND - view.most(key, "y", down + half, clock.end))
+        return min(min(BAND - view.level(key, down - half),
+                       BAND - view.most(key, "y", down + half, clock.end)) - self.guard,
+                   view.least(key, "dyn", up - half, down - half) - (1 - BAND))

@@ -132,31 +132,31 @@ An ANT cell is a latch enabled by CLK. Its arcs and constraints:
 | setup_rising, hold_rising (fall_constraint) | CLK | falling | 3 data by 3 CLK slews |
 | setup_falling, hold_falling (rise_constraint) | CLK | rising | 3 data by 3 CLK slews |
 
-CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power
-for the edges that leave Y at rest. CLK to Y carries the whole cycle in which Y switches, the
-precharge after it included, so that a cycle adds up to its energy from VDD. The loads run from
-1 fF to max_capacitance, the largest load at which Y is within 10 % of its rail at CLK's falling
-50 % point on a 1 ns clock with 300 ps edges. A setup is the least data lead at which the cell
-works at 1 fF and at max_capacitance: Y within 10 % of its rail at the end of evaluation
-(falling data) or from the end of CLK's fall (rising data) and through a 10 ns float, a
-falling Y pushed out by at most 10 %, and for rising data the next pass right. signoff takes
-setups by another definition (`[models] differs`), and `make setups` (`usher setups --corner
-tt,ss`) runs every setup point instead: the cell works at the table's value at both loads and
-fails 30 % short of it at the load that set it. The definitions and the reasons for them are in
-Changes to the plan (Characterisation) and in the design review (Review of the
-characterisation changes, H1 to H8).
+CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power for
+the edges that leave Y at rest. CLK to Y carries the whole cycle in which Y switches, the precharge
+after it included, so that a cycle adds up to its energy from VDD. The loads run from 1 fF to
+max_capacitance, the largest load at which Y is within 10 % of its rail at CLK's falling 50 % point
+on a 1 ns clock with 300 ps edges. A setup is the least data lead at which the cell works at 1 fF
+and at max_capacitance: Y within 10 % of its rail at the end of evaluation (falling data) or from
+the end of CLK's fall (rising data) and through a 10 ns float, a falling Y pushed out by at most
+10 % with dyn at or above 0.9 VDD, and for rising data the next pass right. signoff takes setups and
+energies by other definitions (`[models] differs`); `make setups` (`usher setups --corner tt,ss`)
+runs every setup point instead: the cell works at the table's value at both loads and fails 30 %
+short of it at the load that set it, and `tests/test_char.py` holds the energies to plain decks. The
+definitions and the reasons for them are in Changes to the plan (Characterisation) and in the design
+review (Review of the characterisation changes, H1 to H8).
 
 Figures of `usher lib --corner tt,ss` on the committed cells (build/char; delays at 100 ps
 edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 490.2, 386.7 ps | 5.0 fF |
-| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 481.6, 426.9 ps | 4.8 fF |
+| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 490.2, 386.6 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 481.6, 427.0 ps | 4.8 fF |
 | ANT_OR2_X1 | tt | 15.22 fF | 96.5, 92.8 ps at 3.90 fF | 493.7, 458.9 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 499.0, 511.9 ps | 5.5 fF |
+| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 499.0, 511.3 ps | 5.5 fF |
 | ANT_AND2_X1 | tt | 8.09 fF | 113.8, 118.0 ps at 2.84 fF | 492.1, 358.0 ps | 8.1 fF |
-| ANT_AND2_X1 | ss | 3.01 fF | 168.6, 155.1 ps at 1.73 fF | 495.0, 396.3 ps | 7.7 fF |
+| ANT_AND2_X1 | ss | 3.01 fF | 168.6, 155.1 ps at 1.73 fF | 495.0, 396.4 ps | 7.7 fF |
 | INV_X1 | tt | 22.61 fF | 58.3, 56.9 ps at 4.75 fF | | |
 | INV_X1 | ss | 11.93 fF | 70.0, 68.5 ps at 3.45 fF | | |
 
@@ -165,30 +165,32 @@ made it:
 
 | kind | transients before | transients | ngspice CPU (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 7.1 |
-| clock_arcs | 200 | 200 | 122.0 |
-| data_arcs | 250 | 250 | 121.4 |
-| hold_falling | 1,878 | 779 | 235.3 |
-| hold_rising | 1,947 | 786 | 227.1 |
-| leakage | 67 | 67 | 30.6 |
-| max_capacitance | 208 | 208 | 42.3 |
-| min_pulse_width_low | 768 | 146 | 49.6 |
-| pin_energy | 50 | 50 | 12.4 |
-| setup_falling | 2,014 | 628 | 178.1 |
-| setup_rising | 1,852 | 944 | 294.4 |
-| states | 20 | 20 | 7.9 |
-| all | 9,294 | 4,118 | 1328.1 |
+| capacitance | 40 | 40 | 7.7 |
+| clock_arcs | 200 | 200 | 144.7 |
+| data_arcs | 250 | 250 | 141.1 |
+| hold_falling | 1,878 | 788 | 241.4 |
+| hold_rising | 1,947 | 769 | 226.1 |
+| leakage | 67 | 67 | 40.6 |
+| max_capacitance | 208 | 208 | 46.6 |
+| min_pulse_width_low | 768 | 146 | 51.9 |
+| pin_energy | 50 | 50 | 12.0 |
+| setup_falling | 2,014 | 624 | 180.9 |
+| setup_rising | 1,852 | 860 | 259.7 |
+| states | 20 | 20 | 10.1 |
+| all | 9,294 | 4,022 | 1362.8 |
 
-Before is the earlier characteriser (bisection, more warm-up cycles, each point searched at
-each load) on the same cells: 9,294 transients in 665 s with 8 jobs, and 43.4 CPU-minutes for
-the whole `make lib` (its CPU was not taken by kind). This run
-took 4,118 transients and 22.5 CPU-minutes (355 s with 8 jobs), 4.5 CPU-minutes a data pin
-against about 8.6: under half, and short of the quarter that the budget asks for
-(`signoff/pending`). Against the earlier tables, every hold and setup_falling point of the
-three ANT cells at tt and ss moved by at most 1 ps or 2 %, but two hold_falling points (1.8 ps,
-3.3 %, and 1.1 ps, 2.0 %), the delay and slew tables by 1.6 ps (0.6 %) at most,
-min_pulse_width_low by 0.7 ps and min_pulse_width_high by 8.4 ps (1.7 %). setup_rising and the
-CLK-to-Y energies changed by definition.
+Before is the earlier characteriser (bisection, more warm-up cycles, each point searched at each
+load) on the same cells: 9,294 transients in 665 s with 8 jobs, and 43.4 CPU-minutes for the whole
+`make lib` (its CPU was not taken by kind). This run took 4,022 transients and 23.1 CPU-minutes
+(354 s with 8 jobs), 4.6 CPU-minutes a data pin against about 8.7: about half, and short of the quarter
+that the budget asks for (`signoff/pending`). Against the earlier tables, 338 of the 360 constraint
+points of the three ANT cells at tt and ss moved by at most 1 ps or 2 %. 11 hold_falling points
+moved by 1.1 to 2.5 ps, 10 setup_rising points by 1.0 to 2.5 ps and one by 11.6 ps (4.2 %,
+ANT_AND2_X1's B at ss, 1 ns data edge, 300 ps CLK), where the searches now hold Y to 9.5 % of its
+rail and setup_rising through a float. The delay and slew tables moved by 1.6 ps (0.4 %) at most,
+min_pulse_width_low by 0.7 ps, min_pulse_width_high by 8.4 ps (1.7 %) and max_capacitance by
+0.02 fF. The CLK-to-Y energies changed by definition, and the data pins' energies with their stimulus
+(Changes to the plan, Characterisation).
 
 Each ANT output of the plan's adder drives static inverters, ANT data pins and wire. Against the
 pins it must drive (pin capacitance at ss, without wire), max_capacitance at ss falls short for
@@ -202,7 +204,7 @@ three of the four cells:
 | INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.93 fF |
 
 The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
-The low time of ANT_OR2_X1 (458.9 ps at tt, 511.9 ps at ss) and of ANT_BUF_X1 at ss (426.9 ps)
+The low time of ANT_OR2_X1 (458.9 ps at tt, 511.3 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
 is over the loop's 400 ps.
 ## Adder block
 
@@ -230,7 +232,7 @@ choices are in Changes to the plan (Adder block).
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
 | shortest period, tt | 1.001 ns, set by a pulse width (at 1.000 ns one pulse width check fails); ANT_OR2_X1's min_pulse_width_high is 0.494 ns |
-| shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
+| shortest period, ss | 1.023 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.511 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
 The period is the shortest at which setup, hold and pulse width are met and no ANT input
@@ -245,7 +247,7 @@ Set up once, then build the cells and views and run the sign-off:
     make block
     make signoff
 
-The tests run with `make test` (under a CPU-minute, ngspice included). `make variants` draws the width variants of
+The tests run with `make test` (about 80 CPU-seconds, ngspice included). `make variants` draws the width variants of
 `tests/cases/variants` (every device at Act_a, at its one-finger limit, just past it and at its
 bound, two mixed cases and three inverters) into `build/variants`, and
 `signoff run signoff/variants.toml --only drc,lvs,lef` checks them. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
