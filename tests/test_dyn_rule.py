@@ -38,7 +38,7 @@ def view_with(probe, y_float, y_end=0.0, y_after=1.0, dyn=0.95):
 def test_y_just_inside_and_just_out_of_its_band_in_the_float(y_float, right):
     t = trial()
     probe = t.probe(-20.0, "k")
-    (load, dyn, end, floating, after, verdict), = t.judge(view_with(probe, y_float), probe)
+    load, dyn, end, floating, after, verdict = t.judge(view_with(probe, y_float), probe)
     assert load == 1.0 and verdict is right
     assert floating == pytest.approx(y_float)
 
@@ -46,8 +46,8 @@ def test_y_just_inside_and_just_out_of_its_band_in_the_float(y_float, right):
 def test_a_wrong_pass_after_the_float_is_wrong():
     t = trial()
     probe = t.probe(-20.0, "k")
-    assert t.judge(view_with(probe, 0.0, y_after=0.899), probe)[0][-1] is False
-    assert t.judge(view_with(probe, 0.0, y_end=0.101), probe)[0][-1] is False
+    assert t.judge(view_with(probe, 0.0, y_after=0.899), probe)[-1] is False
+    assert t.judge(view_with(probe, 0.0, y_end=0.101), probe)[-1] is False
 
 
 def test_a_missing_record_fails(tmp_path):

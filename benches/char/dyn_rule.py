@@ -17,7 +17,7 @@ from pathlib import Path
 from usher import edges, size, sizing
 from usher.char.check import owner_of
 from usher.char.runs import Netlist
-from usher.char.search import Search, instance_keys
+from usher.char.search import Search
 from usher.char.stimuli import (BAND, FLOAT_PS, SIDE_SLEW_PS, Clock, Probe, Signal, data_signal, ramp_ps,
                                 side_states)
 
@@ -58,20 +58,18 @@ class Trial(Search):
         signal.to(clock.rise(k) + x, self.data_slew, 0)
         signal.to(clock.mid_low(k + 1), SIDE_SLEW_PS, 1)
         signals[self.pin] = signal
-        return Probe(key, signals, self.loads, meta={"clock": clock, "stop": clock.end, "x": x})
+        return Probe(key, signals, self.load, meta={"clock": clock, "stop": clock.end, "x": x})
 
     def judge(self, view, probe):
         clock, half = probe.meta["clock"], probe.meta["clock"].half()
         up, down = clock.rise(2), clock.fall(2)
-        out = []
-        for key, load in zip(instance_keys(probe), self.loads):
-            end = view.level(key, down - half)
-            floating = view.most(key, "y", down + half, clock.rise(3) - half)
-            after = view.level(key, clock.fall(3) - half)
-            dyn = view.least(key, "dyn", up - half, down - half)
-            right = end <= BAND and floating <= BAND and after >= 1 - BAND
-            out.append((load, dyn, end, floating, after, right))
-        return out
+        key = probe.key
+        end = view.level(key, down - half)
+        floating = view.most(key, "y", down + half, clock.rise(3) - half)
+        after = view.level(key, clock.fall(3) - half)
+        dyn = view.least(key, "dyn", up - half, down - half)
+        right = end <= BAND and floating <= BAND and after >= 1 - BAND
+        return self.load, dyn, end, floating, after, right
 
 
 def run_one(job):
@@ -104,10 +102,10 @@ def run_one(job):
                             trials.append((trial, setup, trial.probe(-setup, f"t{len(trials)}")))
         view = owner.runner.run("dyn_rule", [probe for _, _, probe in trials])
         for trial, setup, probe in trials:
-            for load, dyn, end, floating, after, right in trial.judge(view, probe):
-                rows.append((name, corner.name, group["pin"], trial.data_slew, trial.clock_slew, setup,
-                             trial.history, "50 ns" if trial.high_ps else "as char", load, dyn, end, floating,
-                             after, right))
+            load, dyn, end, floating, after, right = trial.judge(view, probe)
+            rows.append((name, corner.name, group["pin"], trial.data_slew, trial.clock_slew, setup,
+                         trial.history, "50 ns" if trial.high_ps else "as char", load, dyn, end, floating,
+                         after, right))
     return rows
 
 

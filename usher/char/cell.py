@@ -383,17 +383,17 @@ class Characteriser:
 
     # constraints
     def constraints(self, loads, delay_ps):
-        """Every point at the lightest and the heaviest load at once, the cell working at both,
-        because Liberty's constraint tables have no load index. Each pin and kind is found at
-        the middle point first; its neighbours take their brackets from it: the clock slews
-        beside it and the fastest data edge from its value, the slowest data edge along the
-        line through the two faster ones in ramp time, and the corners from the sum of their
-        two sides' changes."""
+        """Every point holds at the lightest and the heaviest load, because Liberty's constraint
+        tables have no load index: it is searched at one and run at the other. Each pin and
+        kind is found at the middle point first; its neighbours take their brackets from it:
+        the clock slews beside it and the fastest data edge from its value, the slowest data
+        edge along the line through the two faster ones in ramp time, and the corners from the
+        sum of their two sides' changes."""
         cell = self.cell
         both = (loads[0], loads[-1])
         d0, dm, d1 = DATA_CONSTRAINT_SLEWS_PS
         c0, cm, c1 = CLOCK_CONSTRAINT_SLEWS_PS
-        found, searched = {}, {}
+        searched = {}
 
         def wave(points, guess):
             searches = []
@@ -409,10 +409,9 @@ class Characteriser:
                                                guess=guess(pin, kind, d, c), slope=slope, load=load))
             for s in at_every_load(self.runner, searches):
                 searched[(s.pin, s.kind, s.data_slew, s.clock_slew)] = s
-                found[(s.pin, s.kind, s.data_slew, s.clock_slew)] = s.value
 
         def at(pin, kind, d, c):
-            return found[(pin, kind, d, c)]
+            return searched[(pin, kind, d, c)].value
 
         def slow_edge(pin, kind, d, c):
             fast, middle = at(pin, kind, d0, cm), at(pin, kind, dm, cm)
@@ -467,11 +466,10 @@ class Characteriser:
                 break
             found += at_every_load(self.runner, [LowSearch(self, slew, loads, load=t.load, guess=worst.value,
                                                            slope=worst.slope) for slew, t in failing.items()])
-        searched = [s for s in found if not isinstance(s, _Held)]
         return max(s.value for s in found), [
             {"slew_ps": s.clock_slew, "loads_ff": sorted(loads),
-             **({"low_ps": round(s.value, 2), "set_by_ff": s.load} if s in searched
-                else {"works_at_ps": round(s.value, 2)})}
+             **({"works_at_ps": round(s.value, 2)} if isinstance(s, _Held)
+                else {"low_ps": round(s.value, 2), "set_by_ff": s.load})}
             for s in sorted(found, key=lambda s: s.clock_slew)]
 
     def reference(self, slew, load, rising):
@@ -534,10 +532,6 @@ class Characteriser:
             low, lows = self.min_low()
             result["min_pulse_width_low_ps"] = round(low, 2)
             result["low_times"] = lows
-        result["transients"] = sum(self.runner.counts.values())
-        result["transients_by_kind"] = dict(self.runner.counts)
-        result["ngspice_runs"] = self.runner.runs
-        result["retried_runs"] = self.runner.retries
         return result
 
 

@@ -1,6 +1,7 @@
 """ngspice runs of a cell's probes: the batch deck, its waveforms, and the transients and CPU time
 that each kind of run costs, against the library's transient limit."""
 
+import contextlib
 import resource
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,22 +29,25 @@ class Netlist:
     vdd: float
 
 
+class _Count:
+    """A plain count with the interface of a multiprocessing.Value."""
+
+    def __init__(self):
+        self.value = 0
+
+    def get_lock(self):
+        return contextlib.nullcontext()
+
+
 class Budget:
     """The library's transient limit, taken before each batch runs. COUNTER is a shared
     multiprocessing.Value when cells run in parallel workers, else a plain count."""
 
     def __init__(self, limit=TRANSIENT_LIMIT, counter=None):
         self.limit = limit
-        self.counter = counter
-        self.used = 0
+        self.counter = counter if counter is not None else _Count()
 
     def take(self, count, what):
-        if self.counter is None:
-            total = self.used + count
-            if total > self.limit:
-                raise CharError(f"{what}: {total} transients, over the limit of {self.limit}")
-            self.used = total
-            return total
         with self.counter.get_lock():
             total = self.counter.value + count
             if total > self.limit:
@@ -103,8 +107,7 @@ class Runner:
                     self.netlist, probes, title, tmax))
             finally:
                 self.charge(shares, child_cpu_s() - before)
-            for probe, wave in zip(probes, found):
-                waves.update(split_wave(wave, probe))
+            waves = {probe.key: keyed(wave, probe.key) for probe, wave in zip(probes, found)}
         for counted, count in shares.items():
             self.counts[counted] = self.counts.get(counted, 0) + count
         return View(waves, self.netlist.vdd)
@@ -131,29 +134,15 @@ class Runner:
         return out
 
 
-def loads_of(probe):
-    return probe.load_ff if isinstance(probe.load_ff, tuple) else (probe.load_ff,)
-
-
-def instance_suffixes(count):
-    """Node suffix of each cell instance in a deck: the first is u, the others u1, u2, ..."""
-    return ["u"] + [f"u{j}" for j in range(1, count)]
-
-
 def batch_deck(netlist, probes, title, tmax_ps):
-    """The cell, one instance a load of the probes (all alike in count) on the same input
-    sources, each with its own supply; then a transient for each probe."""
+    """One cell and its sources, then a transient for each probe."""
     cell, vdd = netlist.cell, netlist.vdd
     pins = list(cell.inputs)
-    count = len(loads_of(probes[0]))
     tables = []
     for probe in probes:
         missing = [pin for pin in pins if pin not in probe.signals]
         if missing:
             raise CharError(f"{cell.name}: probe {probe.key} has no source for {', '.join(missing)}")
-        if len(loads_of(probe)) != count:
-            raise CharError(f"{cell.name}: probe {probe.key} has {len(loads_of(probe))} loads, "
-                            f"the deck {count}")
         tables.append({pin: probe.signals[pin].points(vdd) for pin in pins})
     size = max((len(points) for table in tables for points in table.values()), default=0)
 
@@ -166,8 +155,7 @@ def batch_deck(netlist, probes, title, tmax_ps):
             for j, (t, v) in enumerate(padded):
                 out[f"t_{pin.lower()}_{j}"] = f"{t * 1e-12:.9e}"
                 out[f"v_{pin.lower()}_{j}"] = f"{v:.6g}"
-        for j, load in enumerate(loads_of(probes[i])):
-            out[f"cl{j}"] = f"{load * 1e-15:.6e}"
+        out["cl0"] = f"{probes[i].load_ff * 1e-15:.6e}"
         return out
 
     first = params(0)
@@ -176,20 +164,15 @@ def batch_deck(netlist, probes, title, tmax_ps):
     for pin in pins:
         pairs = " ".join(f"{{t_{pin.lower()}_{j}}} {{v_{pin.lower()}_{j}}}" for j in range(size))
         lines.append(f"V{pin}_u {pin.lower()}_u 0 PWL({pairs})")
-    columns = [f"i(V{pin}_u)" for pin in pins]
-    has_y = "Y" in (port.upper() for port in netlist.ports)
-    for j, suffix in enumerate(instance_suffixes(count)):
-        nodes = []
-        for port in netlist.ports:
-            upper = port.upper()
-            nodes.append({"Y": f"y_{suffix}", "VDD": f"vdd_{suffix}", "VSS": "0"}.get(upper, f"{upper.lower()}_u"))
-        lines += [f"VSUP_{suffix} vdd_{suffix} 0 {vdd}", f"XD_{suffix} {' '.join(nodes)} {cell.name}"]
-        columns.append(f"i(VSUP_{suffix})")
-        if has_y:
-            lines.append(f"CL_{suffix} y_{suffix} 0 {{cl{j}}}")
-            columns.append(f"v(y_{suffix})")
-        if cell.tree is not None:
-            columns += [f"v(xd_{suffix}.dyn)", f"v(xd_{suffix}.fb)", f"v(xd_{suffix}.foot)"]
+    nodes = [{"Y": "y_u", "VDD": "vdd_u", "VSS": "0"}.get(port.upper(), f"{port.lower()}_u")
+             for port in netlist.ports]
+    lines += [f"VSUP_u vdd_u 0 {vdd}", f"XD_u {' '.join(nodes)} {cell.name}"]
+    columns = [f"i(V{pin}_u)" for pin in pins] + ["i(VSUP_u)"]
+    if "Y" in (port.upper() for port in netlist.ports):
+        lines.append("CL_u y_u 0 {cl0}")
+        columns.append("v(y_u)")
+    if cell.tree is not None:
+        columns += ["v(xd_u.dyn)", "v(xd_u.fb)", "v(xd_u.foot)"]
     lines += [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames"]
     for i, probe in enumerate(probes):
@@ -203,20 +186,10 @@ def batch_deck(netlist, probes, title, tmax_ps):
     return "\n".join(lines) + "\n"
 
 
-def split_wave(wave, probe):
-    """One Wave a cell instance, its columns named by the instance's key (the probe's key, then
-    KEYi1, KEYi2, ...); the input sources' currents go with the first."""
-    count = len(loads_of(probe))
-    out = []
-    for j, suffix in enumerate(instance_suffixes(count)):
-        key = probe.key if j == 0 else f"{probe.key}i{j}"
-        columns = {"time": wave.time}
-        for name, values in wave.columns.items():
-            for mark in ("_" + suffix + ")", "_" + suffix + "."):
-                if mark in name:
-                    columns[name.replace(mark, f"_{key}{mark[-1]}")] = values
-        out.append((key, edges.Wave(columns)))
-    return out
+def keyed(wave, key):
+    """The deck's columns named by the probe's KEY in place of the instance's suffix."""
+    return edges.Wave({name.replace("_u)", f"_{key})").replace("_u.", f"_{key}."): values
+                       for name, values in wave.columns.items()})
 
 
 class View:

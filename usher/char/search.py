@@ -30,11 +30,10 @@ class Bracket:
         raise NotImplementedError
 
     def margin(self, view, probe):
-        """The least of margin_at() over the probe's loads, each kept in its meta."""
-        margins = {load: self.margin_at(view, probe, key, load)
-                   for key, load in zip(instance_keys(probe), self.loads)}
-        probe.meta["margins"] = margins
-        return min(margins.values())
+        """margin_at() at the search's load, kept in the probe's meta by load."""
+        margin = self.margin_at(view, probe, probe.key, self.load)
+        probe.meta["margins"] = {self.load: margin}
+        return margin
 
     def margin_at(self, view, probe, key, load):
         raise NotImplementedError
@@ -200,14 +199,14 @@ class _Falsi:
         return [x]
 
 
-def falsi(runner, searches, tmax_ps=None):
+def falsi(runner, searches):
     """Regula falsi on each search's margin, every search's points of a step in one deck. With
     a guess and a slope (from a neighbouring grid point) a search starts from one point and
     goes along the slope to past its root; else from the ends of its bounds. Points that all
     lie on one side move towards the boundary, along the slope or three times further each time.
     A bracket takes the secant's root, Illinois-weighted, until it is a step wide.
-    Each search gets `value`, `works_meta` and `set_by` (the probe meta of its working and
-    failing end) and `slope`, the margin's slope across its last bracket."""
+    Each search gets `value`, `x_works` and `works_meta` (the point and probe meta of its
+    working end) and `slope`, the margin's slope across its last bracket."""
     state = {id(s): _Falsi(s) for s in searches}
     kind = searches[0].kind_name if searches else ""
     while True:
@@ -219,7 +218,7 @@ def falsi(runner, searches, tmax_ps=None):
             for x in state[id(s)].next_points():
                 probes.append(s.probe(x, f"f{len(probes)}"))
                 owners.append(s)
-        view = runner.run(kind, probes, tmax_ps=tmax_ps)
+        view = runner.run(kind, probes)
         for probe, s in zip(probes, owners):
             state[id(s)].take(probe.meta["x"], s.margin(view, probe), probe.meta)
     for s in searches:
@@ -227,17 +226,16 @@ def falsi(runner, searches, tmax_ps=None):
         works_lo = ma >= 0
         s.x_works = xa if works_lo else xb
         s.value = s.report(s.x_works)
-        s.works_meta, s.set_by = (meta_a, meta_b) if works_lo else (meta_b, meta_a)
+        s.works_meta = meta_a if works_lo else meta_b
         s.slope = (mb - ma) / (xb - xa)
-        s.points = [(x, m) for x, m, _ in state[id(s)].points]
 
 
-def at_every_load(runner, searches, tmax_ps=None):
+def at_every_load(runner, searches):
     """Each search runs at its own load, then its value is tried at every other load of the
     point, a transient each, and a search whose value fails there runs again at that load from
     its value. Each search in the list returned has `load`, the load that set its value, and
     `others`, the margins of the other loads at that value (and their probe meta)."""
-    falsi(runner, searches, tmax_ps)
+    falsi(runner, searches)
     final = list(searches)
     tried = [{s.load} for s in searches]
     for _ in range(max((len(s.all_loads) for s in searches), default=0)):
@@ -249,7 +247,7 @@ def at_every_load(runner, searches, tmax_ps=None):
                     trials.append((i, load, twin, twin.probe(s.x_works, f"v{len(trials)}")))
         if not trials:
             break
-        view = runner.run(searches[0].kind_name, [t[3] for t in trials], tmax_ps=tmax_ps)
+        view = runner.run(searches[0].kind_name, [t[3] for t in trials])
         again = {}
         for i, load, twin, probe in trials:
             margin = twin.margin(view, probe)
@@ -259,7 +257,7 @@ def at_every_load(runner, searches, tmax_ps=None):
                 again[i] = final[i].twin(load, guess=final[i].value, slope=final[i].slope)
         if not again:
             break
-        falsi(runner, list(again.values()), tmax_ps)
+        falsi(runner, list(again.values()))
         for i, twin in again.items():
             final[i] = twin
             tried[i] = {twin.load}
@@ -295,9 +293,7 @@ class Search(Bracket):
         self.clock_slew = clock_slew
         self.all_loads = tuple(loads)
         self.load = self.all_loads[0] if load is None else load
-        self.loads = (self.load,)
         self.delay = delay_ps
-        self.set_by = None
 
     def twin(self, load, guess=None, slope=None):
         """The same point at another load."""
@@ -378,7 +374,7 @@ class Search(Bracket):
         for j, high in enumerate(levels[:kept]):
             signal.to(clock.mid_low(j), SIDE_SLEW_PS, int(self.pin in high))
         signals[self.pin] = signal.to(at, self.data_slew, level)
-        return Probe(key, signals, self.loads,
+        return Probe(key, signals, self.load,
                      meta={"clock": clock, "stop": clock.end, "x": x, "count_as": self.kind})
 
     def margin_at(self, view, probe, key, load):
@@ -415,12 +411,6 @@ class Search(Bracket):
         return min(held, view.level(key, clock.fall(k + 1) - half) - (1 - BAND)) - g
 
 
-def instance_keys(probe):
-    """Waveform keys of a probe's cell instances, one a load."""
-    loads = probe.load_ff if isinstance(probe.load_ff, tuple) else (probe.load_ff,)
-    return [probe.key] + [f"{probe.key}i{j}" for j in range(1, len(loads))]
-
-
 class LowSearch(Bracket):
     """The shortest CLK low time, 50 % to 50 %, after which a stop that follows a pass is right
     at the end of evaluation, keeps dyn and then floats within the band, at every load."""
@@ -435,10 +425,8 @@ class LowSearch(Bracket):
         self.clock_slew = clock_slew
         self.all_loads = tuple(loads)
         self.load = self.all_loads[0] if load is None else load
-        self.loads = (self.load,)
         self.guess = guess
         self.slope = slope
-        self.set_by = None
 
     def twin(self, load, guess=None, slope=None):
         return LowSearch(self.owner, self.clock_slew, self.all_loads, guess=guess, slope=slope, load=load)
@@ -465,7 +453,7 @@ class LowSearch(Bracket):
         signals = {"CLK": clock.signal()}
         for pin in cell.data:
             signals[pin] = data_signal(clock, levels, pin)
-        return Probe(key, signals, self.loads,
+        return Probe(key, signals, self.load,
                      meta={"clock": clock, "stop": clock.end, "x": x, "count_as": self.kind})
 
     def margin_at(self, view, probe, key, load):
