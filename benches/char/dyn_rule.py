@@ -16,7 +16,7 @@ from pathlib import Path
 
 from usher import edges, size, sizing
 from usher.char.check import owner_of
-from usher.char.runs import Netlist
+from usher.char.runs import netlist_of
 from usher.char.search import Search
 from usher.char.stimuli import (BAND, FLOAT_PS, SIDE_SLEW_PS, Clock, Probe, Signal, data_signal, ramp_ps,
                                 side_states)
@@ -79,12 +79,7 @@ def run_one(job):
     record = json.loads((Path(char) / source.name / f"{name}.json").read_text())
     cell = edges.cell_of(sizing.load_cell(name))
     folder = Path(work) / corner.name / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.sp").write_text(corner.header())
-    path = Path(netlists) / f"{name}.spice"
-    netlist = Netlist(cell, path.resolve(), edges.netlist_ports(path, name),
-                      (folder / "header.sp").resolve(), corner.vdd)
-    owner = owner_of(record, netlist, folder, 0.0)
+    owner = owner_of(record, netlist_of(cell, corner, netlists, folder), folder, 0.0)
     rows = []
     for group in record["constraints"]:
         if group["type"] != "setup_rising":

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import edges, size, sizing
 from .cell import Characteriser
 from .records import lef_area
-from .runs import CharError, Netlist
+from .runs import CharError, netlist_of
 from .search import RESOLUTION_PS, Search
 from .stimuli import side_states
 
@@ -35,18 +35,6 @@ def owner_of(record, netlist, folder, area):
     return owner
 
 
-def netlist_of(name, corner, netlist_dir, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.sp").write_text(corner.header())
-    path = Path(netlist_dir) / f"{name}.spice"
-    try:
-        ports = edges.netlist_ports(path, name)
-    except edges.BenchError as err:
-        raise CharError(str(err)) from None
-    cell = edges.cell_of(sizing.load_cell(name))
-    return Netlist(cell, path.resolve(), ports, (folder / "header.sp").resolve(), corner.vdd)
-
-
 def points(record):
     """(group, data slew, clock slew, value, load that set it) of every setup in RECORD."""
     out = []
@@ -65,7 +53,7 @@ def check_cell(name, corner, char_dir, netlist_dir, work):
     the value, margin short at that load, verdict)."""
     record = json.loads((Path(char_dir) / corner.name / f"{name}.json").read_text())
     folder = Path(work) / corner.name / name
-    netlist = netlist_of(name, corner, netlist_dir, folder)
+    netlist = netlist_of(edges.cell_of(sizing.load_cell(name)), corner, netlist_dir, folder)
     owner = owner_of(record, netlist, folder, lef_area(Path("build/lef") / f"{name}.lef", name)
                      if Path("build/lef").is_dir() else 0.0)
     trials = []

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import edges, sizing
 from ..edges import BenchError
 from .cell import Characteriser
-from .runs import TRANSIENT_LIMIT, Budget, CharError, Netlist, Runner
+from .runs import TRANSIENT_LIMIT, Budget, CharError, Runner, netlist_of
 from .stimuli import Probe
 
 _shared = {}
@@ -46,26 +46,21 @@ def characterise(name, corner, netlist_dir="build/extracted", out_dir="build/cha
                  lef_dir="build/lef", cells_dir="cells", budget=None):
     """Characterise one cell at one corner and write its result file; returns its path."""
     sizing_ = sizing.load_cell(name, cells_dir)
-    path = Path(netlist_dir) / f"{name}.spice"
+    tap = sizing_.pcell == "Tap"
     folder = Path(out_dir) / corner.name / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(corner.header())
+    cell = edges.Cell(name, []) if tap else edges.cell_of(sizing_)
+    netlist = netlist_of(cell, corner, netlist_dir, folder)
+    path = Path(netlist_dir) / f"{name}.spice"
     try:
-        ports = edges.netlist_ports(path, name)
-        if edges.parasitic_count(path, name) == 0 and sizing_.pcell != "Tap":
+        if edges.parasitic_count(path, name) == 0 and not tap:
             raise CharError(f"{path}: no parasitic capacitor; characterise the extracted netlist")
     except BenchError as err:
         raise CharError(str(err)) from None
     area = lef_area(Path(lef_dir) / f"{name}.lef", name)
     budget = budget or Budget()
-    if sizing_.pcell == "Tap":
-        cell = edges.Cell(name, [])
-        netlist = Netlist(cell, path.resolve(), ports, header.resolve(), corner.vdd)
+    if tap:
         result = physical(name, netlist, folder, area, budget)
     else:
-        cell = edges.cell_of(sizing_)
-        netlist = Netlist(cell, path.resolve(), ports, header.resolve(), corner.vdd)
         characteriser = Characteriser(netlist, folder, area, budget)
         result = {**characteriser.run(), **costs(characteriser.runner)}
     result = {"generator": f"usher lib --corner {corner.name}", **result,

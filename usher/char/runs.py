@@ -29,6 +29,20 @@ class Netlist:
     vdd: float
 
 
+def netlist_of(cell, corner, netlist_dir, folder):
+    """CELL's extracted netlist at CORNER, with the corner's header written into FOLDER."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(corner.header())
+    path = Path(netlist_dir) / f"{cell.name}.spice"
+    try:
+        ports = edges.netlist_ports(path, cell.name)
+    except BenchError as err:
+        raise CharError(str(err)) from None
+    return Netlist(cell, path.resolve(), ports, header.resolve(), corner.vdd)
+
+
 class _Count:
     """A plain count with the interface of a multiprocessing.Value."""
 
