@@ -17,8 +17,9 @@ JOBS ?= $(shell nproc)
 extract: cells
 	signoff extract signoff/usher.toml $(CELLS) --to build/extracted --out build/signoff-extract
 
+# the committed library is the reference whose figures the searches start from
 lib: extract
-	$(USHER) lib --corner tt,ss --jobs $(JOBS)
+	$(USHER) lib --corner tt,ss --jobs $(JOBS) --reference lib
 
 # every setup of build/char at both loads and 30 % short, by the project's own definition
 setups:

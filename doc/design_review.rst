@@ -868,3 +868,106 @@ section. It read OpenSTA's power code for R8.
 Since these changes the result files name the load that set each constraint point
 (``set_by_ff``) in place of the ``by_load_ps`` entries of H3, and ``usher setups`` covers H4's
 setups where signoff's arcs check no longer compares them.
+
+Review of the reference library
+-------------------------------
+
+The searches that start from the committed library, the grid, the rounds at every load and the
+shorter arc probes went, as first proposed (seeds confirmed 1 ps past their 0.01 ps Liberty
+value, max_capacitance at 1 % past its seed, no grid), to one fresh reviewer. The reviewer had
+the proposal and its measured figures; its copy of the requirements did not reach it, so it
+judged the proposal against the rules the proposal quotes. It read no code and ran no
+simulation. The grid and the search again from a bracket around a seed came from P1, P3 and P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - P1
+     - The rebuilt check compares the committed library with a build seeded from it, so a
+       figure edited within the search's resolution confirms itself.
+     - A setup_rising figure raised by 0.5 ps by hand still works, and fails 1 ps past it,
+       so it is written back.
+     - high
+     - Adopted in part. Figures lie on a 1 ps grid, and a seed confirms only at its own pair
+       of grid points, so under a monotonic margin an edited or stale figure moves. A build from
+       the bounds in CI is not adopted for its cost; where a margin jitters, the reference keeps
+       the pair it holds. Row ``plan:review:P1_jitter``.
+     - ``tests/test_seeds.py`` (a seed 1 ps off and off the grid), ``plan:review:P1_jitter``
+   * - P2
+     - A search that goes on from a seed that works 1 ps past itself can step over a failing
+       pocket and report a figure with a failure on its working side.
+     - The 5.7 ps move of ANT_AND2_X1's A setup_rising at tt in the first seeded run.
+     - high
+     - Adopted in part. A seed that does not confirm is searched again from a bracket around
+       it, not from its own points. No search scans the working side for a pocket. Row
+       ``plan:review:P2_pockets``.
+     - ``tests/test_seeds.py``, ``plan:review:P2_pockets``
+   * - P3
+     - A figure found by the search is not a fixed point of the seeded check, which runs 1 ps or
+       1 % past a rounded value.
+     - A bracket from 211.341 to 212.341 ps with its boundary at 211.345 ps gives 212.35 ps,
+       and 211.35 ps works, so the next build searches again and moves the point.
+     - high
+     - Adopted. The search and the seeded check end on the same pair of grid points (1 ps, and
+       0.01 fF for max_capacitance).
+     - The build from the bounds then seeded twice (README, Liberty and Verilog)
+   * - P4
+     - The budget holds only for a build whose reference is still right.
+     - A new corner, a missing reference or a resized cell pays the search.
+     - high
+     - Adopted as a statement. The README gives the cost of a build from the bounds beside the
+       seeded one. A CPU-time gate in CI is not adopted, because CI limits by count. Row
+       ``plan:review:C7_budget``.
+     - ``plan:review:C7_budget``
+   * - P5
+     - Liberty values read back as floats and rounded one way can move by 0.01 each build.
+     - "0.21235" ns reads as 212.35000000000002 ps and rounds up to 212.36 ps.
+     - medium
+     - Adopted. Figures on the grid are whole picoseconds and hundredths of a femtofarad, and the
+       reader rounds to the nearest hundredth.
+     - ``tests/test_seeds.py``
+   * - P6
+     - Constraint seeds might be run at a max_capacitance that the Liberty no longer reports.
+     - A resized cell whose max_capacitance grows from 7.40 to 7.90 fF.
+     - medium
+     - Not needed. Each cell and corner is one job, which finds max_capacitance before it runs
+       any constraint at the new loads.
+     - ``usher/char/cell.py`` (Characteriser.run)
+   * - P7
+     - Stopping the arc probes earlier could change the time steps and so the figures.
+     - A hold point at max_capacitance that moves by 1 ps.
+     - medium
+     - Not needed. Every deck sets its largest step, and every field of the records of
+       ANT_OR2_X1 at tt and ANT_BUF_X1 and ANT_AND2_X1 at ss, constraints and max_capacitance
+       included, came out as before with the shorter probes.
+     - The comparison of those records
+   * - P8
+     - A step along a flat slope goes far past the window.
+     - A seed and the point 1 ps past it both on the working plateau.
+     - medium
+     - Adopted. A step along the slope is at most three plain jumps, and every point stays in
+       the window.
+     - ``tests/test_char.py``, ``tests/test_seeds.py``
+   * - P9
+     - Seeds might be matched by position, and a broken reference might stop every build.
+     - A reference with other slews, or a truncated file.
+     - low
+     - Already so. Seeds are matched by cell, pin, kind and slew values, a missing figure is
+       searched from the bounds, and a truncated file fails naming its line. ``make lib`` reads
+       lib and writes build/lib.
+     - ``tests/test_seeds.py``
+   * - P10
+     - The round limit, min_pulse_width_high's rounding and the low-time searches are not
+       stated.
+     - A point that moves between its loads four times.
+     - low
+     - Adopted. The point fails naming its cell, kind, pin and slews, the low-time searches take
+       the same rounds, and min_pulse_width_high is rounded up.
+     - ``tests/test_seeds.py``

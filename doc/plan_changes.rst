@@ -261,9 +261,11 @@ Characterisation
   reported (S5).
 - Wide ORs are characterised at both ends and the middle of their walk, with a check that the
   other pins agree (C7).
-- Runs. The probes of one step (a grid row, one search step of every constraint of a cell)
-  share one ngspice process and run one after another by alterparam and reset, so that the
-  models load once a batch. A run that stops on a time step too small is run once more at a
+- Runs. Every transient of a cell at a corner runs in one ngspice process in pipe mode, which
+  holds the cell and its load and alters the PWL sources and the load for each probe, so that
+  the models load once for the cell and corner (a deck for each step of a search had spent about
+  0.2 s of each run loading them). The leakage states' operating points are one deck, an
+  instance a state. A transient that stops on a time step too small is run once more at a
   tenth of the largest step and counted. Each probe starts from the DC point and has one cycle
   fewer than before: one warm-up cycle, with phases of the clock's ramp and 500 ps, before the
   cycles that set the state and those measured (the max_capacitance probe, on the 1 ns clock
@@ -273,6 +275,43 @@ Characterisation
   100 ps. ``usher lib`` takes each batch from the library's limit of 15,000
   transients before it runs, across its workers, and stops there; it prints the transients and
   the ngspice CPU seconds by kind and by cell and writes them to ``runs/char/budget.txt`` (C7).
+- Grids. A constraint or low-time search proposes only whole picoseconds, so that it ends on a
+  pair of grid points 1 ps apart, the working one being the figure. max_capacitance is searched
+  on a grid of 0.01 fF: the heaviest grid load at which Y settles, with the next one failing,
+  and min_pulse_width_high is Y's settling time there. Before, max_capacitance was bracketed to a
+  ratio of 1.01 and rounded down, and the settling time taken at the bracket's load. Constraints,
+  low times and pulse widths are rounded up to 0.01 ps, away from the failing side.
+- Reference library. ``usher lib --reference DIR`` reads ``DIR/usher_CORNER.lib``, and ``make
+  lib`` gives it the committed library. Each search starts from the reference's figure for its
+  point, the seed, and checks exactly the pair of grid points that a search would end on.
+
+  - A constraint point runs its seed (taken to the grid on its working side) at both loads.
+    If it works at both, the grid point 1 ps past it on the failing side is run at the load
+    where the seed's margin is least, and at the other load if it still works there. A seed that
+    works at both loads and fails 1 ps past it is the point's value, set by the load where it
+    failed. Any other seed is searched again from a bracket around it, at the load where it
+    failed or came nearest to failing, and then run at the other load.
+  - max_capacitance runs the seed and the grid load above it. min_pulse_width_low's 300 ps edge
+    starts from its seed as a constraint point does.
+  - A cell that is not in the reference, or that lacks a constraint point, is searched from the
+    bounds. A missing file is no reference; one that cannot be read, or is another corner's, or
+    is not in ns and pF, fails naming its file and line.
+
+  A confirmed point costs 3 transients, where a search takes 7 to 10, so CI proves each
+  committed figure again instead of searching for it. Where the margin is monotonic a figure
+  confirms only at its own pair of grid points, so a stale or edited figure moves and signoff's
+  rebuilt check sees it. Where the margin jitters, more than one pair may work, and the
+  reference keeps the one it holds. A resized or new cell pays the search once, where its views
+  are made, before they are committed.
+- A value is run at every other load until one holds at all of them, at most four rounds, and
+  a point that still moves fails. Before, the rounds stopped at the number of loads, so a value
+  found by the second load's search was never run at the first.
+- Regula falsi bisects a bracket when neither end is off the margin's plateaus, or when the
+  bracket has not halved in two steps. A step from points on one side goes 1.2 times the
+  distance to the slope's root and 1 ps more, at most three plain jumps.
+- The clock probes at every load but the lightest stop as REST_CYCLE begins, after the
+  precharge that follows Y's fall, and the data-arc probes stop at CLK's fall. Their measured
+  windows are unchanged, and so are the tables.
 
 Benches
 -------

@@ -121,10 +121,11 @@ def cmd_lib(args):
     if not args.write_only:
         costs = records.run_library(
             names, size.corners(corners), jobs=args.jobs, netlist_dir=args.netlists,
-            out_dir=args.char, lef_dir=args.lef)
+            out_dir=args.char, lef_dir=args.lef, reference_dir=args.reference)
         for item in costs.done:
             print(f"{item['cell']} {item['corner']}: {item['transients']} transients in {item['runs']} ngspice runs")
-        report = costs.report(f"{command} --jobs {args.jobs}", TRANSIENT_LIMIT)
+        reference = f" --reference {args.reference}" if args.reference else ""
+        report = costs.report(f"{command} --jobs {args.jobs}{reference}", TRANSIENT_LIMIT)
         print(report, end="")
         if args.budget:
             write_staged([(Path(args.budget), report)])
@@ -178,6 +179,8 @@ def main(argv=None):
     lib.add_argument("--lef", default="build/lef")
     lib.add_argument("--lib", default="build/lib")
     lib.add_argument("--verilog", default="build/verilog")
+    lib.add_argument("--reference", metavar="DIR",
+                     help="folder of a library (usher_CORNER.lib) whose figures the searches start from")
     lib.add_argument("--budget", default="runs/char/budget.txt",
                      help="transients and CPU time by kind (default runs/char/budget.txt; '' for none)")
     commands.add_parser("hold", help="hold time of the ANT cells at ff, 1.32 V, 125 C (usher hold -h)")

@@ -14,16 +14,16 @@ module ANT_AND2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A & B)) = (0.113803, 0.118022);
-    (A => Y) = (0.102388, 0.102388);
-    (B => Y) = (0.116277, 0.116277);
-    $setup(negedge A, posedge CLK, 0.03374);
-    $hold(posedge CLK, negedge A, 0.13962);
-    $setup(posedge A, negedge CLK, 0.11939);
-    $hold(negedge CLK, posedge A, -0.0614);
-    $setup(negedge B, posedge CLK, 0.05455);
-    $hold(posedge CLK, negedge B, 0.14621);
-    $setup(posedge B, negedge CLK, 0.13386);
-    $hold(negedge CLK, posedge B, -0.07827);
+    (posedge CLK => (Y +: A & B)) = (0.113815, 0.118081);
+    (A => Y) = (0.102399, 0.102399);
+    (B => Y) = (0.116287, 0.116287);
+    $setup(negedge A, posedge CLK, 0.034);
+    $hold(posedge CLK, negedge A, 0.14);
+    $setup(posedge A, negedge CLK, 0.12);
+    $hold(negedge CLK, posedge A, -0.062);
+    $setup(negedge B, posedge CLK, 0.054);
+    $hold(posedge CLK, negedge B, 0.146);
+    $setup(posedge B, negedge CLK, 0.134);
+    $hold(negedge CLK, posedge B, -0.079);
   endspecify
 endmodule

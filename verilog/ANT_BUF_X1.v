@@ -14,11 +14,11 @@ module ANT_BUF_X1 (CLK, A, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A)) = (0.101088, 0.106202);
-    (A => Y) = (0.0965168, 0.0965168);
-    $setup(negedge A, posedge CLK, -0.0127);
-    $hold(posedge CLK, negedge A, 0.13942);
-    $setup(posedge A, negedge CLK, 0.12725);
-    $hold(negedge CLK, posedge A, -0.06676);
+    (posedge CLK => (Y +: A)) = (0.101099, 0.106254);
+    (A => Y) = (0.0965278, 0.0965278);
+    $setup(negedge A, posedge CLK, -0.013);
+    $hold(posedge CLK, negedge A, 0.14);
+    $setup(posedge A, negedge CLK, 0.127);
+    $hold(negedge CLK, posedge A, -0.067);
   endspecify
 endmodule

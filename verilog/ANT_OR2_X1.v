@@ -14,16 +14,16 @@ module ANT_OR2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A | B)) = (0.0964736, 0.0927628);
-    (A => Y) = (0.114328, 0.114328);
-    (B => Y) = (0.107331, 0.107331);
-    $setup(negedge A, posedge CLK, 0.02297);
-    $hold(posedge CLK, negedge A, 0.13564);
-    $setup(posedge A, negedge CLK, 0.13792);
-    $hold(negedge CLK, posedge A, -0.05638);
-    $setup(negedge B, posedge CLK, 0.03807);
-    $hold(posedge CLK, negedge B, 0.12418);
-    $setup(posedge B, negedge CLK, 0.13104);
-    $hold(negedge CLK, posedge B, -0.05509);
+    (posedge CLK => (Y +: A | B)) = (0.0964907, 0.0928187);
+    (A => Y) = (0.114343, 0.114343);
+    (B => Y) = (0.107346, 0.107346);
+    $setup(negedge A, posedge CLK, 0.023);
+    $hold(posedge CLK, negedge A, 0.136);
+    $setup(posedge A, negedge CLK, 0.138);
+    $hold(negedge CLK, posedge A, -0.058);
+    $setup(negedge B, posedge CLK, 0.038);
+    $hold(posedge CLK, negedge B, 0.124);
+    $setup(posedge B, negedge CLK, 0.131);
+    $hold(negedge CLK, posedge B, -0.055);
   endspecify
 endmodule

@@ -7,9 +7,10 @@ from .stimuli import (BAND, PERIOD_PS, Clock, Probe, Signal, data_signal, every,
 RISE_CYCLE, AGAIN_CYCLE, FALL_CYCLE, REST_CYCLE = 2, 3, 4, 5
 
 
-def clock_probe(cell, key, slew, load, rise_state, fall_state):
+def clock_probe(cell, key, slew, load, rise_state, fall_state, rest=True):
     """A warm-up pass and a stop, then Y rises (RISE_CYCLE), passes again with Y at rest
-    (AGAIN_CYCLE), falls (FALL_CYCLE) and stops again with Y at rest (REST_CYCLE)."""
+    (AGAIN_CYCLE), falls (FALL_CYCLE) and stops again with Y at rest (REST_CYCLE). Without REST,
+    the probe ends as REST_CYCLE begins, after the precharge that follows Y's fall."""
     none = frozenset()
     levels = [every(cell), none, rise_state, rise_state, fall_state, none]
     half = phase_ps(slew)
@@ -18,14 +19,16 @@ def clock_probe(cell, key, slew, load, rise_state, fall_state):
     signals = {"CLK": clock.signal()}
     for pin in cell.data:
         signals[pin] = data_signal(clock, levels, pin)
-    return Probe(key, signals, load, meta={"clock": clock, "stop": clock.end})
+    return Probe(key, signals, load, meta={"clock": clock, "rest": rest,
+                                           "stop": clock.end if rest else clock.rise(REST_CYCLE)})
 
 
 def clock_figures(view, probe, leak_pw):
     """Delays, slews and energies of the clock probe. Each clock edge's energy runs from the
     start of that edge to the start of the next, so that a cycle's two windows cover it once.
     `rise_cycle_fj` and `fall_cycle_fj` are the whole cycles in which Y switches, the precharge
-    after it included, less the load's C V^2 where Y rises."""
+    after it included, less the load's C V^2 where Y rises. The energies with Y at rest come
+    from a probe with REST."""
     key, vdd, clock, load = probe.key, view.vdd, probe.meta["clock"], probe.load_ff
     half = clock.half()
 
@@ -41,10 +44,11 @@ def clock_figures(view, probe, leak_pw):
         load_fj = load * vdd * vdd if rising else 0.0
         out[f"{edge}_energy_fj"] = window(up, down) - load_fj
         out[f"{edge}_cycle_fj"] = window(up, clock.rise(k + 1)) - load_fj
-    out["again_rise_fj"] = window(clock.rise(AGAIN_CYCLE), clock.fall(AGAIN_CYCLE))
-    out["again_fall_fj"] = window(clock.fall(AGAIN_CYCLE), clock.rise(FALL_CYCLE))
-    out["rest_rise_fj"] = window(clock.rise(REST_CYCLE), clock.fall(REST_CYCLE))
-    out["rest_fall_fj"] = view.internal_fj(key, clock.fall(REST_CYCLE) - half, clock.end, leak_pw)
+    if probe.meta["rest"]:
+        out["again_rise_fj"] = window(clock.rise(AGAIN_CYCLE), clock.fall(AGAIN_CYCLE))
+        out["again_fall_fj"] = window(clock.fall(AGAIN_CYCLE), clock.rise(FALL_CYCLE))
+        out["rest_rise_fj"] = window(clock.rise(REST_CYCLE), clock.fall(REST_CYCLE))
+        out["rest_fall_fj"] = view.internal_fj(key, clock.fall(REST_CYCLE) - half, clock.end, leak_pw)
     return out
 
 

@@ -9,21 +9,25 @@ from ..edges import BenchError, conducts
 from .arcs import (clock_figures, clock_probe, settle_figure, settle_probe, static_figures,
                    static_probe)
 from .runs import ARC_TMAX_PS, LEAKAGE_TMAX_PS, OPTIONS, CharError, Runner
-from .search import CONSTRAINT_KINDS, LowSearch, Search, at_every_load
+from .search import CONSTRAINT_KINDS, LowSearch, Search, at_every_load, seeded
 from .stimuli import (ARC_CLOCK_SLEW_PS, CLOCK_CONSTRAINT_SLEWS_PS, CLOCK_SLEWS_PS,
                       DATA_CONSTRAINT_SLEWS_PS, INPUT_SLEWS_PS, LOAD_POINTS, MIN_LOAD_FF, QUIET_PS,
                       SETTLE_PS, SIDE_SLEW_PS, Clock, Probe, Signal, data_signal, every, function, name,
                       passing, phase_ps, ramp_ps, side_states, stopping, warm_up)
 
-MAX_CAP_RATIO = 1.01
+MAX_CAP_STEP_FF = 0.01
 SETTLE_MARGIN_PS = 300
 MAX_CAP_RANGE_FF = (1.0, 256.0)
 PROBES_A_ROUND = 8
 
 
 class Characteriser:
-    def __init__(self, netlist, folder, area, budget=None):
+    # the cell's figures in a reference library, which the searches start from
+    earlier = None
+
+    def __init__(self, netlist, folder, area, budget=None, reference=None):
         self.netlist = netlist
+        self.earlier = reference
         self.cell = netlist.cell
         self.runner = Runner(netlist, folder, budget)
         self.area = area
@@ -50,20 +54,24 @@ class Characteriser:
                                    levels, held))
         probes = [self._state_probe(levels, y, f"l{i}") for i, (_, levels, y) in enumerate(states)]
         view = self.runner.run("leakage", probes)
-        out = []
-        for probe, (when, levels, y) in zip(probes, states):
-            nodes = {node: view.waves[probe.key].at(column, probe.meta["stop"])
-                     for node, column in view.nodes(probe.key).items()}
-            power, level = self._operating_point(levels, nodes, None)
-            held = abs(level - y * self.vdd) > self.vdd / 2
-            how = "operating point"
-            if held and levels.get("CLK", 0):
+        nodes = [{node: view.waves[probe.key].at(column, probe.meta["stop"])
+                  for node, column in view.nodes(probe.key).items()} for probe in probes]
+        points = self._operating_points([(levels, found, None) for (_, levels, _), found in zip(states, nodes)])
+        out = [{"when": when, "value": power, "from": "operating point"}
+               for (when, _, _), (power, _) in zip(states, points)]
+        lost = [i for i, ((_, levels, y), (_, level)) in enumerate(zip(states, points))
+                if abs(level - y * self.vdd) > self.vdd / 2]
+        held = [i for i in lost if not states[i][1].get("CLK", 0)]
+        for i, (power, _) in zip(held, self._operating_points(
+                [(states[i][1], nodes[i], states[i][2] * self.vdd) for i in held])):
+            out[i].update(value=power, **{"from": "Y held"})
+        for i in lost:
+            if i not in held:
                 # a floating dyn falls to the pass state at DC, and holding Y there would count
                 # the crowbar current as leakage: the state is read from a transient instead
-                power, how = self._transient_leakage(levels), "transient"
-            elif held:
-                power, how = self._operating_point(levels, nodes, y * self.vdd)[0], "Y held"
-            out.append({"when": when, "value": round(power, 3), "from": how})
+                out[i].update(value=self._transient_leakage(states[i][1]), **{"from": "transient"})
+        for item in out:
+            item["value"] = round(item["value"], 3)
         self.leak_pw = sum(item["value"] for item in out) / len(out)
         return out
 
@@ -100,28 +108,37 @@ class Characteriser:
             power -= view.waves["t"].integral(f"i(V{pin}_t)", t0, t1) / (t1 - t0) * level * self.vdd * 1e12
         return power
 
-    def _operating_point(self, levels, nodes, hold_y):
-        """Power of every source at the DC operating point (pW) and Y there; HOLD_Y holds Y
-        with a source whose own power is left out."""
-        self.runner.runs += 1
-        title = f"leakage_op{self.runner.runs}"
+    def _operating_points(self, items):
+        """Power of every source at the DC operating point (pW) and Y there, of each item
+        (levels, nodesets, HOLD_Y), each an instance of its own in one deck; HOLD_Y holds Y with a
+        source whose own power is left out."""
+        if not items:
+            return []
+        title = f"leakage_op{self.runner.runs + 1}"
         netlist, vdd = self.netlist, self.vdd
-        lines = [f"{self.cell.name} {title}", f".include {netlist.header}", f".include {netlist.path}",
-                 f"VSUP vdd 0 {vdd}"]
-        sources = ["VSUP"]
-        ports = []
-        for port in netlist.ports:
-            upper = port.upper()
-            if upper in levels:
-                lines.append(f"V{upper} {upper.lower()} 0 {levels[upper] * vdd:g}")
-                sources.append(f"V{upper}")
-            ports.append({"Y": "y", "VDD": "vdd", "VSS": "0"}.get(upper, upper.lower()))
-        lines.append(f"XD {' '.join(ports)} {self.cell.name}")
-        if hold_y is not None:
-            lines.append(f"VY y 0 {hold_y:g}")
-        lines += [f".nodeset {name}={value:.6g}" for name, value in nodes.items()]
+        lines = [f"{self.cell.name} {title}", f".include {netlist.header}", f".include {netlist.path}"]
+        wanted = []
+        for k, (levels, nodes, hold_y) in enumerate(items):
+            lines.append(f"VSUP{k} vdd{k} 0 {vdd}")
+            sources = [f"VSUP{k}"]
+            ports = []
+            for port in netlist.ports:
+                upper = port.upper()
+                if upper in levels:
+                    lines.append(f"V{upper}{k} {upper.lower()}{k} 0 {levels[upper] * vdd:g}")
+                    sources.append(f"V{upper}{k}")
+                ports.append("0" if upper == "VSS" else f"{upper.lower()}{k}")
+            lines.append(f"XD{k} {' '.join(ports)} {self.cell.name}")
+            if hold_y is not None:
+                lines.append(f"VY{k} y{k} 0 {hold_y:g}")
+            for name, value in nodes.items():
+                node = name.replace("v(y)", f"v(y{k})").replace("v(xd.", f"v(xd{k}.")
+                lines.append(f".nodeset {node}={value:.6g}")
+            wanted.append(sources)
+        columns = [f"i({source})" for sources in wanted for source in sources] + \
+            [f"v(y{k})" for k in range(len(items))]
         lines += [f".option {OPTIONS}", ".control", "set num_threads=1", "op",
-                  "print " + " ".join(f"i({source})" for source in sources) + " v(y)", ".endc", ".end"]
+                  *[f"print {column}" for column in columns], ".endc", ".end"]
         try:
             self.runner.spice("\n".join(lines) + "\n", title, "leakage")
         except BenchError as err:
@@ -129,15 +146,17 @@ class Characteriser:
         text = (self.runner.folder / f"{title}.out").read_text()
         found = dict((name.lower(), float(value)) for name, value in
                      re.findall(r"^(\S+)\s*=\s*([-+\d.eE]+)\s*$", text, re.MULTILINE))
+        out = []
         try:
-            power = -found["i(vsup)"] * vdd
-            for source in sources[1:]:
-                power -= found[f"i({source.lower()})"] * levels[source[1:]] * vdd
-            level = found["v(y)"]
+            for k, ((levels, _, _), sources) in enumerate(zip(items, wanted)):
+                power = -found[f"i(vsup{k})"] * vdd
+                for source in sources[1:]:
+                    power -= found[f"i({source.lower()})"] * levels[source[1:-len(str(k))]] * vdd
+                out.append((power * 1e12, found[f"v(y{k})"]))
         except KeyError as err:
             raise CharError(f"{self.runner.folder / title}.out: no {err.args[0]} at the operating point") \
                 from None
-        return power * 1e12, level
+        return out
 
     # input capacitance: charge over swing
     def capacitance(self):
@@ -204,30 +223,47 @@ class Characteriser:
         return out
 
     def max_capacitance(self, states):
-        low, high = MAX_CAP_RANGE_FF
-        settle_at_low = self.settling([low], states)[0]
-        if settle_at_low is None or settle_at_low > SETTLE_PS:
+        """The heaviest load on a grid of MAX_CAP_STEP_FF at which Y settles, the next one up
+        failing, and Y's settling time there."""
+        per_ff = round(1 / MAX_CAP_STEP_FF)
+
+        def works(settle):
+            return settle is not None and settle <= SETTLE_PS
+
+        seed = self.earlier.max_capacitance_ff if self.earlier is not None else None
+        if seed is not None:
+            n = round(seed * per_ff)
+            settles = self.settling([n / per_ff, (n + 1) / per_ff], states)
+            confirmed = works(settles[0]) and not works(settles[1])
+            self.runner.seeds["confirmed" if confirmed else "searched"] += 1
+            if confirmed:
+                return n / per_ff, settles[0]
+        low, high = (round(load * per_ff) for load in MAX_CAP_RANGE_FF)
+        settle_at_low = self.settling([low / per_ff], states)[0]
+        if not works(settle_at_low):
             raise CharError(f"{self.cell.name}: Y does not settle within {SETTLE_PS:g} ps "
-                            f"even at {low:g} fF")
+                            f"even at {low / per_ff:g} fF")
         high_fails = False
-        while high / low > MAX_CAP_RATIO:
+        while high - low > 1:
+            # loads spread evenly in log between the ends, on the grid
             ratio = (high / low) ** (1 / (PROBES_A_ROUND + 1))
-            loads = [low * ratio ** (i + 1) for i in range(PROBES_A_ROUND)]
+            points = sorted({min(max(round(low * ratio ** (i + 1)), low + 1), high - 1)
+                             for i in range(PROBES_A_ROUND)})
             if not high_fails:
-                loads.append(high)
-            settles = self.settling(loads, states)
+                points.append(high)
+            settles = self.settling([n / per_ff for n in points], states)
             failed = None
-            for load, settle in zip(loads, settles):
-                if settle is not None and settle <= SETTLE_PS:
-                    low, settle_at_low = load, settle
+            for n, settle in zip(points, settles):
+                if works(settle):
+                    low, settle_at_low = n, settle
                 else:
-                    failed = load
+                    failed = n
                     break
             if failed is None and not high_fails:
-                raise CharError(f"{self.cell.name}: Y settles even at {high:g} fF")
+                raise CharError(f"{self.cell.name}: Y settles even at {high / per_ff:g} fF")
             if failed is not None:
                 high, high_fails = failed, True
-        return round(math.floor(low * 100) / 100, 2), settle_at_low
+        return low / per_ff, settle_at_low
 
     # slowest side states at the middle point
     def slowest_states(self, load):
@@ -235,10 +271,10 @@ class Characteriser:
         slew = self.slews[len(self.slews) // 2]
         probes, kinds = [], []
         for state in passing(cell):
-            probes.append(clock_probe(cell, f"s{len(probes)}", slew, load, state, frozenset()))
+            probes.append(clock_probe(cell, f"s{len(probes)}", slew, load, state, frozenset(), rest=False))
             kinds.append(("rise", state))
         for state in stopping(cell):
-            probes.append(clock_probe(cell, f"s{len(probes)}", slew, load, every(cell), state))
+            probes.append(clock_probe(cell, f"s{len(probes)}", slew, load, every(cell), state, rest=False))
             kinds.append(("fall", state))
         view = self.runner.run("states", probes)
         found = {"rise": [], "fall": []}
@@ -261,7 +297,8 @@ class Characteriser:
                 probes = [static_probe(self.cell, f"g{column}", slew, load)
                           for column, load in enumerate(loads)]
             else:
-                probes = [clock_probe(self.cell, f"g{column}", slew, load, *states)
+                # Y at rest is measured at the lightest load alone
+                probes = [clock_probe(self.cell, f"g{column}", slew, load, *states, rest=column == 0)
                           for column, load in enumerate(loads)]
             view = self.runner.run("clock_arcs", probes, tmax_ps=ARC_TMAX_PS)
             found = []
@@ -333,8 +370,9 @@ class Characteriser:
             signals[other] = data_signal(clock, levels, other)
         late = clock.rise(2) + clock.half() + 400 + ramp_ps(slew) / 2
         signals[pin] = data_signal(clock, levels, pin).to(late, slew, 1)
+        # nothing after CLK's fall is measured
         return Probe(key, signals, load, meta={"clock": clock, "late": late, "slew": slew,
-                                               "stop": clock.end})
+                                               "stop": clock.fall(2)})
 
     def _data_figures(self, view, probe):
         key, vdd, clock = probe.key, view.vdd, probe.meta["clock"]
@@ -420,10 +458,23 @@ class Characteriser:
         def corner(pin, kind, d, c):
             return at(pin, kind, d, cm) + at(pin, kind, dm, c) - at(pin, kind, dm, cm)
 
-        wave([(dm, cm)], lambda *_: None)
-        wave([(d0, cm), (dm, c0), (dm, c1)], lambda pin, kind, d, c: at(pin, kind, dm, cm))
-        wave([(d1, cm)], slow_edge)
-        wave([(d, c) for d in (d0, d1) for c in (c0, c1)], corner)
+        points = [(d, c) for d in DATA_CONSTRAINT_SLEWS_PS for c in CLOCK_CONSTRAINT_SLEWS_PS]
+        seeds = {(pin, kind, d, c): self.earlier.constraint(pin, kind, d, c)
+                 for pin in cell.data for kind in CONSTRAINT_KINDS for d, c in points} \
+            if self.earlier is not None else {}
+        if seeds and None not in seeds.values():
+            # every point from the reference library at once
+            searches = []
+            for (pin, kind, d, c), value in seeds.items():
+                searches.append(Search(self, kind, pin, side_states(cell, pin)[0], d, c, both, delay_ps))
+                searches[-1].seed = value
+            for s in seeded(self.runner, searches):
+                searched[(s.pin, s.kind, s.data_slew, s.clock_slew)] = s
+        else:
+            wave([(dm, cm)], lambda *_: None)
+            wave([(d0, cm), (dm, c0), (dm, c1)], lambda pin, kind, d, c: at(pin, kind, dm, cm))
+            wave([(d1, cm)], slow_edge)
+            wave([(d, c) for d in (d0, d1) for c in (c0, c1)], corner)
         out = []
         for pin in cell.data:
             for kind in CONSTRAINT_KINDS:
@@ -446,7 +497,13 @@ class Characteriser:
         so far: that one is searched (at 5 fF, then tried at 1 fF), and every other slew and load
         is run at its value. A slew that fails there is searched from it, and the worst kept."""
         loads = (edges.BENCH_LOAD_FF, MIN_LOAD_FF)
-        found = at_every_load(self.runner, [LowSearch(self, CLOCK_SLEWS_PS[-1], loads)])
+        slowest_edge = LowSearch(self, CLOCK_SLEWS_PS[-1], loads)
+        seed = self.earlier.min_pulse_width_low_ps if self.earlier is not None else None
+        if seed is not None:
+            slowest_edge.seed = seed
+            found = seeded(self.runner, [slowest_edge])
+        else:
+            found = at_every_load(self.runner, [slowest_edge])
         while True:
             worst = max(found, key=lambda s: s.value)
             tried = {s.clock_slew for s in found}
@@ -468,8 +525,8 @@ class Characteriser:
                                                            slope=worst.slope) for slew, t in failing.items()])
         return max(s.value for s in found), [
             {"slew_ps": s.clock_slew, "loads_ff": sorted(loads),
-             **({"works_at_ps": round(s.value, 2)} if isinstance(s, _Held)
-                else {"low_ps": round(s.value, 2), "set_by_ff": s.load})}
+             **({"works_at_ps": _up(s.value)} if isinstance(s, _Held)
+                else {"low_ps": _up(s.value), "set_by_ff": s.load})}
             for s in sorted(found, key=lambda s: s.clock_slew)]
 
     def reference(self, slew, load, rising):
@@ -493,7 +550,7 @@ class Characteriser:
             states = self.slowest_states(edges.BENCH_LOAD_FF)
         max_cap, settle = self.max_capacitance(states)
         result["max_capacitance_ff"] = max_cap
-        result["settle_ps"] = round(settle, 2)
+        result["settle_ps"] = _up(settle)
         loads = [round(MIN_LOAD_FF * (max_cap / MIN_LOAD_FF) ** (i / (LOAD_POINTS - 1)), 4)
                  for i in range(LOAD_POINTS)]
         loads[-1] = max_cap
@@ -528,15 +585,16 @@ class Characteriser:
             middle = len(self.slews) // 2
             delay = max(tables["cell_rise"][middle][2], tables["cell_fall"][middle][2])
             result["constraints"] = self.constraints(loads, delay)
-            result["min_pulse_width_high_ps"] = round(settle, 2)
+            result["min_pulse_width_high_ps"] = _up(settle)
             low, lows = self.min_low()
-            result["min_pulse_width_low_ps"] = round(low, 2)
+            result["min_pulse_width_low_ps"] = _up(low)
             result["low_times"] = lows
         return result
 
 
 def _up(value):
-    """A constraint rounded to 0.01 ps away from the failing side: larger is safer for both."""
+    """A constraint, low time or pulse width rounded to 0.01 ps away from the failing side:
+    larger is safer for each."""
     return math.ceil(round(value * 100, 6)) / 100
 
 

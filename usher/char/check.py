@@ -69,7 +69,10 @@ def check_cell(name, corner, char_dir, netlist_dir, work):
         at = {each: twin.probe(-value, f"a{len(trials)}_{k}") for k, (each, twin) in enumerate(twins.items())}
         short = twins[load].probe(-short_of(value), f"s{len(trials)}")
         trials.append((twins, value, load, at, short))
-    view = owner.runner.run("setup_check", [p for t in trials for p in (*t[3].values(), t[4])])
+    try:
+        view = owner.runner.run("setup_check", [p for t in trials for p in (*t[3].values(), t[4])])
+    finally:
+        owner.runner.close()
     rows = []
     for twins, value, load, at, short in trials:
         margins = {each: twins[each].margin(view, probe) for each, probe in at.items()}

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import edges, sizing
 from ..edges import BenchError
+from . import reference
 from .cell import Characteriser
 from .runs import TRANSIENT_LIMIT, Budget, CharError, Runner, netlist_of
 from .stimuli import Probe
@@ -29,7 +30,10 @@ def lef_area(path, cell):
 def physical(name, netlist, folder, area, budget=None):
     """A cell with no signal pin: its leakage from VDD alone."""
     runner = Runner(netlist, folder, budget)
-    view = runner.run("leakage", [Probe("p0", {}, 0.0)], 1000)
+    try:
+        view = runner.run("leakage", [Probe("p0", {}, 0.0)], 1000)
+    finally:
+        runner.close()
     leak = view.supply_pw("p0", 500, 1000)
     return {"cell": name, "kind": "physical", "inputs": [], "clock": None, "output": None,
             "function": None, "area_um2": area, "leakage_pw": [{"when": None, "value": round(leak, 3)}],
@@ -39,11 +43,11 @@ def physical(name, netlist, folder, area, budget=None):
 def costs(runner):
     return {"transients": sum(runner.counts.values()), "transients_by_kind": dict(runner.counts),
             "cpu_s_by_kind": {kind: round(value, 2) for kind, value in runner.cpu.items()},
-            "ngspice_runs": runner.runs, "retried_runs": runner.retries}
+            "ngspice_runs": runner.runs, "retried_runs": runner.retries, "seeds": dict(runner.seeds)}
 
 
 def characterise(name, corner, netlist_dir="build/extracted", out_dir="build/char",
-                 lef_dir="build/lef", cells_dir="cells", budget=None):
+                 lef_dir="build/lef", cells_dir="cells", budget=None, reference_dir=None):
     """Characterise one cell at one corner and write its result file; returns its path."""
     sizing_ = sizing.load_cell(name, cells_dir)
     tap = sizing_.pcell == "Tap"
@@ -61,8 +65,13 @@ def characterise(name, corner, netlist_dir="build/extracted", out_dir="build/cha
     if tap:
         result = physical(name, netlist, folder, area, budget)
     else:
-        characteriser = Characteriser(netlist, folder, area, budget)
-        result = {**characteriser.run(), **costs(characteriser.runner)}
+        found = reference.read(Path(reference_dir) / f"usher_{corner.name}.lib", corner.name) \
+            if reference_dir else None
+        characteriser = Characteriser(netlist, folder, area, budget, (found or {}).get(name))
+        try:
+            result = {**characteriser.run(), **costs(characteriser.runner)}
+        finally:
+            characteriser.runner.close()
     result = {"generator": f"usher lib --corner {corner.name}", **result,
               "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                          "temp": corner.temp},
@@ -85,7 +94,7 @@ def _job(args):
     own = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {"cell": name, "corner": corner.name, "transients": result["transients"],
             "by_kind": result["transients_by_kind"], "cpu_by_kind": result["cpu_s_by_kind"],
-            "runs": result["ngspice_runs"], "python_cpu_s": round(own, 2),
+            "runs": result["ngspice_runs"], "python_cpu_s": round(own, 2), "seeds": result.get("seeds", {}),
             "data_pins": len([pin for pin in result["inputs"] if pin != result.get("clock")])
             if result["kind"] == "ant" else 0}
 
@@ -159,8 +168,11 @@ class Costs:
             lines.append(f"{item['cell']:<14}{item['corner']:<8}{item['transients']:>11}{item['runs']:>6}"
                          f"{sum(item['cpu_by_kind'].values()):>11.1f}{item['python_cpu_s']:>10.1f}")
         cpu = self.ngspice_cpu_s + self.python_cpu_s
+        seeds = {key: sum(item["seeds"].get(key, 0) for item in self.done) for key in ("confirmed", "searched")}
         lines += ["",
                   f"transients: {self.total} (limit {limit})",
+                  f"searches from the reference library: {seeds['confirmed']} confirmed there, "
+                  f"{seeds['searched']} searched on",
                   f"CPU: {cpu:.1f} s ({cpu / 60:.2f} min), ngspice {self.ngspice_cpu_s:.1f} s, "
                   f"python {self.python_cpu_s:.1f} s",
                   f"wall: {self.wall_s:.0f} s with {self.jobs} jobs"]

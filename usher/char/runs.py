@@ -1,8 +1,13 @@
-"""ngspice runs of a cell's probes: the batch deck, its waveforms, and the transients and CPU time
-that each kind of run costs, against the library's transient limit."""
+"""ngspice runs of a cell's probes: the session that holds the cell, its waveforms, and the
+transients and CPU time that each kind of run costs, against the library's transient limit."""
 
 import contextlib
+import os
+import re
 import resource
+import shutil
+import subprocess
+import weakref
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -77,10 +82,10 @@ def child_cpu_s():
 
 class Runner:
     """Runs probes in one folder and counts cell transients and ngspice CPU seconds by kind.
-    The probes of one call share a deck whose sources are PWLs of parameters, and run one after
-    another with alterparam and reset, so that the models load once a batch. One deck with a
-    cell instance a probe would cost more: every instance then takes the time steps of all the
-    others."""
+    One ngspice process holds the cell and its PWL sources, and runs each probe by altering
+    the sources and the load, so that the models load once for the cell and corner. One
+    deck with a cell instance a probe would cost more: every instance then takes the time steps
+    of all the others."""
 
     def __init__(self, netlist, folder, budget=None):
         self.netlist = netlist
@@ -90,6 +95,10 @@ class Runner:
         self.cpu = {}
         self.runs = 0
         self.retries = 0
+        # searches that started from the reference library: confirmed there, or searched on
+        self.seeds = {"confirmed": 0, "searched": 0}
+        self.session = None
+        self.probes = 0
 
     def charge(self, shares, seconds):
         """Adds SECONDS of CPU to the kinds of SHARES ({kind: probes}) in proportion."""
@@ -98,7 +107,8 @@ class Runner:
             self.cpu[kind] = self.cpu.get(kind, 0.0) + seconds * count / total
 
     def spice(self, text, title, kind):
-        """One ngspice run, its CPU time charged to KIND."""
+        """One ngspice run of its own, its CPU time charged to KIND."""
+        self.runs += 1
         before = child_cpu_s()
         try:
             edges.run_ngspice(text, self.folder, title)
@@ -115,88 +125,152 @@ class Runner:
         waves = {}
         if probes:
             self.budget.take(len(probes), f"{self.netlist.cell.name} {kind}")
-            before = child_cpu_s()
-            try:
-                found = self._deck(kind, probes, tmax_ps, lambda title, tmax: batch_deck(
-                    self.netlist, probes, title, tmax))
-            finally:
-                self.charge(shares, child_cpu_s() - before)
+            found, seconds = self._deck(kind, probes, tmax_ps)
+            self.charge(shares, seconds)
             waves = {probe.key: keyed(wave, probe.key) for probe, wave in zip(probes, found)}
         for counted, count in shares.items():
             self.counts[counted] = self.counts.get(counted, 0) + count
         return View(waves, self.netlist.vdd)
 
-    def _deck(self, kind, probes, tmax_ps, write):
-        """Runs a deck; a time step too small for the models is tried once more with a tenth of
-        the largest step."""
-        self.runs += 1
-        title = f"{kind}{self.runs}"
-        for tmax in (tmax_ps, tmax_ps / 10):
+    def _deck(self, kind, probes, tmax_ps):
+        """The probes' waveforms and the session's CPU seconds for them. A time step too small
+        for the models is tried once more with a tenth of the largest step."""
+        tables = [probe_points(self.netlist, probe) for probe in probes]
+        if self.session is None:
+            self.runs += 1
             try:
-                edges.run_ngspice(write(title, tmax), self.folder, title)
-                break
-            except BenchError as err:
-                if "timestep too small" not in str(err).lower() or tmax < tmax_ps:
-                    raise CharError(str(err)) from None
-                self.retries += 1
-        out = []
-        for i, probe in enumerate(probes):
-            try:
-                out.append(edges.read_wave(self.folder / f"{title}_{i}.wave"))
+                self.session = Session(self.netlist, self.folder, f"session{self.runs}")
             except BenchError as err:
                 raise CharError(str(err)) from None
-        return out
+        session = self.session
+        before = session.cpu_s()
+        out = []
+        try:
+            for probe, table in zip(probes, tables):
+                self.probes += 1
+                name = f"{kind}{self.probes}.wave"
+                for tmax in (tmax_ps, tmax_ps / 10):
+                    try:
+                        session.transient(table, probe, tmax, name)
+                        break
+                    except BenchError as err:
+                        if "timestep too small" not in str(err).lower() or tmax < tmax_ps:
+                            raise CharError(str(err)) from None
+                        self.retries += 1
+                try:
+                    out.append(edges.read_wave(self.folder / name))
+                except BenchError as err:
+                    raise CharError(str(err)) from None
+        finally:
+            seconds = session.cpu_s() - before
+        return out, seconds
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
 
-def batch_deck(netlist, probes, title, tmax_ps):
-    """One cell and its sources, then a transient for each probe."""
+DONE = "@@usher done"
+ERRORS = re.compile(r"\berror\b|could not|not found|singular|timestep too small|aborted", re.IGNORECASE)
+
+
+def probe_points(netlist, probe):
+    """{pin: PWL points} of a probe, for every input of the cell."""
+    missing = [pin for pin in netlist.cell.inputs if pin not in probe.signals]
+    if missing:
+        raise CharError(f"{netlist.cell.name}: probe {probe.key} has no source for {', '.join(missing)}")
+    return {pin: probe.signals[pin].points(netlist.vdd) for pin in netlist.cell.inputs}
+
+
+class Session:
+    """One ngspice process in pipe mode with the cell, its load and PWL sources, which each
+    probe alters before its transient. Its commands and replies go to TITLE.out."""
+
+    def __init__(self, netlist, folder, title):
+        self.netlist = netlist
+        self.columns = [f"i(V{pin}_u)" for pin in netlist.cell.inputs] + ["i(VSUP_u)"]
+        self.loaded = "Y" in (port.upper() for port in netlist.ports)
+        if self.loaded:
+            self.columns.append("v(y_u)")
+        if netlist.cell.tree is not None:
+            self.columns += ["v(xd_u.dyn)", "v(xd_u.fb)", "v(xd_u.foot)"]
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(edges.spiceinit(), folder / ".spiceinit")
+        (folder / f"{title}.sp").write_text(session_deck(netlist, title))
+        self.log = open(folder / f"{title}.out", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{title}.sp"], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        # a worker that dies leaves no ngspice behind
+        self._end = weakref.finalize(self, self.process.kill)
+        self.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+
+    def command(self, *lines):
+        """Sends LINES and returns ngspice's reply; an error in it raises BenchError."""
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {DONE}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended before {lines[0]!r} (see {self.log.name})") from None
+        reply = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                self.log.flush()
+                raise BenchError(f"ngspice ended during {lines[0]!r} (see {self.log.name})")
+            if line.strip() == DONE:
+                break
+            reply.append(line)
+        self.log.write("".join(reply))
+        errors = [line for line in reply if ERRORS.search(line) and "warning" not in line.lower()]
+        if errors:
+            self.log.flush()
+            raise BenchError(f"ngspice failed on {self.log.name}: {errors[0].strip()}")
+        return reply
+
+    def transient(self, table, probe, tmax_ps, wave):
+        lines = []
+        for pin, points in table.items():
+            pairs = " ".join(f"{t * 1e-12:.9e} {v:.6g}" for t, v in points)
+            lines.append(f"alter V{pin}_u pwl = [ {pairs} ]")
+        if self.loaded:
+            lines.append(f"alter CL_u = {probe.load_ff * 1e-15:.6e}")
+        lines += [f"tran 1p {probe.meta['stop']:.3f}p 0 {tmax_ps:g}p",
+                  f"wrdata {wave} {' '.join(self.columns)}", "destroy all"]
+        self.command(*lines)
+
+    def cpu_s(self):
+        """The process's own CPU seconds so far."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise CharError(f"ngspice {self.process.pid}: no CPU time to read") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self._end.detach()
+        self.log.close()
+
+
+def session_deck(netlist, title):
+    """The cell, its sources and its load, which each probe alters; no analysis."""
     cell, vdd = netlist.cell, netlist.vdd
-    pins = list(cell.inputs)
-    tables = []
-    for probe in probes:
-        missing = [pin for pin in pins if pin not in probe.signals]
-        if missing:
-            raise CharError(f"{cell.name}: probe {probe.key} has no source for {', '.join(missing)}")
-        tables.append({pin: probe.signals[pin].points(vdd) for pin in pins})
-    size = max((len(points) for table in tables for points in table.values()), default=0)
-
-    def params(i):
-        out = {}
-        stop = probes[i].meta["stop"]
-        for pin, points in tables[i].items():
-            padded = points + [(max(stop, points[-1][0]) + 1 + k, points[-1][1])
-                               for k in range(size - len(points))]
-            for j, (t, v) in enumerate(padded):
-                out[f"t_{pin.lower()}_{j}"] = f"{t * 1e-12:.9e}"
-                out[f"v_{pin.lower()}_{j}"] = f"{v:.6g}"
-        out["cl0"] = f"{probes[i].load_ff * 1e-15:.6e}"
-        return out
-
-    first = params(0)
     lines = [f"{cell.name} {title}", f".include {netlist.header}", f".include {netlist.path}"]
-    lines += [f".param {name}={value}" for name, value in first.items()]
-    for pin in pins:
-        pairs = " ".join(f"{{t_{pin.lower()}_{j}}} {{v_{pin.lower()}_{j}}}" for j in range(size))
-        lines.append(f"V{pin}_u {pin.lower()}_u 0 PWL({pairs})")
+    lines += [f"V{pin}_u {pin.lower()}_u 0 PWL(0 0 1e-12 0)" for pin in cell.inputs]
     nodes = [{"Y": "y_u", "VDD": "vdd_u", "VSS": "0"}.get(port.upper(), f"{port.lower()}_u")
              for port in netlist.ports]
     lines += [f"VSUP_u vdd_u 0 {vdd}", f"XD_u {' '.join(nodes)} {cell.name}"]
-    columns = [f"i(V{pin}_u)" for pin in pins] + ["i(VSUP_u)"]
     if "Y" in (port.upper() for port in netlist.ports):
-        lines.append("CL_u y_u 0 {cl0}")
-        columns.append("v(y_u)")
-    if cell.tree is not None:
-        columns += ["v(xd_u.dyn)", "v(xd_u.fb)", "v(xd_u.foot)"]
-    lines += [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames"]
-    for i, probe in enumerate(probes):
-        if i:
-            lines += [f"alterparam {name}={value}" for name, value in params(i).items()]
-            lines.append("reset")
-        lines += [f"tran 1p {probe.meta['stop']:.3f}p 0 {tmax_ps:g}p",
-                  f"wrdata {title}_{i}.wave {' '.join(columns)}",
-                  "destroy all"]
-    lines += [".endc", ".end"]
+        lines.append("CL_u y_u 0 1e-15")
+    lines += [f".option {OPTIONS}", ".end"]
     return "\n".join(lines) + "\n"
 
 

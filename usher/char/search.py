@@ -1,10 +1,14 @@
 """Searches for the point where a cell starts to work: bisection and regula falsi, each with
 every search of a step in one deck, and the constraint and low-time searches themselves."""
 
+import math
+
 from .runs import CharError
 from .stimuli import (BAND, FLOAT_PS, SIDE_SLEW_PS, Clock, Probe, Signal, data_signal, every, phase_ps,
                       ramp_ps, warm_up)
 
+# a searched point lies on a grid of this step, so that its figure is the working end of a
+# pair of grid points a step apart, whichever way the search came
 RESOLUTION_PS = 1.0
 WIDEN_LIMIT = 6
 JUMP_LIMIT = 9
@@ -46,6 +50,14 @@ class Bracket:
 
     def describe(self):
         return type(self).__name__
+
+
+def on_grid(x, up=None):
+    """X on the search grid: the nearest point, or the next one up or down where X is off it."""
+    k = x / RESOLUTION_PS
+    if up is None or abs(k - round(k)) < 1e-6:
+        return float(round(k)) * RESOLUTION_PS
+    return float(math.ceil(k) if up else math.floor(k)) * RESOLUTION_PS
 
 
 def _stuck(s, st):
@@ -123,16 +135,19 @@ class _Falsi:
 
     def __init__(self, search):
         self.search = search
-        self.points = []
+        self.points = list(getattr(search, "seeds", ()))
         self.jumps = 0
         # Illinois: the end that stayed put twice counts half its margin
         self.weights = {}
         self.moved = None
+        self.widths = []
 
     def take(self, x, m, meta):
         before = self.bracket()
         self.points.append((x, m, meta))
         after = self.bracket()
+        if after is not None:
+            self.widths.append(after[1][0] - after[0][0])
         if before is None or after is None:
             self.weights, self.moved = {}, None
             return
@@ -153,27 +168,56 @@ class _Falsi:
 
     def done(self):
         found = self.bracket()
-        return found is not None and found[1][0] - found[0][0] <= RESOLUTION_PS
+        return found is not None and found[1][0] - found[0][0] <= RESOLUTION_PS * 1.000001
+
+    def slope(self):
+        """The margin's slope through the two informative points nearest the boundary, else the
+        search's own (from a neighbouring grid point), else None."""
+        near = sorted((p for p in self.points if informative(p[1])), key=lambda p: abs(p[1]))[:2]
+        if len(near) == 2 and near[0][0] != near[1][0] and near[0][1] != near[1][1]:
+            return (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
+        return getattr(self.search, "slope", None)
+
+    def estimate(self, found):
+        """The boundary inside a bracket: the secant's root where both ends are informative,
+        else a Newton step from the informative end along the slope, else None."""
+        (xa, ma, _), (xb, mb, _) = found
+        if informative(ma) and informative(mb):
+            wa, wb = self.weights.get(xa, ma), self.weights.get(xb, mb)
+            return xa - wa * (xb - xa) / (wb - wa)
+        slope = self.slope()
+        ends = [(x, m) for x, m, _ in found if informative(m)]
+        if not ends or not slope or (slope > 0) != (mb > ma):
+            return None
+        x, m = ends[0]
+        return x - m / slope
+
+    def inside(self, found):
+        """The next point in a bracket. A bracket that has not halved in two steps is bisected,
+        as is one with no estimate. An estimate within a step of an end goes a step inside from
+        it, so that a good estimate closes the bracket instead of creeping up on the boundary."""
+        r = RESOLUTION_PS
+        (xa, _, _), (xb, _, _) = found
+        x = self.estimate(found)
+        stalled = len(self.widths) >= 3 and self.widths[-1] > self.widths[-3] / 2
+        if x is None or not xa < x < xb or stalled:
+            self.widths = self.widths[-1:]
+            x = (xa + xb) / 2
+        return min(max(on_grid(x), xa + r), xb - r)
 
     def next_points(self):
         s, r = self.search, RESOLUTION_PS
         low, high = s.window()
+        low, high = on_grid(low, up=True), on_grid(high, up=False)
         if not self.points:
             lo, hi = s.bounds()
+            lo, hi = max(on_grid(lo), low), min(on_grid(hi), high)
             if getattr(s, "guess", None) is not None and getattr(s, "slope", None):
-                return [(lo + hi) / 2]
+                return [on_grid((lo + hi) / 2)]
             return [lo, hi]
         found = self.bracket()
         if found is not None:
-            (xa, ma, _), (xb, mb, _) = found
-            wa, wb = self.weights.get(xa, ma), self.weights.get(xb, mb)
-            x = xa - wa * (xb - xa) / (wb - wa)
-            # a point within a step of the last one goes a step past it, so that a good
-            # estimate closes the bracket instead of creeping up on the boundary from one side
-            last = self.points[-1][0]
-            if abs(x - last) < r:
-                x = last + r if last == xa else last - r
-            return [min(max(x, xa + r / 2), xb - r / 2)]
+            return [self.inside(found)]
         # every point on one side: towards the boundary
         works = self.points[0][1] >= 0
         if s.works_above is None:
@@ -182,17 +226,17 @@ class _Falsi:
             return [max(min(xs) - span, low), min(max(xs) + span, high)]
         down = works == s.works_above
         x_e, m_e, _ = min(self.points, key=lambda p: p[0]) if down else max(self.points, key=lambda p: p[0])
-        slope = getattr(s, "slope", None)
-        near = sorted((p for p in self.points if informative(p[1])), key=lambda p: abs(p[1]))[:2]
-        if len(near) == 2 and near[0][0] != near[1][0] and near[0][1] != near[1][1]:
-            slope = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
+        slope = self.slope()
         self.jumps += 1
+        jump = FIRST_STEP_PS * 3 ** (self.jumps - 1)
         if informative(m_e) and slope and (slope > 0) == bool(s.works_above):
-            # along the slope, half as far again past its root, and twice as far each time
-            step = max(abs(1.5 * m_e / slope), 2 * r * 3 ** (self.jumps - 1))
+            # along the slope, a fifth as far again past its root and a step more, three times
+            # as far each time, and no further than three plain jumps: a flat margin has a
+            # root far off
+            step = min(max(abs(1.2 * m_e / slope) + r, 2 * r * 3 ** (self.jumps - 1)), 3 * jump)
         else:
-            step = FIRST_STEP_PS * 3 ** (self.jumps - 1)
-        x = x_e - step if down else x_e + step
+            step = jump
+        x = on_grid(x_e - step if down else x_e + step)
         x = min(max(x, low), high)
         if x == x_e or self.jumps > JUMP_LIMIT:
             raise _stuck(s, (min(p[0] for p in self.points), max(p[0] for p in self.points), works))
@@ -204,7 +248,8 @@ def falsi(runner, searches):
     a guess and a slope (from a neighbouring grid point) a search starts from one point and
     goes along the slope to past its root; else from the ends of its bounds. Points that all
     lie on one side move towards the boundary, along the slope or three times further each time.
-    A bracket takes the secant's root, Illinois-weighted, until it is a step wide.
+    A bracket takes the secant's root, Illinois-weighted, or its middle where the secant has no
+    footing, until it is a pair of grid points a step apart.
     Each search gets `value`, `x_works` and `works_meta` (the point and probe meta of its
     working end) and `slope`, the margin's slope across its last bracket."""
     state = {id(s): _Falsi(s) for s in searches}
@@ -230,15 +275,19 @@ def falsi(runner, searches):
         s.slope = (mb - ma) / (xb - xa)
 
 
+LOAD_ROUNDS = 4
+
+
 def at_every_load(runner, searches):
     """Each search runs at its own load, then its value is tried at every other load of the
     point, a transient each, and a search whose value fails there runs again at that load from
-    its value. Each search in the list returned has `load`, the load that set its value, and
+    its value, until a value holds at every load; a point still moving after LOAD_ROUNDS rounds
+    fails. Each search in the list returned has `load`, the load that set its value, and
     `others`, the margins of the other loads at that value (and their probe meta)."""
     falsi(runner, searches)
     final = list(searches)
     tried = [{s.load} for s in searches]
-    for _ in range(max((len(s.all_loads) for s in searches), default=0)):
+    for _ in range(LOAD_ROUNDS):
         trials = []
         for i, s in enumerate(final):
             for load in s.all_loads:
@@ -246,7 +295,7 @@ def at_every_load(runner, searches):
                     twin = s.twin(load)
                     trials.append((i, load, twin, twin.probe(s.x_works, f"v{len(trials)}")))
         if not trials:
-            break
+            return final
         view = runner.run(searches[0].kind_name, [t[3] for t in trials])
         again = {}
         for i, load, twin, probe in trials:
@@ -254,14 +303,82 @@ def at_every_load(runner, searches):
             final[i].others = {**getattr(final[i], "others", {}), load: (margin, probe.meta)}
             tried[i].add(load)
             if margin < 0 and i not in again:
+                # the trial that failed is the new search's first point
                 again[i] = final[i].twin(load, guess=final[i].value, slope=final[i].slope)
-        if not again:
-            break
-        falsi(runner, list(again.values()))
-        for i, twin in again.items():
-            final[i] = twin
-            tried[i] = {twin.load}
+                again[i].seeds = [(probe.meta["x"], margin, probe.meta)]
+        if again:
+            falsi(runner, list(again.values()))
+            for i, twin in again.items():
+                final[i] = twin
+                tried[i] = {twin.load}
+    moving = [s for i, s in enumerate(final) if set(s.all_loads) - tried[i]]
+    if moving:
+        raise CharError(f"{moving[0].describe()}: no value holds at every load after {LOAD_ROUNDS} rounds")
     return final
+
+
+def seeded(runner, searches):
+    """Searches that start from a figure of the reference library (`seed`). The seed, taken to
+    the grid on its working side, is run at every load, then a step past it on the failing side
+    at the load where its margin is least, and at the other loads while it still works there. A
+    seed that works at every load and fails a step past it is the point's value, the same pair
+    of grid points that ends a search. Any other seed is searched again from a bracket around it,
+    at the load where it failed or came nearest to failing, not from the points run here."""
+    r = RESOLUTION_PS
+    kind = searches[0].kind_name if searches else ""
+    state = []
+    probes = []
+    for s in searches:
+        # a setup's figure is -x: its working side is the lower x
+        x0 = on_grid(s.report(s.seed), up=bool(s.works_above))
+        twins = {load: s.twin(load) for load in s.all_loads}
+        for load, twin in twins.items():
+            probes.append((len(state), load, twin, twin.probe(x0, f"s{len(probes)}")))
+        state.append({"search": s, "x0": x0, "twins": twins, "at": {}, "past": {}})
+    view = runner.run(kind, [p[3] for p in probes])
+    for i, load, twin, probe in probes:
+        state[i]["at"][load] = (twin.margin(view, probe), probe.meta)
+    # a step past the seed, at one load a round, least margin first
+    for _ in range(max((len(s.all_loads) for s in searches), default=0)):
+        probes = []
+        for i, st in enumerate(state):
+            at = st["at"]
+            if min(m for m, _ in at.values()) < 0 or any(m < 0 for m, _ in st["past"].values()):
+                continue
+            left = sorted((load for load in at if load not in st["past"]), key=lambda load: at[load][0])
+            if not left:
+                continue
+            s = st["search"]
+            x1 = st["x0"] - r if s.works_above else st["x0"] + r
+            twin = st["twins"][left[0]]
+            probes.append((i, left[0], twin, twin.probe(x1, f"p{len(probes)}")))
+        if not probes:
+            break
+        view = runner.run(kind, [p[3] for p in probes])
+        for i, load, twin, probe in probes:
+            state[i]["past"][load] = (twin.margin(view, probe), probe.meta)
+    out, rest = [None] * len(state), {}
+    for i, st in enumerate(state):
+        s, at, past = st["search"], st["at"], st["past"]
+        failed = [load for load, (m, _) in past.items() if m < 0]
+        if failed and min(m for m, _ in at.values()) >= 0:
+            load = failed[0]
+            twin = st["twins"][load]
+            twin.x_works, twin.value = st["x0"], s.report(st["x0"])
+            twin.works_meta = at[load][1]
+            twin.slope = (past[load][0] - at[load][0]) / (past[load][1]["x"] - st["x0"])
+            twin.others = {other: at[other] for other in at if other != load}
+            out[i] = twin
+            continue
+        load = min(at, key=lambda load: at[load][0]) if min(m for m, _ in at.values()) < 0 else \
+            min(past, key=lambda load: past[load][0])
+        rest[i] = s.twin(load, guess=s.seed)
+    if rest:
+        for i, twin in zip(rest, at_every_load(runner, list(rest.values()))):
+            out[i] = twin
+    runner.seeds["confirmed"] += len(state) - len(rest)
+    runner.seeds["searched"] += len(rest)
+    return out
 
 
 # --- constraints ----------------------------------------------------------------------------

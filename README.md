@@ -113,10 +113,13 @@ on the pending list.
 ## Liberty and Verilog
 
 `make lib` extracts the library's cells with `signoff extract signoff/usher.toml ... --to
-build/extracted` and runs `usher lib --corner tt,ss --jobs N`. The characteriser (`usher/char`:
-stimuli, runs, search, arcs, cell, records) simulates each cell at each corner on its extracted
-netlist, with the kit's models and `.spiceinit` and one ngspice thread a run, and stores every
-figure in `build/char/CORNER/NAME.json`.
+build/extracted` and runs `usher lib --corner tt,ss --jobs N --reference lib`. The characteriser
+(`usher/char`: stimuli, runs, search, arcs, cell, records, reference) simulates each cell at each
+corner on its extracted netlist, with the kit's models and `.spiceinit`, in one ngspice process
+with one thread for each cell and corner, and stores every figure in
+`build/char/CORNER/NAME.json`. With `--reference DIR`, each search starts from the figure of
+`DIR/usher_CORNER.lib` and only checks it, where it still holds (below); without it, every figure
+is searched from its bounds.
 The writer (`usher/liberty.py`) reads only those files and writes `build/lib/usher_tt.lib`,
 `build/lib/usher_ss.lib` and the models `build/verilog/NAME.v`, whose `specify` values are the tt
 tables' middle points; `usher lib --corner tt,ss --write-only` rewrites them without simulating.
@@ -135,8 +138,9 @@ An ANT cell is a latch enabled by CLK. Its arcs and constraints:
 CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power for
 the edges that leave Y at rest. CLK to Y carries the whole cycle in which Y switches, the precharge
 after it included, so that a cycle adds up to its energy from VDD. The loads run from 1 fF to
-max_capacitance, the largest load at which Y is within 10 % of its rail at CLK's falling 50 % point
-on a 1 ns clock with 300 ps edges. A setup is the least data lead at which the cell works at 1 fF
+max_capacitance, the largest load on a 0.01 fF grid at which Y is within 10 % of its rail at CLK's
+falling 50 % point on a 1 ns clock with 300 ps edges, and min_pulse_width_high is Y's settling time
+there. A setup is the least data lead, in whole picoseconds, at which the cell works at 1 fF
 and at max_capacitance: Y within 10 % of its rail at the end of evaluation (falling data) or from
 the end of CLK's fall (rising data) and through a 10 ns float, a falling Y pushed out by at most
 10 % with dyn at or above 0.9 VDD, and for rising data the next pass right. signoff takes setups and
@@ -146,51 +150,62 @@ short of it at the load that set it, and `tests/test_char.py` holds the energies
 definitions and the reasons for them are in Changes to the plan (Characterisation) and in the design
 review (Review of the characterisation changes, H1 to H8).
 
-Figures of `usher lib --corner tt,ss` on the committed cells (build/char; delays at 100 ps
+Figures of `make lib` on the committed cells (build/char; delays at 100 ps
 edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.14 fF | 101.1, 106.2 ps at 3.02 fF | 490.2, 386.6 ps | 5.0 fF |
-| ANT_BUF_X1 | ss | 3.87 fF | 143.3, 137.1 ps at 1.97 fF | 481.6, 427.0 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 15.22 fF | 96.5, 92.8 ps at 3.90 fF | 493.7, 458.9 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.50 fF | 148.0, 119.5 ps at 2.74 fF | 499.0, 511.3 ps | 5.5 fF |
-| ANT_AND2_X1 | tt | 8.09 fF | 113.8, 118.0 ps at 2.84 fF | 492.1, 358.0 ps | 8.1 fF |
-| ANT_AND2_X1 | ss | 3.01 fF | 168.6, 155.1 ps at 1.73 fF | 495.0, 396.4 ps | 7.7 fF |
-| INV_X1 | tt | 22.61 fF | 58.3, 56.9 ps at 4.75 fF | | |
-| INV_X1 | ss | 11.93 fF | 70.0, 68.5 ps at 3.45 fF | | |
+| ANT_BUF_X1 | tt | 9.17 fF | 101.1, 106.3 ps at 3.03 fF | 495.5, 387.0 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.89 fF | 143.3, 137.1 ps at 1.97 fF | 488.9, 427.0 ps | 4.8 fF |
+| ANT_OR2_X1 | tt | 15.27 fF | 96.5, 92.8 ps at 3.91 fF | 499.6, 459.0 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.52 fF | 148.0, 119.6 ps at 2.74 fF | 499.7, 512.0 ps | 5.5 fF |
+| ANT_AND2_X1 | tt | 8.12 fF | 113.8, 118.1 ps at 2.85 fF | 497.1, 358.0 ps | 8.1 fF |
+| ANT_AND2_X1 | ss | 3.02 fF | 168.6, 155.2 ps at 1.74 fF | 486.6, 397.0 ps | 7.7 fF |
+| INV_X1 | tt | 22.64 fF | 58.4, 56.9 ps at 4.76 fF | | |
+| INV_X1 | ss | 11.97 fF | 70.0, 68.5 ps at 3.46 fF | | |
 
-The run's cost is in `runs/char/budget.txt`, which `usher lib` writes with the command that
-made it:
+A build from the committed library checks each figure instead of searching for it. A
+constraint point runs its figure at both loads and the grid point 1 ps past it at the load that
+set it, 3 transients where a search takes 7 to 10, and max_capacitance its figure and the grid
+load above it. A figure that no longer holds there is searched again from a bracket around it, so
+a stale or edited table moves and the rebuilt check sees it. `usher lib` writes the cost to
+`runs/char/budget.txt` with the command that made it, here `make lib`, and a build from the
+bounds wrote `runs/char/budget_cold.txt`:
 
-| kind | transients before | transients | ngspice CPU (s) |
+| kind | transients from the bounds | transients from lib | ngspice CPU from lib (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 7.7 |
-| clock_arcs | 200 | 200 | 144.7 |
-| data_arcs | 250 | 250 | 141.1 |
-| hold_falling | 1,878 | 788 | 241.4 |
-| hold_rising | 1,947 | 769 | 226.1 |
-| leakage | 67 | 67 | 40.6 |
-| max_capacitance | 208 | 208 | 46.6 |
-| min_pulse_width_low | 768 | 146 | 51.9 |
-| pin_energy | 50 | 50 | 12.0 |
-| setup_falling | 2,014 | 624 | 180.9 |
-| setup_rising | 1,852 | 860 | 259.7 |
-| states | 20 | 20 | 10.1 |
-| all | 9,294 | 4,022 | 1362.8 |
+| capacitance | 40 | 40 | 3.6 |
+| clock_arcs | 200 | 200 | 99.6 |
+| data_arcs | 250 | 250 | 81.2 |
+| hold_falling | 750 | 270 | 53.8 |
+| hold_rising | 738 | 272 | 54.3 |
+| leakage | 67 | 67 | 15.0 |
+| max_capacitance | 252 | 16 | 2.2 |
+| min_pulse_width_low | 129 | 66 | 10.2 |
+| pin_energy | 50 | 50 | 6.9 |
+| setup_falling | 629 | 270 | 53.8 |
+| setup_rising | 757 | 270 | 53.8 |
+| states | 20 | 20 | 5.8 |
+| all | 3,882 | 1,791 | 440.3 |
 
-Before is the earlier characteriser (bisection, more warm-up cycles, each point searched at each
-load) on the same cells: 9,294 transients in 665 s with 8 jobs, and 43.4 CPU-minutes for the whole
-`make lib` (its CPU was not taken by kind). This run took 4,022 transients and 23.1 CPU-minutes
-(354 s with 8 jobs), 4.6 CPU-minutes a data pin against about 8.7: about half, and short of the quarter
-that the budget asks for (`signoff/pending`). Against the earlier tables, 338 of the 360 constraint
-points of the three ANT cells at tt and ss moved by at most 1 ps or 2 %. 11 hold_falling points
-moved by 1.1 to 2.5 ps, 10 setup_rising points by 1.0 to 2.5 ps and one by 11.6 ps (4.2 %,
-ANT_AND2_X1's B at ss, 1 ns data edge, 300 ps CLK), where the searches now hold Y to 9.5 % of its
-rail and setup_rising through a float. The delay and slew tables moved by 1.6 ps (0.4 %) at most,
-min_pulse_width_low by 0.7 ps, min_pulse_width_high by 8.4 ps (1.7 %) and max_capacitance by
-0.02 fF. The CLK-to-Y energies changed by definition, and the data pins' energies with their stimulus
-(Changes to the plan, Characterisation).
+`make lib` took 1,791 transients and 7.55 CPU-minutes (116 s with 8 jobs), within the budget's
+2,500 transients and 10 CPU-minutes; all 374 searches were confirmed at their figures. The
+build from the bounds took 3,882 transients and 14.6 CPU-minutes (237 s), and a new or resized
+cell pays that once, where its views are made (`signoff/pending`). CPU time depends on what else
+the machine runs: two earlier builds of the same 1,790 transients, before the cells ran in one
+ngspice process, took 8.1 and 11.5 CPU-minutes (their budget files were not kept).
+Each cell and corner runs in one ngspice process, which holds the cell and alters its sources
+for each transient, and the leakage states share one operating-point deck.
+
+The build from the bounds and the build from the library that it made came out byte for byte
+alike, Liberty and Verilog. Against the tables of the previous characteriser (commit 4c68305),
+356 of the 360 constraint points moved by at most 1 ps or 2 %, as the figures now lie on whole
+picoseconds. The others are ANT_OR2_X1's A: hold_falling at tt (100 ps data and CLK edges) from
+-56.38 to -58 ps, and setup_rising at ss from -13.74 to -15 ps (10 ps edges), from -1.85 to 0 ps
+(100 ps edges) and from 109.17 to 105 ps (1 ns data edge, 100 ps CLK), where the margin is not
+monotonic (`plan:review:P2_pockets`). max_capacitance grew by 0.01 to 0.05 fF on its 0.01 fF
+grid, min_pulse_width_high moved by -8.5 to 7.3 ps as it is now taken at max_capacitance,
+min_pulse_width_low by up to 0.7 ps, and the delay and transition tables by 0.6 ps at most.
 
 Each ANT output of the plan's adder drives static inverters, ANT data pins and wire. Against the
 pins it must drive (pin capacitance at ss, without wire), max_capacitance at ss falls short for
@@ -198,14 +213,15 @@ three of the four cells:
 
 | cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
 |---|---|---|---|---|
-| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.01 fF |
-| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.87 fF |
-| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.50 fF |
-| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.93 fF |
+| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.02 fF |
+| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.89 fF |
+| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.52 fF |
+| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.97 fF |
 
 The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
-The low time of ANT_OR2_X1 (458.9 ps at tt, 511.3 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
+The low time of ANT_OR2_X1 (459.0 ps at tt, 512.0 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
 is over the loop's 400 ps.
+
 ## Adder block
 
 `usher block cla --bits N` writes the two-OR-plane PLA carry-lookahead adder as structural
@@ -231,8 +247,8 @@ choices are in Changes to the plan (Adder block).
 | die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
-| shortest period, tt | 1.001 ns, set by a pulse width (at 1.000 ns one pulse width check fails); ANT_OR2_X1's min_pulse_width_high is 0.494 ns |
-| shortest period, ss | 1.023 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.511 ns), with three outputs over max_capacitance |
+| shortest period, tt | 1.013 ns, set by a pulse width (at 1.012 ns one pulse width check fails); ANT_OR2_X1's min_pulse_width_high is 0.500 ns |
+| shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
 The period is the shortest at which setup, hold and pulse width are met and no ANT input
@@ -252,7 +268,10 @@ The tests run with `make test` (about 80 CPU-seconds, ngspice included). `make v
 bound, two mixed cases and three inverters) into `build/variants`, and
 `signoff run signoff/variants.toml --only drc,lvs,lef` checks them. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
 of the second plan review in `benches/review` (about half a CPU-minute). `usher cell NAME --w N1=0.9 P3=0.4 --out build` draws one cell with other
-widths and writes `build/gds/NAME.gds`, `build/cdl/NAME.cdl` and `build/lef/NAME.lef`.
+widths and writes `build/gds/NAME.gds`, `build/cdl/NAME.cdl` and `build/lef/NAME.lef`. After a
+cell is resized or added, `make lib` searches its figures again, and `make lib-views` commits
+them as the next reference; `usher lib --corner tt,ss --jobs N` without `--reference` searches
+every figure from its bounds.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off), KLayout, Magic, Netgen,
 ngspice, OpenROAD and OpenSTA (`openroad`, `sta`) and Icarus Verilog (`iverilog`, `vvp`), with the ihp-sg13g2 kit under `$PDK_ROOT`. Only a `signoff run signoff/usher.toml`
