@@ -371,6 +371,14 @@ def run_deck(text, folder, name):
     return read_wave(Path(folder) / f"{name}.wave")
 
 
+def ngspice_errors(lines):
+    """The lines of ngspice's output that report an error, warnings left out."""
+    return [line for line in lines
+            if re.search(r"\berror\b|could not|not found|singular|timestep too small|aborted",
+                         line, re.IGNORECASE)
+            and "warning" not in line.lower()]
+
+
 def run_ngspice(text, folder, name):
     """Writes FOLDER/NAME.sp, runs it and keeps its output in NAME.out; any error raises."""
     folder = Path(folder)
@@ -381,10 +389,7 @@ def run_ngspice(text, folder, name):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
     (folder / f"{name}.out").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"\berror\b|could not|not found|singular|timestep too small|aborted",
-                           line, re.IGNORECASE)
-              and "warning" not in line.lower()]
+    errors = ngspice_errors((done.stdout + done.stderr).splitlines())
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {folder / (name + '.sp')}: "
                          + (errors[0] if errors else f"exit {done.returncode}"))

@@ -3,7 +3,6 @@ transients and CPU time that each kind of run costs, against the library's trans
 
 import contextlib
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -172,7 +171,6 @@ class Runner:
 
 
 DONE = "@@usher done"
-ERRORS = re.compile(r"\berror\b|could not|not found|singular|timestep too small|aborted", re.IGNORECASE)
 
 
 def probe_points(netlist, probe):
@@ -224,7 +222,7 @@ class Session:
                 break
             reply.append(line)
         self.log.write("".join(reply))
-        errors = [line for line in reply if ERRORS.search(line) and "warning" not in line.lower()]
+        errors = edges.ngspice_errors(reply)
         if errors:
             self.log.flush()
             raise BenchError(f"ngspice failed on {self.log.name}: {errors[0].strip()}")
