@@ -971,3 +971,75 @@ simulation. The grid and the search again from a bracket around a seed came from
      - Adopted. The point fails naming its cell, kind, pin and slews, the low-time searches take
        the same rounds, and min_pulse_width_high is rounded up.
      - ``tests/test_seeds.py``
+
+Second sources of the characterised figures
+-------------------------------------------
+
+signoff's arcs check simulates the delays, transitions, pin capacitances, holds and the DC
+leakage states again. Every other kind that the Liberty carries is held at one point to a source
+that shares no stimulus, window or margin code with the characteriser: a plain deck with its own
+PWL or PULSE sources and ``.meas`` lines, read by the test's own code, or a second simulation of
+another kind. The points are on the extracted netlist where the test says so, else on the
+schematic. The energies and settling times are from the tests' runs on the tables of this
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - figure
+     - point
+     - second source
+     - agreement
+   * - CLK-to-Y rise energy, with CLK's fall under ``(A & B) & Y``
+     - ANT_AND2_X1 extracted, tt, 100 ps CLK, 1 fF and max_capacitance
+     - ``char_bench/ant_and2_pass.sp``, the cycle in which Y rises less C V^2
+       (``tests/test_energy_decks.py``)
+     - 30.03 against 30.05 fJ at 1 fF
+   * - CLK's rise and fall under ``(A & B) & Y``, and the cycle in which Y stays high
+     - as above
+     - the same deck, a pass after a pass followed by another
+     - 5.99 against 6.00 fJ, 23.09 against 23.11 fJ, 29.08 against 29.11 fJ
+   * - data-pin-to-Y rise energy
+     - ANT_AND2_X1 extracted, tt, A at 100 ps with B high, 1 fF and max_capacitance
+     - ``char_bench/ant_and2_data.sp``
+     - 11.73 against 11.74 fJ at 1 fF
+   * - CLK-to-Y fall energy, with CLK's fall under ``!A & !Y``, and CLK under ``!A & !Y``
+     - ANT_BUF_X1 schematic, tt, 100 ps, 5 fF
+     - ``char_bench/ant_cycle.sp`` (``tests/test_char.py``)
+     - 1.99 against 1.99 fJ; the stop after a stop 0.08 against 0.05 fJ
+   * - a data pin's own energy
+     - ANT_BUF_X1 schematic, tt, A at 100 ps
+     - ``char_bench/ant_pin_energy.sp`` (``tests/test_char.py``)
+     - -0.58 against -0.58 fJ rising, 0.64 against 0.63 fJ falling
+   * - INV_X1 energy
+     - INV_X1 schematic, tt, 100 ps, 5 fF
+     - ``char_bench/inv_energy.sp`` (``tests/test_char.py``)
+     - 4.34 against 4.30 fJ rising, -1.46 against -1.49 fJ falling
+   * - max_capacitance and min_pulse_width_high
+     - ANT_BUF_X1 extracted, ss, 3.84 fF and 20 % past it
+     - ``settle_bench/ant_buf_settle.sp`` (``tests/test_settle.py``)
+     - Y at 9.91 % of VDD at CLK's fall at the figure and out of its band 20 % past; settling
+       493.79 ps in the deck against 493.75 ps, which the Liberty gives as 494.25 ps with its
+       0.5 ps guard
+   * - setup_rising, setup_falling, hold_rising
+     - ANT_AND2_X1 extracted, tt, pin A: 339 ps (1 ns data, 100 ps CLK), 120 ps and 140 ps
+       (100 ps each), at both loads and 30 % short
+     - ``constraint_bench/*.sp`` (``tests/test_constraint_decks.py``), which also run the
+       characteriser's own check from each figure; ``tests/faults/probe_edge_swap.patch`` fails it
+     - every figure works at both loads and fails 30 % short in the decks, and the
+       characteriser confirms it; on the tables of 86f5f0d the decks' margins were within 0.006
+       of VDD of the characteriser's (0.001 at the figures)
+   * - min_pulse_width_low
+     - ANT_AND2_X1 extracted, tt, 358 ps at 300 ps edges, 1, 5 and 8.08 fF and 30 % short
+     - ``constraint_bench/low_time.sp``
+     - works at the figure and fails 30 % short; on the tables of 86f5f0d the margins were
+       within 0.0001 of VDD of the characteriser's
+   * - leakage read from a transient
+     - ANT_BUF_X1 schematic, tt, ``CLK & A``
+     - the DC operating point (``tests/test_char.py``)
+     - within 25 %
+   * - the setup margin and the low time's margin
+     - every limit, just inside and just past it
+     - waves written in the test (``tests/test_margins.py``)
+     - by hand, within 1e-9

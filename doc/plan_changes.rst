@@ -155,7 +155,13 @@ Characterisation
 - max_capacitance of an ANT cell is the largest load at which Y, on the 1 ns clock itself (half
   high, 300 ps edges), is within 10 % of its rail at CLK's falling 50 % point and stays there
   while it floats. min_pulse_width_high is Y's settling time from CLK's rising 50 % point at that
-  load (H2). A static cell settles after a 1 ns input edge that stays.
+  load (H2), plus 0.5 ps. A static cell settles after a 1 ns input edge that stays. The settle
+  probes run at a 2 ps largest step. At the default 100 ps they read Y at CLK's fall up to 0.55 %
+  of VDD low, the float up to 0.9 % low and the settling time up to 22 ps short, against runs at
+  0.1 ps, so every committed ANT max_capacitance of commit 86f5f0d was past its limit (ANT_BUF_X1
+  at ss: 3.89 fF with Y at 10.37 % of VDD, where the limit is 3.85 fF). At 2 ps the error is
+  within 0.002 % of VDD and 0.06 ps on all eight cells and corners, and a load counts only where
+  Y settles 0.5 ps before CLK's fall and floats 0.01 % of VDD inside its band.
 - Constraints are found to 1 ps on 3 by 3 grids, data slews 10, 100 and 1000 ps by clock slews
   10, 100 and 300 ps, hold_falling too (H1). The data edge's 50 % point is taken against CLK's
   50 % point. Each point is a search for the boundary between a side where the cell works and
@@ -164,6 +170,9 @@ Characterisation
   - setup_rising: the latest fall, before or after CLK rises into a stop after a pass, for which
     Y is within 10 % of 0 at the end of evaluation and through a 10 ns float after it, its fall
     is pushed out by at most 10 %, and dyn stays at or above 0.9 VDD through evaluation (H4).
+    The dyn rule holds in this history, a short warm-up pass, a pass and the stop, with the
+    evaluation of the search. Other histories and a longer evaluation take dyn lower, and Y is
+    shown right there by a run of its own (below).
     The push-out stays because the block's STA adds the table's delay to a falling Y, and the
     next phase must see Y low before it evaluates.
   - hold_rising: the earliest fall after CLK rises into a pass after a stop for which Y rises
@@ -195,7 +204,14 @@ Characterisation
   characterisation's own evaluation is right, but 6 of ANT_AND2_X1's B fail after the 50 ns
   evaluation, 3 at tt and 3 at ss, all at 1 fF after a pass after a pass: Y floats up to 10.9 % of
   VDD with dyn at 68 to 71 %. On the tables with the rule (``runs/char/dyn_rule.txt``) every trial
-  at tt and ss is right with both evaluations. At ff, 1.32 V and 125 C with the tt values, 65 of 360
+  at tt and ss is right with both evaluations, with Y at most 1.8 % of VDD from its rail, but dyn
+  is not held at 0.9 VDD in all of them. After a stop after a stop it falls to 0.878 VDD
+  (ANT_AND2_X1 at tt), and after a pass after a pass with a 50 ns evaluation to 0.874 VDD
+  (ANT_AND2_X1 at ss). The bench's pass after a pass starts with full phases where the search
+  has a short warm-up, so it reads 0.899 VDD in ANT_BUF_X1 at ss with the search's evaluation.
+  The rule is therefore stated for the searched history only, and the bench, which prints the
+  least dyn and Y's worst distance from its rail for each history and evaluation, stands in
+  for the others. At ff, 1.32 V and 125 C with the tt values, 65 of 360
   trials fail with the rule and 270 without it, so the rule does not keep that corner working
   either, and ff stays unsigned (``plan:corner:ff``).
 - The search is regula falsi on a margin: the least of Y's distance inside its band at the judging
@@ -245,10 +261,14 @@ Characterisation
   draws more than after a stop after a stop, and that difference had landed in no table.
   CLK's own internal power holds the edges that leave Y at rest, under ``when`` conditions: a
   pass after a pass and the precharge after it (``A & Y``), and a stop after a stop and the
-  edge after it (``!A & !Y``). signoff's arcs check takes an arc's energy from its edge alone
-  (ANT_AND2_X1 at ss: 5.1 fJ in ngspice against the table's 7.7 fJ for Y's rise and fall), so
-  the configuration states ours under ``[models] differs``, and ``tests/test_char.py`` holds a
-  cycle in which Y falls, a stop after a stop and a data pin's edges to plain decks.
+  edge after it (``!A & !Y``). No window holds a data pin's edge, because the pin's own table
+  charges it: every cycle measured is followed by one with the same data, so the data pins move
+  only in a low phase that no window covers. Before, CLK's fall under ``(A & B) & Y`` in
+  ANT_AND2_X1 held A and B falling (26.20 fJ at tt, 100 ps CLK, against 23.11 fJ from a clean
+  window), and at ss its fall arc held A's fall. signoff's arcs check takes an arc's energy from
+  its edge alone (ANT_AND2_X1 at ss: 5.1 fJ in ngspice against the table's 7.7 fJ for Y's rise
+  and fall), so the configuration states ours under ``[models] differs``, and plain decks stand
+  in for each kind (Design review, Second sources of the characterised figures).
 - A data pin's own energy is an edge while CLK is low (H6): after a pass, every input falls
   early in the low phase, then the pin rises and falls while Y floats high. Before, the pin was
   still high when its rise was due, so the table's rise was an empty window (0.04 to 0.37 fJ in
@@ -309,9 +329,10 @@ Characterisation
 - Regula falsi bisects a bracket when neither end is off the margin's plateaus, or when the
   bracket has not halved in two steps. A step from points on one side goes 1.2 times the
   distance to the slope's root and 1 ps more, at most three plain jumps.
-- The clock probes at every load but the lightest stop as REST_CYCLE begins, after the
-  precharge that follows Y's fall, and the data-arc probes stop at CLK's fall. Their measured
-  windows are unchanged, and so are the tables.
+- The clock probe at the lightest load runs, after the warm-up, a stop, the pass in which Y
+  rises, two passes after a pass, the stop in which Y falls and a stop after a stop in that
+  state. At the other loads it has one pass after a pass and ends as the stop after the fall
+  begins, after the precharge that follows Y's fall. The data-arc probes stop at CLK's fall.
 
 Benches
 -------
@@ -359,8 +380,9 @@ Benches
   parameters at that bias, the gate of N3, and the gate overlap and fringe of every device on the
   net. It sets the charge-sharing estimate of the first dip at 1 fF, VDD (C_fb - C_Yfb) /
   (C_fb + C_Y - 2 C_Yfb + 1 fF), beside the edge bench's own dip at 1 fF. The Y-fb wiring
-  capacitor is taken off both nodes because N4 shorts it. The estimate stays 3 to 11 % of VDD
-  under the bench, because N4 and N2 go on pulling Y down until dyn has fallen. On ANT_BUF_X1 at
+  capacitor is taken off both nodes because N4 shorts it. The estimate stays 0.6 to 13.7 % of
+  VDD under the bench at tt and ss (3.7 to 13.7 % at tt) in the three records of ``runs/nodes``,
+  because N4 and N2 go on pulling Y down until dyn has fallen. On ANT_BUF_X1 at
   tt the totals were within 11 % (fb) and 6 % (Y) of an AC measurement in ngspice, higher because
   the overlap is taken at its full oxide value and N3's gate as W L Cox.
 - Every state of the N-block is run. The wide ORs will need a chosen subset (each input alone and
@@ -424,7 +446,11 @@ Adder block
   forbids. It reads falling data as a latch opened by the falling edge and closed by the rising
   one, so its borrowing stays in the low phase and its setup_rising check falls at the rising
   edge, as the cells need. The report lists the edges of each check, with their times, for one
-  pin on each clock, and counts slew and capacitance violations without failing on them.
+  pin on each clock, and counts slew and capacitance violations without failing on them. A SPEF
+  that leaves a driver without parasitics stops the run, because OpenSTA would time that net as
+  a bare wire: with one net left out of a planted case, the period came out 50 ps short.
+  Planted cases in ``tests/cases/flow`` fail the search with a negative setup slack, a negative
+  hold slack and a low pulse width, each at a period where only that reason applies.
 
 Sign-off
 --------

@@ -25,6 +25,23 @@ proc captured {script} {
     return $text
 }
 
+# OpenSTA times a net that the SPEF leaves out as a bare wire, so every driver must be annotated.
+# The supply ports are the exception, since they connect to nothing in the netlist.
+set annotation [captured {report_parasitic_annotation -report_unannotated}]
+if {![regexp {Found [0-9]+ unannotated drivers\.\n(.*?)Found [0-9]+ partially} $annotation -> drivers]} {
+    error "no parasitic annotation report:\n$annotation"
+}
+set unannotated {}
+foreach driver $drivers {
+    set port [get_ports -quiet $driver]
+    if {$port eq "" || [get_property $port direction] ne "bidirect"} {
+        lappend unannotated $driver
+    }
+}
+if {[llength $unannotated] > 0} {
+    error "$::env(STA_SPEF) has no parasitics for [join $unannotated {, }]"
+}
+
 proc constrain {period} {
     global data_inputs
     create_clock -name CLK -period $period -waveform [list 0 [expr {$period / 2.0}]] [get_ports CLK]

@@ -32,3 +32,25 @@ def copy_kit(tmp_path):
 @pytest.fixture
 def usher():
     return run_usher
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """extracted(NAME): the netlist that signoff extract writes from NAME's own layout, drawn
+    and extracted once a test session (the same steps as make extract, in a folder of its own)."""
+    made = {}
+
+    def netlist(name):
+        if name not in made:
+            folder = tmp_path_factory.mktemp(f"extracted_{name}")
+            built = run_usher("cell", name, "--out", folder / "build")
+            assert built.returncode == 0, built.stderr
+            done = subprocess.run(["signoff", "extract", "signoff/usher.toml", name,
+                                   "-D", f"build={folder / 'build'}", "--to", folder / "extracted",
+                                   "--out", folder / "signoff"], cwd=ROOT, capture_output=True, text=True)
+            assert done.returncode == 0, done.stdout + done.stderr
+            made[name] = folder / "extracted" / f"{name}.spice"
+            assert made[name].is_file(), done.stdout
+        return made[name]
+
+    return netlist

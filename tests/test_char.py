@@ -284,7 +284,6 @@ def plain_deck(tmp_path, deck_name, cell, names):
     return {name: float(value) for name, value in found.items()}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_pin_capacitance_against_the_gate_oxide(tmp_path):
     characteriser, _ = schematic("INV_X1", tmp_path)
     measured = characteriser.capacitance()["A"]
@@ -296,7 +295,6 @@ def test_pin_capacitance_against_the_gate_oxide(tmp_path):
         assert 0.6 * hand < measured[edge] < 1.2 * hand
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_energy_against_a_plain_deck(tmp_path):
     characteriser, corner = schematic("INV_X1", tmp_path)
     probe = arcs.static_probe(characteriser.cell, "k", 100, 5.0)
@@ -314,7 +312,6 @@ def test_energy_against_a_plain_deck(tmp_path):
     assert 0.5 < figures["rise_energy_fj"] < 5.0
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_loads_either_side_of_max_capacitance(tmp_path):
     characteriser, _ = schematic("INV_X1", tmp_path)
     found, _ = characteriser.max_capacitance(None)
@@ -323,7 +320,6 @@ def test_loads_either_side_of_max_capacitance(tmp_path):
     assert past is None or past > stimuli.SETTLE_PS
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_leakage_operating_point_against_a_transient(tmp_path):
     characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
     # a pass with CLK high: every node is driven, so the DC point and a long transient agree
@@ -392,7 +388,6 @@ def test_costs_add_up_by_kind_and_cell():
 
 # --- the precharge in the energy tables --------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_a_cycle_in_which_y_falls_against_a_plain_deck(tmp_path):
     characteriser, corner = schematic("ANT_BUF_X1", tmp_path)
     characteriser.slews = (100,)
@@ -411,7 +406,6 @@ def test_a_cycle_in_which_y_falls_against_a_plain_deck(tmp_path):
     assert rest["rest_rise_fj"][0] + rest["rest_fall_fj"][0] == pytest.approx(stop_fj, abs=0.2)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_a_data_pins_energy_against_a_plain_deck(tmp_path):
     characteriser, corner = schematic("ANT_BUF_X1", tmp_path)
     characteriser.leak_pw = 0.0
@@ -446,7 +440,6 @@ def direct(characteriser, found, x, key):
     return {s.load: s.margin(view, probe) for s, probe in zip(single, probes)}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_setups_set_by_either_load_against_direct_runs(tmp_path):
     from usher.char.check import short_of
     characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
@@ -465,7 +458,6 @@ def test_setups_set_by_either_load_against_direct_runs(tmp_path):
         assert short[found.load] < 0, (found.kind, short)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_regula_falsi_and_bisection_agree_on_a_real_setup(tmp_path):
     characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
     found = {}
@@ -477,7 +469,6 @@ def test_regula_falsi_and_bisection_agree_on_a_real_setup(tmp_path):
     assert abs(found["falsi"] - found["bisect"]) <= max(search.RESOLUTION_PS, 0.02 * found["bisect"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_low_time_against_direct_runs(tmp_path):
     characteriser, _ = schematic("ANT_BUF_X1", tmp_path)
     low = search.LowSearch(characteriser, 100, (5.0,))
@@ -489,7 +480,6 @@ def test_low_time_against_direct_runs(tmp_path):
     assert at >= 0 and short < 0
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_a_session_whose_cell_is_missing_fails(tmp_path):
     characteriser, _ = schematic("INV_X1", tmp_path)
     netlist = characteriser.netlist
@@ -510,7 +500,6 @@ def test_cpu_is_shared_by_the_probes_of_a_deck():
     assert runner.cpu == pytest.approx({"setup_rising": 2.0, "hold_rising": 0.5})
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_cpu_of_a_run_against_its_wall_time(tmp_path):
     import time
     characteriser, _ = schematic("INV_X1", tmp_path)
@@ -569,7 +558,6 @@ def test_the_worst_low_time_over_the_slews(monkeypatch, worst):
     assert all(row.get("low_ps", row.get("works_at_ps")) <= low for row in rows)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_the_short_history_and_a_guess_against_bisection(tmp_path):
     """The faster methods at one point each: one warm-up cycle against the longer history,
     and regula falsi from a neighbour's value and slope against bisection from the bounds."""

@@ -54,3 +54,12 @@ def test_a_missing_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         dyn_rule.run_one(("ANT_BUF_X1", size.corners(["tt"])[0], size.corners(["tt"])[0], tmp_path,
                           tmp_path, tmp_path / "work"))
+
+
+@pytest.mark.parametrize("end, floating, after, worst", [(0.02, 0.07, 0.99, 0.07), (0.07, 0.02, 0.99, 0.07),
+                                                         (0.01, 0.02, 0.92, 0.08)])
+def test_worst_y_over_the_three_readings(end, floating, after, worst):
+    row = ("X", "tt", "A", 100, 100, 10.0, "pass after a pass", "as char", 1.0, 0.95, end, floating, after, True)
+    other = row[:10] + (0.0, 0.0, 1.0, True)
+    assert dyn_rule.worst_y([other, row]) == pytest.approx(worst)
+    assert dyn_rule.worst_y([row, other]) == pytest.approx(worst)

@@ -334,7 +334,6 @@ def test_verilog_from_the_first_corner_without_tt(tmp_path):
     assert "usher_ss.lib" in paths[-1].read_text().splitlines()[1]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 def test_verilog_compiles(views):
     out, _ = views
     for cell in CELLS:

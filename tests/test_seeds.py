@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -204,7 +203,6 @@ def test_max_capacitance_from_a_stale_seed_is_searched(monkeypatch, seed):
 
 # --- against the search from the bounds, on a real point --------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_a_seeded_point_against_bisection(tmp_path):
     from test_char import schematic
     characteriser, _ = schematic("ANT_BUF_X1", tmp_path)

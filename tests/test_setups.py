@@ -36,11 +36,15 @@ def test_every_setup_point_of_a_record():
 def test_a_record_without_setups_or_with_a_cut_table_fails():
     with pytest.raises(runs.CharError, match="no setup"):
         check.points({"cell": "X", "kind": "ant", "constraints": [group("hold_rising")]})
-    with pytest.raises(KeyError):
+    with pytest.raises(runs.CharError, match="not 2 by 1"):
         check.points({"cell": "X", "kind": "ant",
                       "constraints": [{k: v for k, v in group().items() if k != "set_by_ff"}]})
-    with pytest.raises(IndexError):
+    with pytest.raises(runs.CharError, match="not 2 by 1"):
         check.points({"cell": "X", "kind": "ant", "constraints": [group(values_ps=[[50.0]])]})
+    with pytest.raises(runs.CharError, match="no value at data 100 ps"):
+        check.points({"cell": "X", "kind": "ant", "constraints": [group(values_ps=[[50.0], [None]])]})
+    with pytest.raises(runs.CharError, match="no slews"):
+        check.points({"cell": "X", "kind": "ant", "constraints": [group(data_slews_ps=[], values_ps=[])]})
 
 
 def row(verdict, margins=None):

@@ -14,9 +14,9 @@ module ANT_AND2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A & B)) = (0.113815, 0.118081);
-    (A => Y) = (0.102399, 0.102399);
-    (B => Y) = (0.116287, 0.116287);
+    (posedge CLK => (Y +: A & B)) = (0.113799, 0.118001);
+    (A => Y) = (0.102385, 0.102385);
+    (B => Y) = (0.116273, 0.116273);
     $setup(negedge A, posedge CLK, 0.034);
     $hold(posedge CLK, negedge A, 0.14);
     $setup(posedge A, negedge CLK, 0.12);

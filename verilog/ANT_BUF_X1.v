@@ -14,10 +14,10 @@ module ANT_BUF_X1 (CLK, A, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A)) = (0.101099, 0.106254);
-    (A => Y) = (0.0965278, 0.0965278);
+    (posedge CLK => (Y +: A)) = (0.101085, 0.106185);
+    (A => Y) = (0.0965133, 0.0965133);
     $setup(negedge A, posedge CLK, -0.013);
-    $hold(posedge CLK, negedge A, 0.14);
+    $hold(posedge CLK, negedge A, 0.139);
     $setup(posedge A, negedge CLK, 0.127);
     $hold(negedge CLK, posedge A, -0.067);
   endspecify

@@ -14,16 +14,16 @@ module ANT_OR2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A | B)) = (0.0964907, 0.0928187);
-    (A => Y) = (0.114343, 0.114343);
-    (B => Y) = (0.107346, 0.107346);
+    (posedge CLK => (Y +: A | B)) = (0.0964838, 0.092796);
+    (A => Y) = (0.114337, 0.114337);
+    (B => Y) = (0.10734, 0.10734);
     $setup(negedge A, posedge CLK, 0.023);
     $hold(posedge CLK, negedge A, 0.136);
     $setup(posedge A, negedge CLK, 0.138);
     $hold(negedge CLK, posedge A, -0.058);
     $setup(negedge B, posedge CLK, 0.038);
     $hold(posedge CLK, negedge B, 0.124);
-    $setup(posedge B, negedge CLK, 0.131);
+    $setup(posedge B, negedge CLK, 0.13);
     $hold(negedge CLK, posedge B, -0.055);
   endspecify
 endmodule

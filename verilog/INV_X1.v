@@ -9,6 +9,6 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0583568, 0.0569195);
+    (A => Y) = (0.0584147, 0.0569716);
   endspecify
 endmodule

@@ -104,6 +104,12 @@ def run_one(job):
     return rows
 
 
+def worst_y(rows):
+    """Y's worst distance from its rail over ROWS, a share of VDD: low at the end of evaluation
+    and through the float, high at the end of the pass after."""
+    return max(max(r[10], r[11], 1 - r[12]) for r in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt,ss")
@@ -127,20 +133,23 @@ def main(argv=None):
           + (" --hot" if args.hot else "") + (f" --note '{args.note}'" if args.note else ""))
     if args.note:
         print(f"# {args.note}")
-    print("# every setup_rising point of the tables at each load; dyn: its least level in the stop")
-    print(f"{'cell':<12}{'corner':<8}{'evaluation':<11}{'trials':>7}{'wrong':>6}{'least dyn':>10}"
-          f"{'least dyn, right':>17}")
+    print("# every setup_rising point of the tables at each load; dyn: its least level in the stop; "
+          "worst Y: its worst distance from its rail, a share of VDD (right within 0.1)")
+    print(f"{'cell':<12}{'corner':<8}{'history':<19}{'evaluation':<11}{'trials':>7}{'wrong':>6}"
+          f"{'least dyn':>10}{'least dyn, right':>17}{'worst Y':>8}")
     wrong = 0
     for name in args.cells.split(","):
         for _, corner in pairs:
-            for evaluation in ("as char", "50 ns"):
-                group = [r for r in rows if r[0] == name and r[1] == corner.name and r[7] == evaluation]
-                bad = [r for r in group if not r[-1]]
-                right = [r[9] for r in group if r[-1]]
-                wrong += len(bad) if corner.name != "ff-hot" else 0
-                print(f"{name:<12}{corner.name:<8}{evaluation:<11}{len(group):>7}{len(bad):>6}"
-                      f"{min(r[9] for r in group):>10.3f}"
-                      f"{(min(right) if right else float('nan')):>17.3f}")
+            for history in HISTORIES:
+                for evaluation in ("as char", "50 ns"):
+                    group = [r for r in rows if r[0] == name and r[1] == corner.name and r[6] == history
+                             and r[7] == evaluation]
+                    bad = [r for r in group if not r[-1]]
+                    right = [r[9] for r in group if r[-1]]
+                    wrong += len(bad) if corner.name != "ff-hot" else 0
+                    print(f"{name:<12}{corner.name:<8}{history:<19}{evaluation:<11}{len(group):>7}{len(bad):>6}"
+                          f"{min(r[9] for r in group):>10.3f}"
+                          f"{(min(right) if right else float('nan')):>17.3f}{worst_y(group):>8.3f}")
     print("# trials with Y wrong")
     for r in rows:
         if not r[-1]:

@@ -4,23 +4,26 @@ from .stimuli import (BAND, PERIOD_PS, Clock, Probe, Signal, data_signal, every,
                       warm_up)
 
 # cycles of the clock probe: a warm-up pass from the DC start and a stop, then the cycles measured
-RISE_CYCLE, AGAIN_CYCLE, FALL_CYCLE, REST_CYCLE = 2, 3, 4, 5
+RISE_CYCLE, AGAIN_CYCLE, FALL_CYCLE, REST_CYCLE = 2, 3, 5, 6
 
 
 def clock_probe(cell, key, slew, load, rise_state, fall_state, rest=True):
     """A warm-up pass and a stop, then Y rises (RISE_CYCLE), passes again with Y at rest
-    (AGAIN_CYCLE), falls (FALL_CYCLE) and stops again with Y at rest (REST_CYCLE). Without REST,
-    the probe ends as REST_CYCLE begins, after the precharge that follows Y's fall."""
-    none = frozenset()
-    levels = [every(cell), none, rise_state, rise_state, fall_state, none]
+    (AGAIN_CYCLE) and once more, falls (FALL_CYCLE) and stops again with Y at rest (REST_CYCLE).
+    The data pins move in the middle of a low phase, so every cycle measured is followed by one
+    with the same data, and no window of clock_figures holds a data edge. Without REST there is
+    no AGAIN_CYCLE and no extra pass: Y falls one cycle sooner (meta "fall"), and the probe ends
+    as the stop after that begins, after the precharge that follows Y's fall."""
+    fall = FALL_CYCLE if rest else FALL_CYCLE - 1
+    levels = [every(cell), frozenset()] + [rise_state] * (fall - RISE_CYCLE) + [fall_state] * 2
     half = phase_ps(slew)
     warm = warm_up(slew, RISE_CYCLE)
     clock = Clock(slew, half, half, len(levels), lows=warm, highs=warm)
     signals = {"CLK": clock.signal()}
     for pin in cell.data:
         signals[pin] = data_signal(clock, levels, pin)
-    return Probe(key, signals, load, meta={"clock": clock, "rest": rest,
-                                           "stop": clock.end if rest else clock.rise(REST_CYCLE)})
+    return Probe(key, signals, load, meta={"clock": clock, "rest": rest, "fall": fall,
+                                           "stop": clock.end if rest else clock.rise(fall + 1)})
 
 
 def clock_figures(view, probe, leak_pw):
@@ -28,7 +31,8 @@ def clock_figures(view, probe, leak_pw):
     start of that edge to the start of the next, so that a cycle's two windows cover it once.
     `rise_cycle_fj` and `fall_cycle_fj` are the whole cycles in which Y switches, the precharge
     after it included, less the load's C V^2 where Y rises. The energies with Y at rest come
-    from a probe with REST."""
+    from a probe with REST: CLK's rise and fall in a pass after a pass, and in a stop after a
+    stop in the fall state."""
     key, vdd, clock, load = probe.key, view.vdd, probe.meta["clock"], probe.load_ff
     half = clock.half()
 
@@ -36,7 +40,7 @@ def clock_figures(view, probe, leak_pw):
         return view.internal_fj(key, t0 - half, t1 - half, leak_pw)
 
     out = {}
-    for k, edge in ((RISE_CYCLE, "rise"), (FALL_CYCLE, "fall")):
+    for k, edge in ((RISE_CYCLE, "rise"), (probe.meta["fall"], "fall")):
         up, down = clock.rise(k), clock.fall(k)
         rising = edge == "rise"
         out[f"{edge}_ps"] = view.delay(key, up, rising, down)
@@ -46,7 +50,7 @@ def clock_figures(view, probe, leak_pw):
         out[f"{edge}_cycle_fj"] = window(up, clock.rise(k + 1)) - load_fj
     if probe.meta["rest"]:
         out["again_rise_fj"] = window(clock.rise(AGAIN_CYCLE), clock.fall(AGAIN_CYCLE))
-        out["again_fall_fj"] = window(clock.fall(AGAIN_CYCLE), clock.rise(FALL_CYCLE))
+        out["again_fall_fj"] = window(clock.fall(AGAIN_CYCLE), clock.rise(AGAIN_CYCLE + 1))
         out["rest_rise_fj"] = window(clock.rise(REST_CYCLE), clock.fall(REST_CYCLE))
         out["rest_fall_fj"] = view.internal_fj(key, clock.fall(REST_CYCLE) - half, clock.end, leak_pw)
     return out
@@ -63,10 +67,10 @@ def settle_probe(cell, key, slew, load, rise_state, fall_state):
     return Probe(key, signals, load, meta={"clock": clock, "stop": clock.end})
 
 
-def settle_figure(view, probe):
+def settle_figure(view, probe, guard=0.0):
     """Time from CLK's rising 50 % point after which Y stays within its band up to CLK's falling
-    50 % point, the worse of a rise and a fall; None if Y is out of its band then or while it
-    floats after."""
+    50 % point, the worse of a rise and a fall; None if Y is out of its band then, or out of its
+    band less GUARD (a share of VDD) while it floats after."""
     key, clock = probe.key, probe.meta["clock"]
     half = clock.half()
     worst = 0.0
@@ -76,9 +80,9 @@ def settle_figure(view, probe):
         if settle is None:
             return None
         floating = (clock.fall(k) + half, clock.rise(k + 1) - half if k < last else clock.end)
-        if level and view.least(key, "y", *floating) < 1 - BAND:
+        if level and view.least(key, "y", *floating) < 1 - BAND + guard:
             return None
-        if not level and view.most(key, "y", *floating) > BAND:
+        if not level and view.most(key, "y", *floating) > BAND - guard:
             return None
         worst = max(worst, settle)
     return worst

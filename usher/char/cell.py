@@ -8,7 +8,7 @@ from .. import edges, nblock
 from ..edges import BenchError, conducts
 from .arcs import (clock_figures, clock_probe, settle_figure, settle_probe, static_figures,
                    static_probe)
-from .runs import ARC_TMAX_PS, LEAKAGE_TMAX_PS, OPTIONS, CharError, Runner
+from .runs import ARC_TMAX_PS, LEAKAGE_TMAX_PS, OPTIONS, SETTLE_TMAX_PS, CharError, Runner
 from .search import CONSTRAINT_KINDS, LowSearch, Search, at_every_load, seeded
 from .stimuli import (ARC_CLOCK_SLEW_PS, CLOCK_CONSTRAINT_SLEWS_PS, CLOCK_SLEWS_PS,
                       DATA_CONSTRAINT_SLEWS_PS, INPUT_SLEWS_PS, LOAD_POINTS, MIN_LOAD_FF, QUIET_PS,
@@ -17,6 +17,11 @@ from .stimuli import (ARC_CLOCK_SLEW_PS, CLOCK_CONSTRAINT_SLEWS_PS, CLOCK_SLEWS_
 
 MAX_CAP_STEP_FF = 0.01
 SETTLE_MARGIN_PS = 300
+# The settle probes read within 0.06 ps and 0.002 % of VDD of a converged run. A load works when
+# Y settles at least SETTLE_GUARD_PS before the limit and floats FLOAT_GUARD of VDD inside its
+# band, and min_pulse_width_high is the settling time plus SETTLE_GUARD_PS.
+SETTLE_GUARD_PS = 0.5
+FLOAT_GUARD = 0.0001
 MAX_CAP_RANGE_FF = (1.0, 256.0)
 PROBES_A_ROUND = 8
 
@@ -203,28 +208,30 @@ class Characteriser:
 
     # max_capacitance: settling inside half the period at the slowest edge
     def settling(self, loads, states):
-        """Settling time of each load, None where Y misses its band; ANT cells on the 1 ns
-        clock itself, static cells after an input edge that stays."""
+        """Settling time of each load, None where Y misses its band or settles less than
+        SETTLE_GUARD_PS before SETTLE_PS; ANT cells on the 1 ns clock itself, static cells after
+        an input edge that stays."""
         slew = self.slews[-1]
         if self.cell.static:
             probes = [static_probe(self.cell, f"m{i}", slew, load, SETTLE_MARGIN_PS)
                       for i, load in enumerate(loads)]
         else:
             probes = [settle_probe(self.cell, f"m{i}", slew, load, *states) for i, load in enumerate(loads)]
-        view = self.runner.run("max_capacitance", probes)
+        view = self.runner.run("max_capacitance", probes, tmax_ps=SETTLE_TMAX_PS)
         out = []
         for probe in probes:
             if self.cell.static:
                 figures = static_figures(view, probe, probe.load_ff, self.leak_pw)
                 settles = [figures["rise_settle_ps"], figures["fall_settle_ps"]]
-                out.append(None if None in settles else max(settles))
+                settle = None if None in settles else max(settles)
             else:
-                out.append(settle_figure(view, probe))
+                settle = settle_figure(view, probe, FLOAT_GUARD)
+            out.append(settle if settle is not None and settle <= SETTLE_PS - SETTLE_GUARD_PS else None)
         return out
 
     def max_capacitance(self, states):
-        """The heaviest load on a grid of MAX_CAP_STEP_FF at which Y settles, the next one up
-        failing, and Y's settling time there."""
+        """The heaviest load on a grid of MAX_CAP_STEP_FF at which Y settles with the guards of
+        `settling`, the next one up failing, and Y's settling time there."""
         per_ff = round(1 / MAX_CAP_STEP_FF)
 
         def works(settle):
@@ -288,7 +295,8 @@ class Characteriser:
         """The tables of CLK to Y (A to Y on a static cell). An ANT cell's arc energy is the whole
         cycle in which Y switches, the precharge after it included, less the CLK fall energy that
         CLK's own table gives the state after it (Y high: a pass after a pass; Y low: a stop after a
-        stop), so that a cycle sums to its energy from VDD."""
+        stop), so that a cycle sums to its energy from VDD. No window holds a data pin's edge, which
+        that pin's own table charges."""
         tables = _tables(["cell_rise", "rise_transition", "cell_fall", "fall_transition",
                           "rise_energy", "fall_energy"], len(self.slews), len(loads))
         rest = {key: [] for key in ("again_rise_fj", "again_fall_fj", "rest_rise_fj", "rest_fall_fj")}
@@ -585,7 +593,7 @@ class Characteriser:
             middle = len(self.slews) // 2
             delay = max(tables["cell_rise"][middle][2], tables["cell_fall"][middle][2])
             result["constraints"] = self.constraints(loads, delay)
-            result["min_pulse_width_high_ps"] = _up(settle)
+            result["min_pulse_width_high_ps"] = _up(settle + SETTLE_GUARD_PS)
             low, lows = self.min_low()
             result["min_pulse_width_low_ps"] = _up(low)
             result["low_times"] = lows

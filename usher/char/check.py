@@ -42,9 +42,20 @@ def points(record):
     if record.get("kind") == "ant" and not groups:
         raise CharError(f"{record.get('cell')}: no setup in the record")
     for group in groups:
-        for i, d in enumerate(group["data_slews_ps"]):
-            for j, c in enumerate(group["clock_slews_ps"]):
-                out.append((group, d, c, group["values_ps"][i][j], group["set_by_ff"][i][j]))
+        what = f"{record.get('cell')} {group.get('pin')} {group['type']}"
+        data, clock = group.get("data_slews_ps") or [], group.get("clock_slews_ps") or []
+        values, loads = group.get("values_ps") or [], group.get("set_by_ff") or []
+        if not data or not clock:
+            raise CharError(f"{what}: no slews in the record")
+        for table in (values, loads):
+            if len(table) != len(data) or any(not isinstance(row, list) or len(row) != len(clock)
+                                               for row in table):
+                raise CharError(f"{what}: the table is not {len(data)} by {len(clock)}")
+        for i, d in enumerate(data):
+            for j, c in enumerate(clock):
+                if not isinstance(values[i][j], (int, float)) or not isinstance(loads[i][j], (int, float)):
+                    raise CharError(f"{what}: no value at data {d} ps, CLK {c} ps")
+                out.append((group, d, c, values[i][j], loads[i][j]))
     return out
 
 
@@ -161,10 +172,12 @@ def listed_misses(pending):
 
 
 def judge(rows, listed):
-    """Misses that are not listed, and listed keys under which nothing misses. A point that
-    fails at its own value is an optimistic table, which no row excuses."""
+    """Misses that are not listed, and listed keys under which nothing misses: a point that
+    was checked and met, or one that the tables of a checked cell and corner do not have. A
+    point that fails at its own value is an optimistic table, which no row excuses."""
     missed = {key_of(row) for row in rows if row[-1] != "met"}
     failing = {key_of(row) for row in rows if row[-1] == "fails at value"}
-    checked = {key_of(row) for row in rows}
+    ran = {f"{PENDING_KEY}{row[0]}/{row[1]}/" for row in rows}
     unlisted = (missed - listed) | failing
-    return sorted(unlisted), sorted(key for key in listed & checked if key not in missed)
+    stale = [key for key in listed if key not in missed and any(key.startswith(cell) for cell in ran)]
+    return sorted(unlisted), sorted(stale)

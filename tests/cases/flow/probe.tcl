@@ -1,24 +1,28 @@
-# The constraints of flow/sta.tcl at one period, with the reports that tests/test_flow.py checks by hand
-read_liberty $::env(STA_LIB)
-read_verilog $::env(STA_NETLIST)
-link_design $::env(STA_DESIGN)
-read_spef $::env(STA_SPEF)
-
-set period $::env(PROBE_PERIOD)
-set data_inputs {}
-foreach port [all_inputs] {
-    if {[get_full_name $port] ne "CLK"} {
-        lappend data_inputs $port
-    }
+# flow/sta.tcl's judge at one period, with the reports that tests/test_flow.py checks by hand
+# We run sta.tcl itself up to its search, so the probe constrains and judges exactly as the search does.
+set sta_script [file normalize [file join [file dirname [info script]] .. .. .. flow sta.tcl]]
+set file [open $sta_script]
+set script [read $file]
+close $file
+set search [string first "\n# shortest period" $script]
+if {$search < 0} {
+    error "no search to stop at in $sta_script"
 }
-create_clock -name CLK -period $period -waveform [list 0 [expr {$period / 2.0}]] [get_ports CLK]
-set_propagated_clock [all_clocks]
-set_input_delay 0.1 -clock CLK -clock_fall $data_inputs
-set_input_transition 0.1 [all_inputs]
-set_output_delay 0 -clock CLK [all_outputs]
-set_load 0.005 [all_outputs]
+eval [string range $script 0 $search]
+
+# judge leaves the clock and delays of its period in place for the reports below
+set period $::env(PROBE_PERIOD)
+set data_pins [ant_data_pins]
+puts "reasons: [join [lindex [judge $period] 4] {, }]"
 
 report_dcalc -from clkb_inv/A -to clkb_inv/Y -digits 5
 if {[info exists ::env(PROBE_PIN)]} {
-    report_checks -path_delay max -rise_to $::env(PROBE_PIN) -format full_clock_expanded -digits 5
+    set delay max
+    set edge rise
+    if {[info exists ::env(PROBE_CHECK)]} {
+        lassign $::env(PROBE_CHECK) delay edge
+    }
+    report_checks -path_delay $delay -${edge}_to $::env(PROBE_PIN) -format full_clock_expanded -digits 5
 }
+puts "pulse width violators:"
+report_check_types -min_pulse_width -violators

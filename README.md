@@ -71,13 +71,20 @@ ss:
 | INV_X1 | works | 13.7 %, 15.4 fJ, 6.5 um2 | 9.2 %, 15.3 fJ, 6.5 um2 | | 45 + 47 |
 
 Spread is the worst over both corners and the five edges at 5 fF, energy the worse corner (tt).
-INV_X1 meets the 10 % of the specification. The ANT cells miss it at the 300 and 1000 ps clock
-edges (BUF 27.5 % and OR2 30.8 % at 1000 ps, AND2 32.0 % at 1000 ps, all at ss); at 10 to 100 ps
-edges their spreads are 20 to 25 % (BUF), 1 to 11 % (OR2) and 19 to 24 % (AND2). Each miss
-stands in `signoff/pending`. The fall is the slower arc, and every chosen ANT cell is held by
-its dip at 1 fF. Run again at a hundredth of the step, the chosen ANT_BUF_X1 dips 48.7 % (tt,
-10 ps, against 48.1 % at its own step) and its worst spread is 27.4 %, and INV_X1's worst spread
-is 9.4 % (against 9.2 %).
+INV_X1 meets the 10 % of the specification. The ANT cells miss it, as signoff's spec check and
+the edge bench on build/extracted give them:
+
+| cell | spread at 10 to 1000 ps, tt (%) | spread at 10 to 1000 ps, ss (%) | edges over 10 % |
+|---|---|---|---|
+| ANT_BUF_X1 | 21.6, 21.5, 19.9, 24.9, 25.1 | 24.7, 25.1, 23.3, 20.8, 27.5 | all ten |
+| ANT_OR2_X1 | 10.9, 8.0, 4.9, 23.8, 30.8 | 9.5, 9.1, 1.0, 15.1, 27.5 | 10 ps at tt, 300 and 1000 ps at both |
+| ANT_AND2_X1 | 18.9, 21.1, 21.6, 28.7, 28.4 | 19.8, 22.9, 24.3, 23.4, 32.0 | all ten |
+| INV_X1 | 9.1, 5.9, 2.4, 1.7, 9.2 | 5.4, 3.9, 2.3, 0.1, 4.4 | none |
+
+Each miss stands in `signoff/pending`. The fall is the slower arc, and every chosen ANT cell is
+held by its dip at 1 fF. Run again at a hundredth of the step (`runs/bench/step_check.txt`), the
+chosen ANT_BUF_X1 dips 48.7 % (tt, 10 ps, against 48.1 % at its own step) and its worst spread is
+27.4 % (against 27.5 %), and INV_X1's worst spread is 9.4 % (against 9.2 %).
 
 `usher nodes NAME ... --corner tt,ss` sets each ANT cell's capacitance on fb and Y beside the
 charge-sharing estimate of the first dip and the bench's dip at 1 fF. In `runs/nodes`, at tt:
@@ -95,11 +102,12 @@ charge-sharing estimate of the first dip and the bench's dip at 1 fF. In `runs/n
 | ANT_AND2_X1 | new floor plan, committed sizing | 0.95, 2.15 | 3.09 | 33.9, 47.7 |
 
 The earlier floor plan's figures were taken on the layouts of commit d798c99. At the same widths
-the new floor plan takes 9 to 32 % off fb's wiring and adds 0.2 to 0.6 fF to Y, and the bench's
+the new floor plan takes 9 to 32 % off fb's wiring and adds 0.55 to 0.56 fF to Y, and the bench's
 dip falls by 5 to 7 % of VDD. The search then spent that room on faster edges: it chose N1 in
 two fingers for ANT_BUF_X1 (0.89 um against a room of 0.88 um) and N4 and N1 in two for
-ANT_OR2_X1, which put N3 after a break and give fb its longer line again. The estimate stays 4 to
-14 % of VDD under the bench's dip, because N4 and N2 go on pulling Y down until dyn has fallen.
+ANT_OR2_X1, which put N3 after a break and give fb its longer line again. At tt the estimate
+stays 3.7 to 13.7 % of VDD under the bench's dip (the nine rows above), because N4 and N2 go on
+pulling Y down until dyn has fallen.
 
 `usher hold ANT_BUF_X1 ANT_OR2_X1 ANT_AND2_X1` is the hold run at ff, 1.32 V and 125 C, with 1 ns
 clock edges and 5 us floating phases, on the netlists that `signoff extract signoff/usher.toml
@@ -137,32 +145,41 @@ An ANT cell is a latch enabled by CLK. Its arcs and constraints:
 
 CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power for
 the edges that leave Y at rest. CLK to Y carries the whole cycle in which Y switches, the precharge
-after it included, so that a cycle adds up to its energy from VDD. The loads run from 1 fF to
-max_capacitance, the largest load on a 0.01 fF grid at which Y is within 10 % of its rail at CLK's
-falling 50 % point on a 1 ns clock with 300 ps edges, and min_pulse_width_high is Y's settling time
-there. A setup is the least data lead, in whole picoseconds, at which the cell works at 1 fF
-and at max_capacitance: Y within 10 % of its rail at the end of evaluation (falling data) or from
-the end of CLK's fall (rising data) and through a 10 ns float, a falling Y pushed out by at most
-10 % with dyn at or above 0.9 VDD, and for rising data the next pass right. signoff takes setups and
-energies by other definitions (`[models] differs`); `make setups` (`usher setups --corner tt,ss`)
-runs every setup point instead: the cell works at the table's value at both loads and fails 30 %
-short of it at the load that set it, and `tests/test_char.py` holds the energies to plain decks. The
-definitions and the reasons for them are in Changes to the plan (Characterisation) and in the design
-review (Review of the characterisation changes, H1 to H8).
+after it included, so that a cycle adds up to its energy from VDD. No energy window holds a data
+pin's edge, which the pin's own table charges. The loads run from 1 fF to max_capacitance, the
+largest load on a 0.01 fF grid at which Y is within 10 % of its rail at CLK's falling 50 % point
+on a 1 ns clock with 300 ps edges, and stays there while it floats. Those settle probes run at a
+2 ps step, and a load counts only where Y settles at least 0.5 ps before that point and floats at
+least 0.01 % of VDD inside its band, several times the step's error against a run at 0.1 ps.
+min_pulse_width_high is Y's settling time there plus the same 0.5 ps.
+
+A setup is the least data lead, in whole picoseconds, at which the cell works at 1 fF and at
+max_capacitance: Y within 10 % of its rail at the end of evaluation (falling data) or from the end
+of CLK's fall (rising data) and through a 10 ns float, a falling Y pushed out by at most 10 % with
+dyn at or above 0.9 VDD in the searched history, and for rising data the next pass right. In
+other histories and with a 50 ns evaluation dyn falls to 0.874 VDD, and `benches/char/dyn_rule.py`
+shows Y right in every one of them at tt and ss (`runs/char/dyn_rule.txt`). signoff takes setups
+and energies by other definitions (`[models] differs`); `make setups` (`usher setups --corner
+tt,ss`) runs every setup point instead: the cell works at the table's value at both loads and
+fails 30 % short of it at the load that set it. signoff does not simulate max_capacitance or the
+pulse widths either. Each of these kinds is held at one point to a plain deck written apart from
+the characteriser, listed in the design review (Second sources of the characterised figures).
+The definitions and the reasons for them are in Changes to the plan (Characterisation) and in the
+design review (Review of the characterisation changes, H1 to H8).
 
 Figures of `make lib` on the committed cells (build/char; delays at 100 ps
 edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.17 fF | 101.1, 106.3 ps at 3.03 fF | 495.5, 387.0 ps | 5.0 fF |
-| ANT_BUF_X1 | ss | 3.89 fF | 143.3, 137.1 ps at 1.97 fF | 488.9, 427.0 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 15.27 fF | 96.5, 92.8 ps at 3.91 fF | 499.6, 459.0 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.52 fF | 148.0, 119.6 ps at 2.74 fF | 499.7, 512.0 ps | 5.5 fF |
-| ANT_AND2_X1 | tt | 8.12 fF | 113.8, 118.1 ps at 2.85 fF | 497.1, 358.0 ps | 8.1 fF |
-| ANT_AND2_X1 | ss | 3.02 fF | 168.6, 155.2 ps at 1.74 fF | 486.6, 397.0 ps | 7.7 fF |
-| INV_X1 | tt | 22.64 fF | 58.4, 56.9 ps at 4.76 fF | | |
-| INV_X1 | ss | 11.97 fF | 70.0, 68.5 ps at 3.46 fF | | |
+| ANT_BUF_X1 | tt | 9.13 fF | 101.1, 106.2 ps at 3.02 fF | 498.05, 387.0 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.84 fF | 143.3, 136.9 ps at 1.96 fF | 494.25, 427.0 ps | 4.8 fF |
+| ANT_OR2_X1 | tt | 15.25 fF | 96.5, 92.8 ps at 3.91 fF | 499.31, 459.0 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.48 fF | 148.0, 119.5 ps at 2.73 fF | 498.74, 512.0 ps | 5.5 fF |
+| ANT_AND2_X1 | tt | 8.08 fF | 113.8, 118.0 ps at 2.84 fF | 495.92, 358.0 ps | 8.1 fF |
+| ANT_AND2_X1 | ss | 2.99 fF | 168.6, 155.0 ps at 1.73 fF | 497.52, 397.0 ps | 7.7 fF |
+| INV_X1 | tt | 22.77 fF | 58.4, 57.0 ps at 4.77 fF | |  |
+| INV_X1 | ss | 12.03 fF | 70.0, 68.6 ps at 3.47 fF | |  |
 
 A build from the committed library checks each figure instead of searching for it. A
 constraint point runs its figure at both loads and the grid point 1 ps past it at the load that
@@ -174,38 +191,36 @@ bounds wrote `runs/char/budget_cold.txt`:
 
 | kind | transients from the bounds | transients from lib | ngspice CPU from lib (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 3.6 |
-| clock_arcs | 200 | 200 | 99.6 |
-| data_arcs | 250 | 250 | 81.2 |
-| hold_falling | 750 | 270 | 53.8 |
-| hold_rising | 738 | 272 | 54.3 |
-| leakage | 67 | 67 | 15.0 |
-| max_capacitance | 252 | 16 | 2.2 |
-| min_pulse_width_low | 129 | 66 | 10.2 |
-| pin_energy | 50 | 50 | 6.9 |
-| setup_falling | 629 | 270 | 53.8 |
-| setup_rising | 757 | 270 | 53.8 |
-| states | 20 | 20 | 5.8 |
-| all | 3,882 | 1,791 | 440.3 |
+| capacitance | 40 | 40 | 3.8 |
+| clock_arcs | 200 | 200 | 98.2 |
+| data_arcs | 250 | 250 | 77.9 |
+| hold_falling | 750 | 270 | 51.1 |
+| hold_rising | 738 | 272 | 51.5 |
+| leakage | 67 | 67 | 15.9 |
+| max_capacitance | 253 | 16 | 18.1 |
+| min_pulse_width_low | 129 | 66 | 9.3 |
+| pin_energy | 50 | 50 | 6.5 |
+| setup_falling | 633 | 270 | 51.1 |
+| setup_rising | 760 | 270 | 51.1 |
+| states | 20 | 20 | 6.1 |
+| all | 3,890 | 1,791 | 440.8 |
 
-`make lib` took 1,791 transients and 7.55 CPU-minutes (116 s with 8 jobs), within the budget's
+`make lib` took 1,791 transients and 7.57 CPU-minutes (153 s with 4 jobs), within the budget's
 2,500 transients and 10 CPU-minutes; all 374 searches were confirmed at their figures. The
-build from the bounds took 3,882 transients and 14.6 CPU-minutes (237 s), and a new or resized
-cell pays that once, where its views are made (`signoff/pending`). CPU time depends on what else
-the machine runs: two earlier builds of the same 1,790 transients, before the cells ran in one
-ngspice process, took 8.1 and 11.5 CPU-minutes (their budget files were not kept).
+build from the bounds took 3,890 transients and 19.1 CPU-minutes (386 s with 4 jobs), and a new or
+resized cell pays that once, where its views are made (`signoff/pending`). max_capacitance's
+settle probes run at a 2 ps step (below), so they cost 18 s from lib and 260 s from the bounds.
+CPU time depends on what else the machine runs: both builds shared it with other runs.
 Each cell and corner runs in one ngspice process, which holds the cell and alters its sources
 for each transient, and the leakage states share one operating-point deck.
 
-The build from the bounds and the build from the library that it made came out byte for byte
-alike, Liberty and Verilog. Against the tables of the previous characteriser (commit 4c68305),
-356 of the 360 constraint points moved by at most 1 ps or 2 %, as the figures now lie on whole
-picoseconds. The others are ANT_OR2_X1's A: hold_falling at tt (100 ps data and CLK edges) from
--56.38 to -58 ps, and setup_rising at ss from -13.74 to -15 ps (10 ps edges), from -1.85 to 0 ps
-(100 ps edges) and from 109.17 to 105 ps (1 ns data edge, 100 ps CLK), where the margin is not
-monotonic (`plan:review:P2_pockets`). max_capacitance grew by 0.01 to 0.05 fF on its 0.01 fF
-grid, min_pulse_width_high moved by -8.5 to 7.3 ps as it is now taken at max_capacitance,
-min_pulse_width_low by up to 0.7 ps, and the delay and transition tables by 0.6 ps at most.
+The build from the bounds and the build from the library came out byte for byte alike, Liberty
+and Verilog. Against the tables of commit 86f5f0d, max_capacitance fell by 0.02 to 0.05 fF in the
+ANT cells and rose by 0.06 to 0.13 fF in INV_X1, now that its settle probes run at a 2 ps step
+with their guards, and min_pulse_width_high moved by -1.2 to +10.9 ps (the most in ANT_AND2_X1
+at ss, from 486.59 to 497.52 ps). 31 of the 360 constraint points moved by 1 ps (one by 2 ps) with
+their heavier load, the delay and transition tables by up to 1.2 ps as their loads moved, and the
+energies that had held a data edge moved (Changes to the plan, Characterisation).
 
 Each ANT output of the plan's adder drives static inverters, ANT data pins and wire. Against the
 pins it must drive (pin capacitance at ss, without wire), max_capacitance at ss falls short for
@@ -213,10 +228,10 @@ three of the four cells:
 
 | cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
 |---|---|---|---|---|
-| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 3.02 fF |
-| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.89 fF |
-| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.52 fF |
-| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 11.97 fF |
+| ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 2.99 fF |
+| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.84 fF |
+| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.48 fF |
+| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 12.03 fF |
 
 The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
 The low time of ANT_OR2_X1 (459.0 ps at tt, 512.0 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
@@ -247,7 +262,7 @@ choices are in Changes to the plan (Adder block).
 | die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
-| shortest period, tt | 1.013 ns, set by a pulse width (at 1.012 ns one pulse width check fails); ANT_OR2_X1's min_pulse_width_high is 0.500 ns |
+| shortest period, tt | 1.013 ns, set by the high pulse of p2_or_T1_0, the ANT_OR2_X1 on CLKB (min_pulse_width_high 0.499 ns, less CLKB's skew from the clock inverter) |
 | shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
@@ -263,7 +278,7 @@ Set up once, then build the cells and views and run the sign-off:
     make block
     make signoff
 
-The tests run with `make test` (about 80 CPU-seconds, ngspice included). `make variants` draws the width variants of
+The tests run with `make test` (about two minutes, ngspice included). `make variants` draws the width variants of
 `tests/cases/variants` (every device at Act_a, at its one-finger limit, just past it and at its
 bound, two mixed cases and three inverters) into `build/variants`, and
 `signoff run signoff/variants.toml --only drc,lvs,lef` checks them. `make review` extracts ANT_BUF_X1 and ANT_OR2_X1 and runs the decks
