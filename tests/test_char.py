@@ -500,16 +500,23 @@ def test_cpu_is_shared_by_the_probes_of_a_deck():
     assert runner.cpu == pytest.approx({"setup_rising": 2.0, "hold_rising": 0.5})
 
 
-def test_cpu_of_a_run_against_its_wall_time(tmp_path):
-    import time
+def test_cpu_of_a_run_against_the_kernels_count(tmp_path):
+    import resource
+
+    def children_s():
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return used.ru_utime + used.ru_stime
+
+    before = children_s()
     characteriser, _ = schematic("INV_X1", tmp_path)
-    probes = [arcs.static_probe(characteriser.cell, f"k{i}", 100, 5.0) for i in range(6)]
-    start = time.perf_counter()
+    probes = [arcs.static_probe(characteriser.cell, f"k{i}", 100, 5.0) for i in range(12)]
     characteriser.runner.run("clock_arcs", probes, tmax_ps=runs.ARC_TMAX_PS)
-    wall = time.perf_counter() - start
+    characteriser.runner.close()
+    total = children_s() - before
     cpu = characteriser.runner.cpu["clock_arcs"]
-    # one ngspice thread: its CPU time is its wall time less the reading of the waves
-    assert 0.5 * wall < cpu <= 1.05 * wall
+    # the kernel counts the ngspice process once it has been reaped, its start-up (about 0.3 s)
+    # included, which no run is charged
+    assert 0.5 * total < cpu <= total + 0.02, (cpu, total)
 
 
 class FakeLow(search.Bracket):
