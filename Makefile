@@ -1,7 +1,7 @@
 PYTHON ?= python3
 USHER = $(PYTHON) -m usher.cli
 
-.PHONY: cells test signoff views clean review variants extract lib lib-views block setups
+.PHONY: cells test signoff views clean review variants extract lib lib-views block setups dyn-rule
 
 # the module form runs the usher of this tree, also in signoff's fault copies
 cells:
@@ -24,6 +24,14 @@ lib: extract
 # every setup of build/char at both loads and 30 % short, by the project's own definition
 setups:
 	$(USHER) setups --corner tt,ss
+
+# every setup_rising point of build/char after both histories and with a 50 ns evaluation: Y
+# must be right in each (runs/char/dyn_rule.txt is the same run with --hot)
+dyn-rule:
+	mkdir -p build
+	$(PYTHON) benches/char/dyn_rule.py --corner tt,ss --jobs $(JOBS) > build/dyn_rule.txt \
+		|| { cat build/dyn_rule.txt; exit 1; }
+	head -40 build/dyn_rule.txt
 
 lib-views:
 	cp build/lib/*.lib lib/

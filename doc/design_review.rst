@@ -1017,11 +1017,12 @@ commit.
      - ``char_bench/inv_energy.sp`` (``tests/test_char.py``)
      - 4.34 against 4.30 fJ rising, -1.46 against -1.49 fJ falling
    * - max_capacitance and min_pulse_width_high
-     - ANT_BUF_X1 extracted, ss, 3.84 fF and 20 % past it
-     - ``settle_bench/ant_buf_settle.sp`` (``tests/test_settle.py``)
+     - ANT_BUF_X1 extracted, ss, 3.84 fF and 20 % past it; CLK high for 500 ps and 20 % less
+     - ``settle_bench/ant_buf_settle.sp`` and ``ant_buf_pulse.sp`` (``tests/test_settle.py``);
+       the settle probe's step against 0.1 ps in ``runs/char/settle_step.txt``
      - Y at 9.91 % of VDD at CLK's fall at the figure and out of its band 20 % past; settling
-       493.79 ps in the deck against 493.75 ps, which the Liberty gives as 494.25 ps with its
-       0.5 ps guard
+       493.79 ps in the deck against 493.75 ps; Y in its band with CLK high for the Liberty's
+       500 ps and out of it with 400 ps
    * - setup_rising, setup_falling, hold_rising
      - ANT_AND2_X1 extracted, tt, pin A: 339 ps (1 ns data, 100 ps CLK), 120 ps and 140 ps
        (100 ps each), at both loads and 30 % short
@@ -1043,3 +1044,90 @@ commit.
      - every limit, just inside and just past it
      - waves written in the test (``tests/test_margins.py``)
      - by hand, within 1e-9
+
+Review of the second sources
+----------------------------
+
+The changes to Characterisation in "Changes to the plan" went to one fresh reviewer who had only
+the architecture's Characterisation and Budgets sections, the issue that asked for them, and the
+changed section with its difference. The reviewer read no code, README or test, so its S6 lists
+deliverables that the tests hold but the section does not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - disposition
+     - covered by
+   * - S1
+     - The constraint probes keep the 100 ps largest step that the settle probe was shown to be
+       too coarse at, with guards of 0.5 % and none on dyn.
+     - A setup_rising point of B in ANT_OR2_X1 at tt whose float reads inside the band at
+       100 ps and outside it at 0.1 ps.
+     - high
+     - Run, not yet fixed. Against a run at 1 ps (within 0.0001 of VDD of 0.1 ps), 125 of the
+       732 points of the tables of 86f5f0d work at 100 ps and fail, among them 26 of
+       ANT_OR2_X1 at tt; the float reads up to 6.9 % of VDD safe, the push-out 4.0 % and dyn
+       0.46 %. A 10 ps step still leaves 10 and costs about three times the CPU, 1 ps thirty
+       times, which the budget does not hold, so the step and guards are open.
+     - ``runs/char/convergence.txt``; ``plan:char:constraint_step``
+   * - S2
+     - The dyn rule holds only in the searched history, which starts with a short warm-up, and
+       "stands in" gives no threshold and no CI stage.
+     - ANT_BUF_X1 at ss after full-phase passes, dyn 0.899 VDD; ANT_AND2_X1 at tt after a stop
+       after a stop, 0.878 VDD; Y right in both.
+     - medium
+     - Adopted in part. The least dyn of every history run, 0.874 VDD, is stated in the
+       definition, the README and ``[models] differs``, and CI runs the bench at tt and ss
+       (``make dyn-rule``), failing where Y is wrong. No search over the histories was added.
+     - ``runs/char/dyn_rule.txt``; ``make dyn-rule``
+   * - S3
+     - min_pulse_width_high is never run as a pulse, and settling time plus 0.5 ps departs
+       from the requirement's wording.
+     - ANT_OR2_X1 at tt, whose pulse width sets cla1's period, with no deck holding Y in band
+       with CLK high for the table's figure.
+     - medium
+     - Adopted. A pulse deck showed the figure short: ANT_BUF_X1 at ss and 3.84 fF misses its
+       band with CLK high for 494.25 ps and holds it from about 499.7 ps. The figure is now
+       the settle probe's whole 500 ps high phase, and the deck holds it there and fails 20 %
+       shorter.
+     - ``tests/test_settle.py``
+   * - S4
+     - The energy text reads as a contradiction, does not say that CLK's when-energies come
+       from the lightest load, and no longer names its tests and tolerance.
+     - ANT_AND2_X1 at tt, 100 ps CLK: 26.20 fJ from the old window against 23.11 fJ.
+     - medium
+     - Adopted. The text gives the probe's cycles, the lightest load, and the tests with their
+       0.2 fJ. The cycle in which Y stays high agrees with the plain deck within 0.03 fJ.
+     - ``tests/test_energy_decks.py``
+   * - S5
+     - The SPEF check stops only on a driver without parasitics, not on a load that its net
+       misses, and the planted STA cases are said only to fail the search.
+     - A cla1 SPEF whose carry net misses a load.
+     - medium
+     - Adopted. sta.tcl also stops on partially annotated drivers, the planted SPEFs reach
+       every load through 0.001 ohm, and each planted case asserts the reason that ``judge``
+       gives one step short. The supply ports stay the only exemption.
+     - ``tests/test_flow.py``
+   * - S6
+     - Most deliverables (independent constraint decks, settle tests, margin tests, the second
+       trial of at_every_load, max_capacitance on its working side, the two empty rows) are not
+       shown in the section.
+     - A data edge swapped in ``Search.probe``, which ``usher setups`` repeats.
+     - high
+     - Already delivered as tests, which the section now points to through the table above.
+       The edge swap is the fault ``probe_edge_swap``.
+     - ``tests/test_constraint_decks.py``, ``tests/test_settle.py``, ``tests/test_margins.py``,
+       ``tests/test_seeds.py``
+   * - S7
+     - Figures disagree with the issue or name no run, and the load rounds are described twice.
+     - A reader sent to the wrong history for ANT_AND2_X1's least dyn.
+     - low
+     - Adopted. The dyn figures are those of the rerun on this commit's tables (the issue's
+       were of the earlier tables), the settle step figures name their run, and the load rounds
+       are described once with their limit of four.
+     - ``runs/char/dyn_rule.txt``, ``runs/char/settle_step.txt``

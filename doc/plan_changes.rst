@@ -154,14 +154,20 @@ Characterisation
   1 ns clock edges ANT_AND2_X1 at ss does not settle within 500 ps even at 1 fF (573 ps).
 - max_capacitance of an ANT cell is the largest load at which Y, on the 1 ns clock itself (half
   high, 300 ps edges), is within 10 % of its rail at CLK's falling 50 % point and stays there
-  while it floats. min_pulse_width_high is Y's settling time from CLK's rising 50 % point at that
-  load (H2), plus 0.5 ps. A static cell settles after a 1 ns input edge that stays. The settle
-  probes run at a 2 ps largest step. At the default 100 ps they read Y at CLK's fall up to 0.55 %
-  of VDD low, the float up to 0.9 % low and the settling time up to 22 ps short, against runs at
+  while it floats. A static cell settles after a 1 ns input edge that stays. The settle probes
+  run at a 2 ps largest step. At the default 100 ps they read Y at CLK's fall up to 0.55 % of
+  VDD low, the float up to 0.9 % low and the settling time up to 22 ps short, against runs at
   0.1 ps, so every committed ANT max_capacitance of commit 86f5f0d was past its limit (ANT_BUF_X1
   at ss: 3.89 fF with Y at 10.37 % of VDD, where the limit is 3.85 fF). At 2 ps the error is
-  within 0.002 % of VDD and 0.06 ps on all eight cells and corners, and a load counts only where
-  Y settles 0.5 ps before CLK's fall and floats 0.01 % of VDD inside its band.
+  within 0.002 % of VDD and 0.19 ps on all eight cells and corners (``runs/char/settle_step.txt``),
+  and a load counts only where Y settles 0.5 ps before CLK's fall and floats 0.01 % of VDD inside
+  its band.
+- min_pulse_width_high of an ANT cell is the settle probe's whole high phase, 500 ps (H2). It was
+  Y's settling time at max_capacitance, but a pulse that short moves CLK's whole fall earlier: in
+  ANT_BUF_X1 at ss and 3.84 fF, CLK high for 494.25 ps leaves Y at 11.4 % of VDD at CLK's fall,
+  and Y holds its band only from about 499.7 ps (``tests/test_settle.py``, a pulse deck). Y's
+  settling time stays in the record as ``settle_ps``. Liberty gives one pulse width for every
+  load, so lighter loads, which would need less, take the same figure.
 - Constraints are found to 1 ps on 3 by 3 grids, data slews 10, 100 and 1000 ps by clock slews
   10, 100 and 300 ps, hold_falling too (H1). The data edge's 50 % point is taken against CLK's
   50 % point. Each point is a search for the boundary between a side where the cell works and
@@ -193,8 +199,9 @@ Characterisation
   Every point holds at 1 fF and at max_capacitance, because Liberty's constraint tables have no
   load index and neither load is the worse for every kind (H3). The search runs at one load (the
   heavier at the grid's middle point, then the middle point's load), its value is run at the
-  other, and where the other fails there, the search runs again at it from that value. The
-  result file names the load that set each point (``set_by_ff``).
+  other, and where the other fails there, the search runs again at it from that value, until a
+  value holds at both, at most four rounds. The result file names the load that set each point
+  (``set_by_ff``).
 
   The dyn rule of H4 stays, because a run shows the cell failing without it.
   ``benches/char/dyn_rule.py`` runs every setup_rising point at each load, after a pass after a pass
@@ -209,9 +216,10 @@ Characterisation
   (ANT_AND2_X1 at tt), and after a pass after a pass with a 50 ns evaluation to 0.874 VDD
   (ANT_AND2_X1 at ss). The bench's pass after a pass starts with full phases where the search
   has a short warm-up, so it reads 0.899 VDD in ANT_BUF_X1 at ss with the search's evaluation.
-  The rule is therefore stated for the searched history only, and the bench, which prints the
-  least dyn and Y's worst distance from its rail for each history and evaluation, stands in
-  for the others. At ff, 1.32 V and 125 C with the tt values, 65 of 360
+  The rule is therefore stated for the searched history only. In every history that the bench
+  runs at tt and ss, dyn stays at or above 0.874 VDD and Y is right. The bench prints the least
+  dyn and Y's worst distance from its rail for each history and evaluation, and CI runs it at tt
+  and ss (``make dyn-rule``), failing where Y is wrong in any trial. At ff, 1.32 V and 125 C with the tt values, 65 of 360
   trials fail with the rule and 270 without it, so the rule does not keep that corner working
   either, and ff stays unsigned (``plan:corner:ff``).
 - The search is regula falsi on a margin: the least of Y's distance inside its band at the judging
@@ -261,14 +269,20 @@ Characterisation
   draws more than after a stop after a stop, and that difference had landed in no table.
   CLK's own internal power holds the edges that leave Y at rest, under ``when`` conditions: a
   pass after a pass and the precharge after it (``A & Y``), and a stop after a stop and the
-  edge after it (``!A & !Y``). No window holds a data pin's edge, because the pin's own table
-  charges it: every cycle measured is followed by one with the same data, so the data pins move
-  only in a low phase that no window covers. Before, CLK's fall under ``(A & B) & Y`` in
-  ANT_AND2_X1 held A and B falling (26.20 fJ at tt, 100 ps CLK, against 23.11 fJ from a clean
-  window), and at ss its fall arc held A's fall. signoff's arcs check takes an arc's energy from
-  its edge alone (ANT_AND2_X1 at ss: 5.1 fJ in ngspice against the table's 7.7 fJ for Y's rise
-  and fall), so the configuration states ours under ``[models] differs``, and plain decks stand
-  in for each kind (Design review, Second sources of the characterised figures).
+  edge after it (``!A & !Y``). These CLK energies are taken at the lightest load only. No
+  window holds a data pin's edge, because the pin's own table charges it. The probe follows
+  every measured cycle with a repeat of its data, and the data pins move only in the low phase
+  after a repeat, which no window covers. After the warm-up it runs a stop, the pass in which Y
+  rises, a pass after a pass (measured) and its repeat, the stop in which Y falls and a stop
+  after a stop in that state (measured). Before, CLK's fall under ``(A & B) & Y`` in ANT_AND2_X1 held A and B falling
+  (26.20 fJ at tt, 100 ps CLK, against 23.11 fJ from a clean window), and at ss its fall arc
+  held A's fall. signoff's arcs check takes an arc's energy from its edge alone (ANT_AND2_X1 at
+  ss: 5.1 fJ in ngspice against the table's 7.7 fJ for Y's rise and fall), so the configuration
+  states ours under ``[models] differs``. ``tests/test_energy_decks.py`` holds the rise cycle,
+  CLK under ``(A & B) & Y``, the cycle in which Y stays high and the data-pin arc of ANT_AND2_X1
+  at tt to plain decks within 0.2 fJ, and ``tests/test_char.py`` the cycle in which Y falls, a
+  stop after a stop and a data pin's own edges (Design review, Second sources of the
+  characterised figures).
 - A data pin's own energy is an edge while CLK is low (H6): after a pass, every input falls
   early in the low phase, then the pin rises and falls while Y floats high. Before, the pin was
   still high when its rise was due, so the table's rise was an empty window (0.04 to 0.37 fJ in
@@ -447,10 +461,12 @@ Adder block
   one, so its borrowing stays in the low phase and its setup_rising check falls at the rising
   edge, as the cells need. The report lists the edges of each check, with their times, for one
   pin on each clock, and counts slew and capacitance violations without failing on them. A SPEF
-  that leaves a driver without parasitics stops the run, because OpenSTA would time that net as
-  a bare wire: with one net left out of a planted case, the period came out 50 ps short.
-  Planted cases in ``tests/cases/flow`` fail the search with a negative setup slack, a negative
-  hold slack and a low pulse width, each at a period where only that reason applies.
+  that leaves a driver without parasitics, or a load off its net, stops the run, because OpenSTA
+  would time that wire as bare: with net n0 left out of the planted case ``setup.spef``, the
+  period came out 1.931 ns against 1.981 ns. The planted SPEFs reach every load through
+  0.001 ohm. Planted cases in ``tests/cases/flow`` fail the search with a negative setup slack,
+  a negative hold slack and a low pulse width, each with its reason from ``judge`` at the period
+  one step short, where only that reason applies (``tests/test_flow.py``).
 
 Sign-off
 --------

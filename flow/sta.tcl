@@ -25,10 +25,12 @@ proc captured {script} {
     return $text
 }
 
-# OpenSTA times a net that the SPEF leaves out as a bare wire, so every driver must be annotated.
-# The supply ports are the exception, since they connect to nothing in the netlist.
+# OpenSTA times a net that the SPEF leaves out, or a load that its net does not reach, as a bare
+# wire, so every driver must be annotated to every load. The supply ports are the exception,
+# since they connect to nothing in the netlist.
 set annotation [captured {report_parasitic_annotation -report_unannotated}]
-if {![regexp {Found [0-9]+ unannotated drivers\.\n(.*?)Found [0-9]+ partially} $annotation -> drivers]} {
+if {![regexp {Found [0-9]+ unannotated drivers\.\n(.*?)Found ([0-9]+) partially unannotated drivers\.(.*)$} \
+        $annotation -> drivers partial loads]} {
     error "no parasitic annotation report:\n$annotation"
 }
 set unannotated {}
@@ -40,6 +42,9 @@ foreach driver $drivers {
 }
 if {[llength $unannotated] > 0} {
     error "$::env(STA_SPEF) has no parasitics for [join $unannotated {, }]"
+}
+if {$partial > 0} {
+    error "$::env(STA_SPEF) reaches not every load of $partial drivers:\n[string trim $loads]"
 }
 
 proc constrain {period} {

@@ -173,16 +173,21 @@ def setup_case(tmp_path_factory):
     return search("setup", tmp_path_factory.mktemp("setup"))
 
 
-def test_falling_setup_sets_the_period(setup_case, tmp_path):
-    assert setup_case.fails_at == f"{setup_case.period - STEP:.3f}"
-    slack = figure(setup_case.reasons, "setup")
+def sets_the_period(case, design, pin, check, worst, tmp_path):
+    """CASE's period is set by CHECK ("setup" or "hold") alone, one step short at PIN as well."""
+    assert case.fails_at == f"{case.period - STEP:.3f}"
+    slack = figure(case.reasons, check)
     assert -STEP / 2 - 0.00002 <= slack < 0, slack
-    assert re.search(r"^worst setup slack 0\.000 ns, worst hold slack 0\.[0-9]{3} ns, no borrowing, 0 pulse",
-                     setup_case.report, re.M), setup_case.report
+    assert re.search(worst, case.report, re.M), case.report
 
-    short = probe("setup", tmp_path, setup_case.period - STEP, "p2_buf/A", "max fall")
-    assert judged(short) == setup_case.reasons
+    short = probe(design, tmp_path, case.period - STEP, pin, f"{'max' if check == 'setup' else 'min'} fall")
+    assert judged(short) == case.reasons
     assert abs(slack_of(short) - slack) <= 0.00001, (slack_of(short), slack)
+
+
+def test_falling_setup_sets_the_period(setup_case, tmp_path):
+    sets_the_period(setup_case, "setup", "p2_buf/A", "setup", r"^worst setup slack 0\.000 ns, worst hold slack "
+                    r"0\.[0-9]{3} ns, no borrowing, 0 pulse", tmp_path)
 
     # the rise of the same data is still ahead of CLKB
     rise = probe("setup", tmp_path, setup_case.period - STEP, "p2_buf/A")
@@ -212,15 +217,8 @@ def hold_case(tmp_path_factory):
 
 
 def test_falling_hold_sets_the_period(hold_case, tmp_path):
-    assert hold_case.fails_at == f"{hold_case.period - STEP:.3f}"
-    slack = figure(hold_case.reasons, "hold")
-    assert -STEP / 2 - 0.00002 <= slack < 0, slack
-    assert re.search(r"^worst setup slack 0\.000 ns, worst hold slack 0\.000 ns, no borrowing, 0 pulse",
-                     hold_case.report, re.M), hold_case.report
-
-    short = probe("hold", tmp_path, hold_case.period - STEP, "p1_buf/A", "min fall")
-    assert judged(short) == hold_case.reasons
-    assert abs(slack_of(short) - slack) <= 0.00001, (slack_of(short), slack)
+    sets_the_period(hold_case, "hold", "p1_buf/A", "hold", r"^worst setup slack 0\.000 ns, worst hold slack "
+                    r"0\.000 ns, no borrowing, 0 pulse", tmp_path)
 
 
 def test_falling_hold_period_by_hand(hold_case, tmp_path):
@@ -310,6 +308,21 @@ def test_spef_without_a_net_fails(tmp_path):
     assert result.returncode != 0
     output = result.stdout + result.stderr
     assert f"{spef} has no parasitics for p1_buf/Y" in output, output
+    assert not (tmp_path / "setup.txt").exists()
+
+
+def test_spef_that_misses_a_load_fails(tmp_path):
+    # CLK's net without p1_buf/CLK: OpenSTA would time that pin with no wire at all
+    text = (CASE / "setup.spef").read_text()
+    cut = text.replace("*I p1_buf:CLK I\n", "", 1).replace("2 CLK p1_buf:CLK 0.001\n", "", 1)
+    assert cut.count("p1_buf:CLK") == text.count("p1_buf:CLK") - 2
+    spef = tmp_path / "setup.spef"
+    spef.write_text(cut)
+    result = run_sta(STA, "setup", tmp_path, spef=spef)
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert f"{spef} reaches not every load of 1 drivers" in output, output
+    assert "p1_buf/CLK" in output, output
     assert not (tmp_path / "setup.txt").exists()
 
 

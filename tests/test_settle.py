@@ -315,10 +315,69 @@ def test_y_out_of_its_band_20_percent_past_max_capacitance(buf_ss):
         or found["yb_fall"] > BAND or found["yb_float"] > BAND
 
 
-# Within 2 ps: the two benches differ by the characteriser's 0.5 ps guard and its step's 0.06 ps,
+# Within 2 ps: both run at a converged step (0.19 ps apart at most, runs/char/settle_step.txt),
 # while a factor of 2 moves the figure by about 250 ps and the rise in place of the fall by
 # about 240 ps.
-def test_settling_at_max_capacitance_against_min_pulse_width_high(buf_ss):
-    found, _, high_ps = buf_ss
-    settle = max(found["ya_settle_rise"], found["ya_settle_fall"])
-    assert high_ps == pytest.approx(settle, abs=2.0)
+def test_settling_at_max_capacitance_against_the_characterisers(buf_ss, extracted, tmp_path):
+    found, max_cap, high_ps = buf_ss
+    corner = size.corners(["ss"])[0]
+    header = tmp_path / "header.sp"
+    header.write_text(corner.header())
+    netlist = runs.Netlist(ANT, extracted("ANT_BUF_X1"), ["CLK", "A", "Y", "VDD", "VSS"], header, corner.vdd)
+    runner = runs.Runner(netlist, tmp_path / "run")
+    try:
+        settle_probe = probe(max_cap)
+        view = runner.run("max_capacitance", [settle_probe], tmax_ps=runs.SETTLE_TMAX_PS)
+    finally:
+        runner.close()
+    settle = arcs.settle_figure(view, settle_probe)
+    plain = max(found["ya_settle_rise"], found["ya_settle_fall"])
+    assert settle == pytest.approx(plain, abs=2.0)
+    # min_pulse_width_high is the settle probe's whole high phase, which Y needs at max_capacitance
+    assert high_ps == stimuli.SETTLE_PS
+    assert plain <= high_ps - SETTLE_GUARD_PS
+
+
+# --- min_pulse_width_high as a pulse --------------------------------------------------------
+
+RAMP_PS = stimuli.ramp_ps(stimuli.CLOCK_SLEWS_PS[-1])
+
+
+@pytest.fixture(scope="module")
+def buf_pulse(extracted, tmp_path_factory):
+    """The pulse deck on the extracted ANT_BUF_X1 at ss and the Liberty's max_capacitance, CLK
+    high for the Liberty's min_pulse_width_high (xa) and 20 % less (xb), in share of VDD."""
+    netlist = extracted("ANT_BUF_X1")
+    corner = size.corners(["ss"])[0]
+    folder = tmp_path_factory.mktemp("pulse_bench")
+    (folder / "header.sp").write_text(corner.header())
+    max_cap, high_ps = liberty_figures("ss", "ANT_BUF_X1")
+    # the deck's pulses are cut flat where their ramps meet, which needs a high up to the ramp
+    assert 0 < high_ps <= RAMP_PS
+    found = run_deck(folder, "ant_buf_pulse.sp",
+                     {"@HEADER@": str(folder / "header.sp"), "@NETLIST@": str(netlist),
+                      "@LOAD@": f"{max_cap:.4f}f", "@HIGH@": f"{high_ps * 1e-12:.6e}",
+                      "@SHORT@": f"{0.8 * high_ps * 1e-12:.6e}"})
+    names = {f"clk{x}_{at}" for x in "ab" for at in ("rise", "fall")} | {"clka_top"}
+    names |= {f"y{x}_{at}" for x in "ab" for at in ("rise", "held", "fall", "float")}
+    assert names <= set(found), sorted(found)
+    return {name: value / corner.vdd for name, value in found.items()}, high_ps
+
+
+def test_the_pulse_deck_clock_is_high_for_the_liberty_figure(buf_pulse):
+    found, high_ps = buf_pulse
+    for name in ("clka_rise", "clka_fall", "clkb_rise", "clkb_fall"):
+        assert found[name] == pytest.approx(0.5, abs=1e-3), name
+    assert found["clka_top"] == pytest.approx(high_ps / RAMP_PS, abs=1e-3)
+
+
+def test_y_within_its_band_with_clk_high_for_min_pulse_width_high(buf_pulse):
+    found, _ = buf_pulse
+    assert found["ya_rise"] >= 1 - BAND and found["ya_held"] >= 1 - BAND
+    assert found["ya_fall"] <= BAND and found["ya_float"] <= BAND
+
+
+def test_y_out_of_its_band_with_clk_high_20_percent_shorter(buf_pulse):
+    found, _ = buf_pulse
+    assert found["yb_rise"] < 1 - BAND or found["yb_held"] < 1 - BAND \
+        or found["yb_fall"] > BAND or found["yb_float"] > BAND

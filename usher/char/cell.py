@@ -17,9 +17,9 @@ from .stimuli import (ARC_CLOCK_SLEW_PS, CLOCK_CONSTRAINT_SLEWS_PS, CLOCK_SLEWS_
 
 MAX_CAP_STEP_FF = 0.01
 SETTLE_MARGIN_PS = 300
-# The settle probes read within 0.06 ps and 0.002 % of VDD of a converged run. A load works when
-# Y settles at least SETTLE_GUARD_PS before the limit and floats FLOAT_GUARD of VDD inside its
-# band, and min_pulse_width_high is the settling time plus SETTLE_GUARD_PS.
+# The settle probes read within 0.19 ps and 0.002 % of VDD of a converged run
+# (runs/char/settle_step.txt). A load works when Y settles at least SETTLE_GUARD_PS before the
+# limit and floats FLOAT_GUARD of VDD inside its band.
 SETTLE_GUARD_PS = 0.5
 FLOAT_GUARD = 0.0001
 MAX_CAP_RANGE_FF = (1.0, 256.0)
@@ -593,7 +593,10 @@ class Characteriser:
             middle = len(self.slews) // 2
             delay = max(tables["cell_rise"][middle][2], tables["cell_fall"][middle][2])
             result["constraints"] = self.constraints(loads, delay)
-            result["min_pulse_width_high_ps"] = _up(settle + SETTLE_GUARD_PS)
+            # the whole high phase of the settle probe: CLK's fall moves with a shorter pulse, and
+            # at max_capacitance Y then misses its band (ANT_BUF_X1 at ss: 11.4 % of VDD with
+            # CLK high for the settling time plus the guard)
+            result["min_pulse_width_high_ps"] = float(SETTLE_PS)
             low, lows = self.min_low()
             result["min_pulse_width_low_ps"] = _up(low)
             result["low_times"] = lows

@@ -17,9 +17,10 @@ TMAX_PS = 100
 ARC_TMAX_PS = 10
 LEAKAGE_TMAX_PS = 1
 # A 0.01 fF step of max_capacitance moves Y at CLK's fall by 0.03 to 0.1 % of VDD. Near the
-# committed figures a 100 ps step read Y up to 0.9 % of VDD low and settling times up to 22 ps
-# short against runs at 0.1 ps, and 2 ps agrees with them within 0.002 % and 0.06 ps. At 0.1 ps,
-# reltol 1e-5 and 1e-6 moved Y by 0.001 % at most (ANT_BUF_X1, ss).
+# figures a 100 ps step read Y up to 0.9 % of VDD low and settling times up to 22 ps short
+# against runs at 0.1 ps, and 2 ps agrees with them within 0.002 % and 0.19 ps
+# (runs/char/settle_step.txt). At 0.1 ps, reltol 1e-5 and 1e-6 moved Y by 0.001 % at most
+# (ANT_BUF_X1, ss).
 SETTLE_TMAX_PS = 2
 TRANSIENT_LIMIT = 15_000
 OPTIONS = edges.OPTIONS

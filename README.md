@@ -150,18 +150,24 @@ pin's edge, which the pin's own table charges. The loads run from 1 fF to max_ca
 largest load on a 0.01 fF grid at which Y is within 10 % of its rail at CLK's falling 50 % point
 on a 1 ns clock with 300 ps edges, and stays there while it floats. Those settle probes run at a
 2 ps step, and a load counts only where Y settles at least 0.5 ps before that point and floats at
-least 0.01 % of VDD inside its band, several times the step's error against a run at 0.1 ps.
-min_pulse_width_high is Y's settling time there plus the same 0.5 ps.
+least 0.01 % of VDD inside its band, several times the step's error against a run at 0.1 ps
+(`runs/char/settle_step.txt`). min_pulse_width_high is that probe's whole 500 ps high phase,
+because with a shorter pulse CLK's fall comes earlier and Y misses its band at max_capacitance.
 
 A setup is the least data lead, in whole picoseconds, at which the cell works at 1 fF and at
 max_capacitance: Y within 10 % of its rail at the end of evaluation (falling data) or from the end
 of CLK's fall (rising data) and through a 10 ns float, a falling Y pushed out by at most 10 % with
 dyn at or above 0.9 VDD in the searched history, and for rising data the next pass right. In
 other histories and with a 50 ns evaluation dyn falls to 0.874 VDD, and `benches/char/dyn_rule.py`
-shows Y right in every one of them at tt and ss (`runs/char/dyn_rule.txt`). signoff takes setups
+shows Y right in every one of them at tt and ss (`runs/char/dyn_rule.txt`); CI runs it as
+`make dyn-rule`, which fails where Y is wrong. signoff takes setups
 and energies by other definitions (`[models] differs`); `make setups` (`usher setups --corner
 tt,ss`) runs every setup point instead: the cell works at the table's value at both loads and
-fails 30 % short of it at the load that set it. signoff does not simulate max_capacitance or the
+fails 30 % short of it at the load that set it. Those runs share the characteriser's 100 ps
+largest step, and against a converged run at 1 ps 125 of the 732 constraint and low-time points
+fail at their figures (`runs/char/convergence.txt`, `plan:char:constraint_step`), so the
+constraint tables are not yet on the working side of a converged run. signoff does not simulate
+max_capacitance or the
 pulse widths either. Each of these kinds is held at one point to a plain deck written apart from
 the characteriser, listed in the design review (Second sources of the characterised figures).
 The definitions and the reasons for them are in Changes to the plan (Characterisation) and in the
@@ -172,12 +178,12 @@ edges and the table's middle load):
 
 | cell | corner | max_capacitance | CLK or A to Y rise, fall | min_pulse_width high, low | CLK pin |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | tt | 9.13 fF | 101.1, 106.2 ps at 3.02 fF | 498.05, 387.0 ps | 5.0 fF |
-| ANT_BUF_X1 | ss | 3.84 fF | 143.3, 136.9 ps at 1.96 fF | 494.25, 427.0 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 15.25 fF | 96.5, 92.8 ps at 3.91 fF | 499.31, 459.0 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.48 fF | 148.0, 119.5 ps at 2.73 fF | 498.74, 512.0 ps | 5.5 fF |
-| ANT_AND2_X1 | tt | 8.08 fF | 113.8, 118.0 ps at 2.84 fF | 495.92, 358.0 ps | 8.1 fF |
-| ANT_AND2_X1 | ss | 2.99 fF | 168.6, 155.0 ps at 1.73 fF | 497.52, 397.0 ps | 7.7 fF |
+| ANT_BUF_X1 | tt | 9.13 fF | 101.1, 106.2 ps at 3.02 fF | 500.00, 387.0 ps | 5.0 fF |
+| ANT_BUF_X1 | ss | 3.84 fF | 143.3, 136.9 ps at 1.96 fF | 500.00, 427.0 ps | 4.8 fF |
+| ANT_OR2_X1 | tt | 15.25 fF | 96.5, 92.8 ps at 3.91 fF | 500.00, 459.0 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.48 fF | 148.0, 119.5 ps at 2.73 fF | 500.00, 512.0 ps | 5.5 fF |
+| ANT_AND2_X1 | tt | 8.08 fF | 113.8, 118.0 ps at 2.84 fF | 500.00, 358.0 ps | 8.1 fF |
+| ANT_AND2_X1 | ss | 2.99 fF | 168.6, 155.0 ps at 1.73 fF | 500.00, 397.0 ps | 7.7 fF |
 | INV_X1 | tt | 22.77 fF | 58.4, 57.0 ps at 4.77 fF | |  |
 | INV_X1 | ss | 12.03 fF | 70.0, 68.6 ps at 3.47 fF | |  |
 
@@ -191,25 +197,25 @@ bounds wrote `runs/char/budget_cold.txt`:
 
 | kind | transients from the bounds | transients from lib | ngspice CPU from lib (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 3.8 |
-| clock_arcs | 200 | 200 | 98.2 |
-| data_arcs | 250 | 250 | 77.9 |
-| hold_falling | 750 | 270 | 51.1 |
-| hold_rising | 738 | 272 | 51.5 |
-| leakage | 67 | 67 | 15.9 |
-| max_capacitance | 253 | 16 | 18.1 |
-| min_pulse_width_low | 129 | 66 | 9.3 |
-| pin_energy | 50 | 50 | 6.5 |
-| setup_falling | 633 | 270 | 51.1 |
-| setup_rising | 760 | 270 | 51.1 |
-| states | 20 | 20 | 6.1 |
-| all | 3,890 | 1,791 | 440.8 |
+| capacitance | 40 | 40 | 3.9 |
+| clock_arcs | 200 | 200 | 106.0 |
+| data_arcs | 250 | 250 | 86.4 |
+| hold_falling | 750 | 270 | 59.1 |
+| hold_rising | 738 | 272 | 59.7 |
+| leakage | 67 | 67 | 15.5 |
+| max_capacitance | 253 | 16 | 17.9 |
+| min_pulse_width_low | 129 | 66 | 10.5 |
+| pin_energy | 50 | 50 | 7.5 |
+| setup_falling | 633 | 270 | 59.1 |
+| setup_rising | 760 | 270 | 59.1 |
+| states | 20 | 20 | 6.3 |
+| all | 3,890 | 1,791 | 491.1 |
 
-`make lib` took 1,791 transients and 7.57 CPU-minutes (153 s with 4 jobs), within the budget's
+`make lib` took 1,791 transients and 8.43 CPU-minutes (134 s with 6 jobs), within the budget's
 2,500 transients and 10 CPU-minutes; all 374 searches were confirmed at their figures. The
-build from the bounds took 3,890 transients and 19.1 CPU-minutes (386 s with 4 jobs), and a new or
+build from the bounds took 3,890 transients and 19.1 CPU-minutes (383 s with 4 jobs), and a new or
 resized cell pays that once, where its views are made (`signoff/pending`). max_capacitance's
-settle probes run at a 2 ps step (below), so they cost 18 s from lib and 260 s from the bounds.
+settle probes run at a 2 ps step (above), so they cost 18 s from lib and 263 s from the bounds.
 CPU time depends on what else the machine runs: both builds shared it with other runs.
 Each cell and corner runs in one ngspice process, which holds the cell and alters its sources
 for each transient, and the leakage states share one operating-point deck.
@@ -217,8 +223,8 @@ for each transient, and the leakage states share one operating-point deck.
 The build from the bounds and the build from the library came out byte for byte alike, Liberty
 and Verilog. Against the tables of commit 86f5f0d, max_capacitance fell by 0.02 to 0.05 fF in the
 ANT cells and rose by 0.06 to 0.13 fF in INV_X1, now that its settle probes run at a 2 ps step
-with their guards, and min_pulse_width_high moved by -1.2 to +10.9 ps (the most in ANT_AND2_X1
-at ss, from 486.59 to 497.52 ps). 31 of the 360 constraint points moved by 1 ps (one by 2 ps) with
+with their guards, and min_pulse_width_high of every ANT cell is now 500 ps, from 486.59 to
+499.72 ps before. 31 of the 360 constraint points moved by 1 ps (one by 2 ps) with
 their heavier load, the delay and transition tables by up to 1.2 ps as their loads moved, and the
 energies that had held a data edge moved (Changes to the plan, Characterisation).
 
@@ -262,7 +268,7 @@ choices are in Changes to the plan (Adder block).
 | die, core | 28.80 x 20.16 um, 24.96 x 13.44 um in 4 rows |
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
-| shortest period, tt | 1.013 ns, set by the high pulse of p2_or_T1_0, the ANT_OR2_X1 on CLKB (min_pulse_width_high 0.499 ns, less CLKB's skew from the clock inverter) |
+| shortest period, tt | 1.014 ns, set by the high pulse of the three ANT cells on CLKB (min_pulse_width_high 0.500 ns, less CLKB's skew from the clock inverter) |
 | shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
