@@ -298,17 +298,22 @@ def test_a_high_pulse_width_sets_the_period_at_tt(low_tt, tmp_path):
 
 
 # bad input
-def test_spef_without_a_net_fails(tmp_path):
-    text = (CASE / "setup.spef").read_text()
-    cut = re.sub(r"\*D_NET n0 .*?\*END\n\n", "", text, flags=re.S)
-    assert cut != text
+def sta_fails_on(tmp_path, cut, *says):
     spef = tmp_path / "setup.spef"
     spef.write_text(cut)
     result = run_sta(STA, "setup", tmp_path, spef=spef)
     assert result.returncode != 0
     output = result.stdout + result.stderr
-    assert f"{spef} has no parasitics for p1_buf/Y" in output, output
+    for text in says:
+        assert text.format(spef=spef) in output, output
     assert not (tmp_path / "setup.txt").exists()
+
+
+def test_spef_without_a_net_fails(tmp_path):
+    text = (CASE / "setup.spef").read_text()
+    cut = re.sub(r"\*D_NET n0 .*?\*END\n\n", "", text, flags=re.S)
+    assert cut != text
+    sta_fails_on(tmp_path, cut, "{spef} has no parasitics for p1_buf/Y")
 
 
 def test_spef_that_misses_a_load_fails(tmp_path):
@@ -316,14 +321,7 @@ def test_spef_that_misses_a_load_fails(tmp_path):
     text = (CASE / "setup.spef").read_text()
     cut = text.replace("*I p1_buf:CLK I\n", "", 1).replace("2 CLK p1_buf:CLK 0.001\n", "", 1)
     assert cut.count("p1_buf:CLK") == text.count("p1_buf:CLK") - 2
-    spef = tmp_path / "setup.spef"
-    spef.write_text(cut)
-    result = run_sta(STA, "setup", tmp_path, spef=spef)
-    assert result.returncode != 0
-    output = result.stdout + result.stderr
-    assert f"{spef} reaches not every load of 1 drivers" in output, output
-    assert "p1_buf/CLK" in output, output
-    assert not (tmp_path / "setup.txt").exists()
+    sta_fails_on(tmp_path, cut, "{spef} reaches not every load of 1 drivers", "p1_buf/CLK")
 
 
 def test_truncated_spef_fails(tmp_path):
