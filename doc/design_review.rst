@@ -1072,8 +1072,11 @@ deliverables that the tests hold but the section does not name.
      - Run, not yet fixed. Against a run at 1 ps (within 0.0001 of VDD of 0.1 ps), 125 of the
        732 points of the tables of 86f5f0d work at 100 ps and fail, among them 26 of
        ANT_OR2_X1 at tt; the float reads up to 6.9 % of VDD safe, the push-out 4.0 % and dyn
-       0.46 %. A 10 ps step still leaves 10 and costs about three times the CPU, 1 ps thirty
-       times, which the budget does not hold, so the step and guards are open.
+       0.46 %. A 10 ps step still leaves 10 and costs about three times the CPU. A 2 ps step,
+       which a sample puts within the guards with a dyn guard of about 0.1 %, cost 30 and 27
+       times the CPU in seeded searches of ANT_BUF_X1 and ANT_AND2_X1 at tt, about two
+       CPU-hours for the library, which the budget does not hold, so the step and guards are
+       open.
      - ``runs/char/convergence.txt``; ``plan:char:constraint_step``
    * - S2
      - The dyn rule holds only in the searched history, which starts with a short warm-up, and
