@@ -424,7 +424,7 @@ def read_wave(path):
 
 # --- figures --------------------------------------------------------------------------------
 
-def _finite(value, name, t):
+def finite(value, name, t):
     # min() and max() step over a NaN, so a sample that is not a number would pass a limit
     if not math.isfinite(value):
         raise BenchError(f"{name} is {value} at {t:.1f} ps")
@@ -463,15 +463,15 @@ class Wave:
         i = self._index(t)
         t0, t1 = self.time[i], self.time[min(i + 1, len(self.time) - 1)]
         if t1 == t0:
-            return _finite(values[i], name, t)
-        return _finite(values[i] + (values[i + 1] - values[i]) * (t - t0) / (t1 - t0), name, t)
+            return finite(values[i], name, t)
+        return finite(values[i] + (values[i + 1] - values[i]) * (t - t0) / (t1 - t0), name, t)
 
     def window(self, name, t0, t1):
         values = self.column(name)
         out = [self.at(name, t0), self.at(name, t1)]
         i = self._index(t0) + 1
         while i < len(self.time) and self.time[i] < t1:
-            out.append(_finite(values[i], name, self.time[i]))
+            out.append(finite(values[i], name, self.time[i]))
             i += 1
         return out
 
@@ -480,7 +480,7 @@ class Wave:
         values = self.column(name)
         i = self._index(t0)
         while i + 1 < len(self.time) and self.time[i] < t1:
-            a, b = _finite(values[i], name, self.time[i]), _finite(values[i + 1], name, self.time[i + 1])
+            a, b = finite(values[i], name, self.time[i]), finite(values[i + 1], name, self.time[i + 1])
             if (rising and a < level <= b) or (not rising and a > level >= b):
                 t = self.time[i] + (level - a) / (b - a) * (self.time[i + 1] - self.time[i])
                 if t >= t0:

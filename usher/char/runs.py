@@ -312,8 +312,8 @@ class View:
         if abs(self.waves[key].at(self.y(key), t1) - target) > band:
             return None
         last_out = None
-        for i, t in enumerate(times):
-            if t0 <= t <= t1 and abs(self.waves[key].at(self.y(key), t) - target) > band:
+        for i, (t, v) in enumerate(zip(times, values)):
+            if t0 <= t <= t1 and abs(edges.finite(v, self.y(key), t) - target) > band:
                 last_out = i
         if last_out is None:
             return 0.0
