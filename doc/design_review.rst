@@ -1036,6 +1036,11 @@ commit.
      - ``constraint_bench/low_time.sp``
      - works at the figure and fails 30 % short; on the tables of 86f5f0d the margins were
        within 0.0001 of VDD of the characteriser's
+   * - the ANT cells' Verilog models
+     - the three ANT cells extracted, tt and ss, 1 fF: data falling 350 ps after CLK's rise, and
+       rising 150 ps after it
+     - Icarus against ngspice (``tests/test_models.py``); ``model_follows_late_fall.patch`` fails it
+     - Y agrees at all 20 samples
    * - leakage read from a transient
      - ANT_BUF_X1 schematic, tt, ``CLK & A``
      - the DC operating point (``tests/test_char.py``)

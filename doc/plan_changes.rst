@@ -145,6 +145,10 @@ Characterisation
   rise_constraint. OpenSTA warns (1113) on one for a latch opened by the rising edge. This
   replaces the plan's "setup and hold of each data pin, rising and falling data, against the
   rising CLK edge" (review R2; S1 and G4 below).
+- The Verilog model of an ANT cell is not a latch: at CLK's rise Y takes the function, and while
+  CLK is high Y only rises, as the ANT stage does once dyn has fallen. A data input that falls
+  after hold_rising leaves Y unchanged until the next evaluation, which the Liberty's latch group
+  cannot state.
 - OpenSTA reads these groups as a latch for rising data, which may borrow into the high phase,
   and as a check at the opening edge for falling data. The block's STA sets no borrow limit on
   ANT clocks, because ``set_max_time_borrow 0`` moves the falling-data check to the closing edge

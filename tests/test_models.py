@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from usher import edges, size, sizing
+from usher import edges, liberty, size, sizing
 from usher.char import runs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -223,7 +223,6 @@ def differences(expected, cell, model):
             for name in expected if not (expected[name] == cell[name] == model[name])]
 
 
-@pytest.mark.xfail(strict=True, reason="the models follow a data input that falls while CLK is high")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("name", CELLS)
 def test_the_model_keeps_y_where_the_cell_does(extracted, tmp_path, name, corner):
@@ -232,6 +231,22 @@ def test_the_model_keeps_y_where_the_cell_does(extracted, tmp_path, name, corner
     found = run_spice(netlist, CYCLES, tmp_path / "spice")
     model = run_verilog(MODELS / f"{name}.v", name, cell.data, CYCLES, tmp_path / "verilog")
     assert differences(evaluated(CYCLES), found, model) == []
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The models as the writer makes them now, from the committed characterisation cases."""
+    out = tmp_path_factory.mktemp("written")
+    liberty.write_all(ROOT / "tests" / "cases" / "char", out / "lib", out / "verilog", ["tt", "ss"], CELLS)
+    return out / "verilog"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_the_writers_models_keep_the_rule(written, tmp_path, name):
+    cell = edges.cell_of(sizing.load_cell(name, ROOT / "cells"))
+    model = run_verilog(written / f"{name}.v", name, cell.data, CYCLES, tmp_path)
+    rule = evaluated(CYCLES)
+    assert differences(rule, rule, model) == []
 
 
 # --- the bench's own parts --------------------------------------------------------------------

@@ -747,9 +747,12 @@ def verilog_text(result, cell, command):
 
     if result.kind == "ant":
         clock = result.clock
+        # dyn, once discharged, is not recharged before CLK falls: while CLK is high Y only rises
         lines += ["  reg iq;", "",
-                  f"  always @({' or '.join(ports)})",
-                  f"    if ({clock})",
+                  f"  always @(posedge {clock})",
+                  f"    iq = {function};", "",
+                  f"  always @({' or '.join(result.data_pins)})",
+                  f"    if ({clock} === 1'b1 && iq !== 1'b1 && ({function}) !== 1'b0)",
                   f"      iq = {function};", "",
                   f"  assign {output} = iq;", "",
                   "  specify",

@@ -7,8 +7,11 @@ module ANT_AND2_X1 (CLK, A, B, Y);
   output Y;
   reg iq;
 
-  always @(CLK or A or B)
-    if (CLK)
+  always @(posedge CLK)
+    iq = A & B;
+
+  always @(A or B)
+    if (CLK === 1'b1 && iq !== 1'b1 && (A & B) !== 1'b0)
       iq = A & B;
 
   assign Y = iq;

@@ -7,8 +7,11 @@ module ANT_BUF_X1 (CLK, A, Y);
   output Y;
   reg iq;
 
-  always @(CLK or A)
-    if (CLK)
+  always @(posedge CLK)
+    iq = A;
+
+  always @(A)
+    if (CLK === 1'b1 && iq !== 1'b1 && (A) !== 1'b0)
       iq = A;
 
   assign Y = iq;

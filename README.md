@@ -134,13 +134,17 @@ tables' middle points; `usher lib --corner tt,ss --write-only` rewrites them wit
 The copies in `lib/` and `verilog/` are committed (`make lib-views`), and signoff's `rebuilt`
 check holds them to a fresh build.
 
-An ANT cell is a latch enabled by CLK. Its arcs and constraints:
+An ANT cell evaluates while CLK is high and holds Y while CLK is low. At CLK's rise Y takes the
+function, and while CLK is high Y can only rise: a data input that falls while CLK is high, after
+hold_rising, leaves Y unchanged until the next evaluation. The Verilog models say so
+(`tests/test_models.py` holds them to the extracted cells at tt and ss); the Liberty's latch group,
+enabled by CLK, cannot state it. Its arcs and constraints:
 
 | group | related pin | data | tables |
 |---|---|---|---|
 | rising_edge (cell_rise, cell_fall and both transitions) | CLK | | 5 CLK slews (10 to 300 ps) by 5 loads |
 | combinational, positive_unate (rise only) | each data pin | rising while CLK is high | 5 slews (10 to 1000 ps) by 5 loads |
-| setup_rising, hold_rising (fall_constraint) | CLK | falling | 3 data by 3 CLK slews |
+| setup_rising, hold_rising (fall_constraint) | CLK | falling; after hold_rising Y holds to the next evaluation | 3 data by 3 CLK slews |
 | setup_falling, hold_falling (rise_constraint) | CLK | rising | 3 data by 3 CLK slews |
 
 CLK has max_transition 0.3 ns, min_pulse_width_high and min_pulse_width_low, and internal power for
