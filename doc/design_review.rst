@@ -634,12 +634,14 @@ with lumped capacitors (dip 42.6 % of VDD at its baseline). The other cases are 
      - The guard band is not well defined: reference, direction and sizing dependence.
      - Pre-layout dip 42.57 % at 0.1 ps, 41.99 % at 5 ps; the error is one-sided.
      - medium
-     - Adopted in part. The guard is the measured one-sided error of the bench's steps against
-       0.005 of the step (0.01 at 300 and 1000 ps), per section, taken off the limit. It is
-       fixed in the source and stated in "Changes to the plan". The chosen cells are run again
-       at a finer step. Solver tolerances were not varied.
-     - ``tests/test_judge.py`` (each section's guard, just inside and just past); the fine-step
-       runs of the chosen cells in the README.
+     - Adopted. The guard is the bench's worst one-sided error on the committed cells against a
+       converged run (1 ps and reltol 1e-5, held to 0.5 ps and 1e-6), per section, taken off the
+       limit, and stated in "Changes to the plan". The bench read ANT_OR2_X1's dip 2.8 % shallow
+       at 1000 ps and ran no single-input pass in the slow wave, so a 51.2 % dip passed its row;
+       CLK's ramps are now cut into 20 ps pieces.
+     - ``tests/test_judge.py`` (each section's guard, just inside and just past);
+       ``runs/bench/edge_convergence.txt``, whose guards ``tests/test_edge_convergence.py``
+       holds the source to; ``dip_converged.ANT_OR2_X1`` in ``signoff/usher.toml``.
    * - J5
      - The CLK contact's place is not stated, and the N-block's dyn riser may crowd it.
      - By hand: a contact on the riser above 1.15 um is 0.125 um from the dyn column's Metal1.

@@ -366,7 +366,7 @@ Benches
   and again (its dip), every stopping state after a pass (its fall), all inputs rising 0 and
   100 ps after CLK falls following a stop (C2), and each series chain's top device rising halfway
   through a stop that follows a cycle with the rest of the chain on (F5). The slow square wave
-  holds a stop, a pass, a second pass, a stop and the chain states, each phase 50 ns.
+  holds every passing state after a stop and again, a stop and the chain states, each phase 50 ns.
 - spread_pct is printed for each edge at 5 fF. droop_pct is the worst sag from its rail of dyn
   during a stop, from the start of CLK's rising edge to the start of its falling edge, and of Y
   while it floats, from the end of CLK's falling edge to the start of its next rising edge. A sag
@@ -375,16 +375,18 @@ Benches
   Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6).
 - Every deck of the benches, the energy deck too, uses ``reltol=1e-4 trtol=1`` and a largest step
   of 100 ps (edges, energy) or 500 ps (slow wave). A 1 ns step through the slow wave gave a wrong
-  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. ``usher bench edges
-  --step-scale S`` scales both steps of every deck. Against runs at 0.005 of the step (0.01 at the
-  300 and 1000 ps edges, where the whole fast deck at 0.005 stops on a time step too small), on
-  ANT_BUF_X1 at tt and ANT_OR2_X1 at ss as committed before the second sizing, the bench reads
-  every dip shallow: by up to 1.1 % of VDD at the 1 ns periods, 1.8 % at 300 ps, 2.4 % at 1000 ps
-  and 2.8 % in the slow wave, all at 1 fF. Sags and end errors move by 0.15 % at most, and delays
-  by 0.8 ps at the 1 ns periods, 1.4 ps at 300 ps and 4 ps at 1000 ps and in the slow wave. A run
-  at a tenth of the step is no reference, because its dips are off by up to 1.8 % as well.
-  ANT_BUF_X1 as sized before dipped 50.9 % at the finest step against its row's 50 %, and passed
-  the row only by the bench's error.
+  stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. The edge bench cuts
+  each of CLK's ramps into PWL points at most 20 ps apart, and ngspice steps to each: without them
+  it read ANT_OR2_X1's dip at tt 2.8 % of VDD shallow at 1000 ps edges. ``usher bench edges
+  --step-scale S`` scales both steps of every deck, and ``--largest-step``, ``--reltol``,
+  ``--sections`` and ``--loads`` set a run apart. ``benches/edge_convergence.py`` runs the bench
+  on the committed cells at tt and ss against a converged run (1 ps largest step and reltol 1e-5
+  in both decks), which is within 0.05 % of VDD of 0.5 ps and 1e-6 in ANT_OR2_X1's 1000 ps and
+  slow-wave dips at tt. The bench reads no function figure better than the converged run by more
+  than 0.87 % of VDD at 10 ps, 1.13 % at 30 ps, 0.86 % at 100 ps, 0.50 % at 300 ps, 0.19 % at
+  1000 ps and 0.21 % in the slow wave, all dips at 1 fF, and each spread within 0.3 points
+  (``runs/bench/edge_convergence.txt``). The slow wave runs every passing state: with only all
+  inputs high it missed ANT_OR2_X1's deepest dip, with A alone.
 - The energy bench (``usher bench energy NAME``) gives the energy per clock cycle at 5 fF, over
   eight cycles at 100 ps edges and 1 ns with CLK half low, after the warm-up. The states go stop,
   stop, pass, pass, so that each change of state comes twice (static cells: A toggles each
@@ -499,11 +501,17 @@ Sign-off
   70 evaluations (two of 30 for INV_X1), the second from the first's choice and with restarts,
   against the plan's 160 evaluations a cell, because an eight-width simplex takes nine
   evaluations before its first step. The first pass's records are kept beside the second's as
-  ``runs/size/NAME.first.json``.
+  ``runs/size/NAME.first.json``. ANT_OR2_X1's second choice dipped 51.0 % of VDD in the slow
+  wave with A alone once the bench ran that state at its new steps (51.2 % converged); its widths
+  are now a hand step on that choice (N3 0.15, NA 0.45, NB 0.5, P2 1.7 and P3 0.4 um), which the
+  loop judges in one evaluation (``usher size ... --method pattern --limit 1``), and the second
+  pass's record is ``runs/size/ANT_OR2_X1.second.json``.
 - Every function figure must clear its limit by more than its section's guard, the bench's
-  measured step error rounded up to 0.5 % of VDD: 1.5 % at 10 ps edges, 1 % at 30 and 100 ps,
-  2 % at 300 ps, 2.5 % at 1000 ps and 3 % in the slow wave. The error is one-sided (the bench
-  reads dips shallow), so the guard is taken off the limit. The signoff rows are unchanged.
+  worst error against the converged run above, rounded up to 0.5 % of VDD: 1 % at 10 and 100 ps
+  edges, 1.5 % at 30 ps and 0.5 % at 300 ps, 1000 ps and in the slow wave. The error is one-sided (the
+  bench reads dips shallow), so the guard is taken off the limit. The signoff rows are unchanged,
+  and ``dip_converged.ANT_OR2_X1`` reads ANT_OR2_X1's dip at 1000 ps and in the slow wave at 1 fF
+  and tt with CLK's ramps in 2 ps pieces and reltol 1e-5, which gives the converged run's dips.
 - Spread is ranked at the bench load of 5 fF, where the signoff rows read it (J10).
 - Feasibility and the objectives are one search. A working candidate always ranks above one that
   fails, and failing candidates rank by their least function margin. In the pattern search the first factor is 2, and

@@ -74,3 +74,38 @@ def test_bench_without_signoff_environment_fails(usher, monkeypatch):
     result = usher("bench", "edges", "ANT_BUF_X1")
     assert result.returncode == 1
     assert "no netlist" in result.stderr
+
+
+def test_clock_ramps_are_cut_into_pieces():
+    timings = edges.plan(edges.ant_cycles(nblock.parse("A")))
+    whole = edges.clock_points(timings, 1.2, piece_ps=1e9)
+    cut = edges.clock_points(timings, 1.2)
+    # the same wave, each ramp in pieces no longer than EDGE_PIECE_PS, flat stretches whole
+    for (t0, v0), (t1, v1) in zip(cut, cut[1:]):
+        if v0 != v1:
+            assert t1 - t0 <= edges.EDGE_PIECE_PS + 1e-9
+    for t in [t for t, _ in cut] + [t + 0.3 for t, _ in whole]:
+        assert level(cut, t) == pytest.approx(level(whole, t), abs=1e-9)
+    longest = max(t1 - t0 for (t0, v0), (t1, v1) in zip(whole, whole[1:]) if v0 != v1)
+    assert longest == pytest.approx(1000 / 0.6)
+    assert len(cut) > len(whole)
+
+
+@pytest.mark.parametrize("ramp, pieces", [(20, 1), (20.01, 2), (40, 2), (40.01, 3)])
+def test_pieces_at_and_just_past_a_multiple(ramp, pieces):
+    points = edges.pieces([(0, 0.0), (10, 0.0), (10 + ramp, 1.2), (100, 1.2)], 20)
+    assert len(points) == 4 + pieces - 1
+    assert points[-2] == (10 + ramp, 1.2)
+
+
+def test_slow_wave_dips_in_every_passing_state():
+    tree = nblock.parse("A // B")
+    dips = [c.high for c in edges.slow_cycles(tree) if c.kind == "dip"]
+    assert dips == [c.high for c in edges.ant_cycles(tree) if c.kind == "dip"]
+    assert set(dips) == {frozenset("A"), frozenset("B"), frozenset("AB")}
+    # each dip follows a rise in the same state, which follows a stop
+    cycles = edges.slow_cycles(tree)
+    for k, c in enumerate(cycles):
+        if c.kind == "dip":
+            assert cycles[k - 1].kind == "rise" and cycles[k - 1].high == c.high
+            assert cycles[k - 2].kind == "stop" and cycles[k - 2].high == frozenset()

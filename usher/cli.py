@@ -49,18 +49,39 @@ def _signoff_env(args):
     return values
 
 
+def _numbers(text, option):
+    try:
+        values = tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise edges.BenchError(f"{option} {text!r} is not a list of numbers") from None
+    if not all(value > 0 for value in values):
+        raise edges.BenchError(f"{option} {text!r}: every value must be above 0")
+    return values
+
+
 def cmd_bench(args):
     where = _signoff_env(args)
     cell = edges.cell_of(sizing.load_cell(args.name, args.cells))
     folder = Path(where["dir"])
     if args.kind == "edges":
-        result = edges.run_edges(cell, where["header"], where["netlist"], where["vdd"], folder,
-                                 step_scale=args.step_scale)
+        loads = edges.LOADS_FF if args.loads is None else _numbers(args.loads, "--loads")
+        result = edges.run_edges(cell, where["header"], where["netlist"], where["vdd"], folder, loads,
+                                 step_scale=args.step_scale, reltol=args.reltol, largest_ps=args.largest_step,
+                                 names=None if args.sections is None else args.sections.split(","),
+                                 piece_ps=args.piece)
         (folder / "edges.json").write_text(json.dumps(
-            {"cell": cell.name, "vdd": where["vdd"], "step_scale": args.step_scale,
+            {"cell": cell.name, "vdd": where["vdd"], "step_scale": args.step_scale, "reltol": args.reltol,
+             "largest_step_ps": args.largest_step, "piece_ps": args.piece,
              "figures": [f.summary() for f in result.figures]}, indent=1) + "\n")
         lines = result.lines(cell.static)
     else:
+        own = [option for option, given in (("--reltol", args.reltol != edges.RELTOL),
+                                            ("--largest-step", args.largest_step is not None),
+                                            ("--sections", args.sections is not None),
+                                            ("--loads", args.loads is not None),
+                                            ("--piece", args.piece != edges.EDGE_PIECE_PS)) if given]
+        if own:
+            raise edges.BenchError(f"{', '.join(own)}: for the edge bench only")
         energy = edges.run_energy(cell, where["header"], where["netlist"], where["vdd"], folder,
                                   step_scale=args.step_scale)
         lines = [("energy_fj", value) for value in energy.values()]
@@ -155,6 +176,14 @@ def main(argv=None):
     bench.add_argument("--cells", default="cells", help="folder of sizing files (default cells)")
     bench.add_argument("--step-scale", type=float, default=1.0, metavar="S",
                        help="multiply the initial and largest time step of every deck (default 1)")
+    bench.add_argument("--reltol", type=float, default=edges.RELTOL,
+                       help=f"ngspice's reltol in the edge bench (default {edges.RELTOL:g}, the largest)")
+    bench.add_argument("--largest-step", type=float, metavar="PS",
+                       help="every edge-bench deck's largest time step, in place of its own times S")
+    bench.add_argument("--sections", metavar="A,B", help="edge-bench sections (default all: e10 ... e1000, slow)")
+    bench.add_argument("--loads", metavar="FF,FF", help="edge-bench loads in fF (default 5,1)")
+    bench.add_argument("--piece", type=float, default=edges.EDGE_PIECE_PS, metavar="PS",
+                       help=f"longest piece of CLK's ramps in the edge bench (default {edges.EDGE_PIECE_PS:g})")
     size = commands.add_parser("size", help="size one cell by its extracted netlist")
     size.add_argument("name", metavar="NAME")
     size.add_argument("--corners", default="tt,ss")

@@ -19,17 +19,16 @@ LOADS_FF = (5, 1)
 EARLY_PS = (0, 100)
 WARM_CYCLES = 2
 # Time steps. A 1 ns step through the slow wave gave a wrong stop at ss, and ngspice's default
-# trtol missed up to 5 % of a dip. We measured what these steps cost with `usher bench edges
-# --step-scale` on the extracted ANT_BUF_X1 (tt) and ANT_OR2_X1 (ss). The reference ran at 0.005
-# of the step (the fast deck stopped after the 100 ps edge, and the slow deck) and at 0.01 at the
-# 300 and 1000 ps edges, where the whole fast deck at 0.005 stops on a time step too small. The
-# two scales agree within 0.05 % of VDD. Against it, dips read shallow by up to 1.1 % of VDD at
-# the 1 ns periods, 1.8 % at 300 ps, 2.4 % at 1000 ps and 2.8 % in the slow wave, all at 1 fF.
-# Sags and end errors moved by 0.15 % at most, and delays by 0.8 ps at the 1 ns periods, 1.4 ps
-# at 300 ps and 4 ps at 1000 ps and in the slow wave. A tenth of the step is no reference, because
-# its dips are off by up to 1.8 % as well.
+# trtol missed up to 5 % of a dip. CLK's ramps are cut into PWL points at most EDGE_PIECE_PS apart,
+# and ngspice steps to each: without them the largest steps read ANT_OR2_X1's dip at tt 2.8 % of
+# VDD shallow at 1000 ps edges. Against a converged run (1 ps, reltol 1e-5, itself within 0.05 %
+# of 0.5 ps and reltol 1e-6), the bench reads no figure of the committed cells better by more than
+# 1.13 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
+# spreads within 0.3 points (runs/bench/edge_convergence.txt).
 FAST_TMAX_PS = 100
 SLOW_TMAX_PS = 500
+EDGE_PIECE_PS = 20
+RELTOL = 1e-4
 OPTIONS = "reltol=1e-4 trtol=1"
 
 # function judge: shares of VDD
@@ -37,7 +36,7 @@ RAIL_BAND = 0.10
 DIP_LIMIT = 0.50
 # A figure must clear its limit by more than the guard of its section, the measured error above
 # rounded up to 0.5 % of VDD, so that no cell passes by less than the bench resolves.
-GUARD = {"e10": 0.015, "e30": 0.01, "e100": 0.01, "e300": 0.02, "e1000": 0.025, "slow": 0.03}
+GUARD = {"e10": 0.01, "e30": 0.015, "e100": 0.01, "e300": 0.005, "e1000": 0.005, "slow": 0.005}
 
 
 class BenchError(RuntimeError):
@@ -123,12 +122,14 @@ def ant_cycles(tree):
 
 
 def slow_cycles(tree):
-    """The slow square wave's states: a stop, a pass after it, a pass again, a stop after it, and
-    the charge-sharing state of each chain; each phase floats for 50 ns."""
+    """The slow square wave's states: each passing state after a stop and again, a stop after the
+    last, and the charge-sharing state of each chain; each phase floats for 50 ns."""
     every = frozenset(nblock.leaves(tree))
     none = frozenset()
-    cycles = [Cycle("warm", none), Cycle("warm", every), Cycle("stop", none), Cycle("rise", every),
-              Cycle("dip", every), Cycle("fall", none)]
+    cycles = [Cycle("warm", none), Cycle("warm", every)]
+    for state in (s for s in states(tree) if conducts(tree, s)):
+        cycles += [Cycle("stop", none), Cycle("rise", state), Cycle("dip", state)]
+    cycles.append(Cycle("fall", none))
     for chain in nblock.chains(tree):
         cycles += [Cycle("discharge", frozenset(chain[1:])), Cycle("chain", none, late=chain[0])]
     cycles.append(Cycle("tail", none))
@@ -178,15 +179,27 @@ def _ramp(points, t50, ramp, level):
     points.append((t0 + ramp, level))
 
 
-def clock_points(timings, vdd):
-    """CLK low at 0, rising at each cycle's rise and falling at its end."""
+def clock_points(timings, vdd, piece_ps=EDGE_PIECE_PS):
+    """CLK low at 0, rising at each cycle's rise and falling at its end, each ramp in points at
+    most PIECE_PS apart."""
     points = [(0.0, 0.0)]
     for timing in timings:
         ramp = timing.section.ramp_ps
         for k in range(len(timing.cycles)):
             _ramp(points, timing.clk_rise(k), ramp, vdd)
             _ramp(points, timing.clk_fall(k), ramp, 0.0)
-    return points
+    return pieces(points, piece_ps)
+
+
+def pieces(points, piece_ps):
+    """POINTS with each ramp cut into equal pieces at most PIECE_PS long."""
+    out = [points[0]]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            n = math.ceil((t1 - t0) / piece_ps)
+            out += [(t0 + (t1 - t0) * i / n, v0 + (v1 - v0) * i / n) for i in range(1, n)]
+        out.append((t1, v1))
+    return out
 
 
 def input_points(timings, pin, vdd):
@@ -311,12 +324,12 @@ def instance(cell, ports, suffix, supply, own_inputs=False):
 
 
 def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax_ps, own_inputs=False,
-         step_scale=1.0):
+         step_scale=1.0, reltol=RELTOL, piece_ps=EDGE_PIECE_PS):
     """Loads each on its own cell and supply, all driven by the same sources, or with
     OWN_INPUTS by sources of their own, so that each cell's input charge can be read.
     STEP_SCALE multiplies the initial and the largest time step."""
     lines = [f"{cell.name} {title}", f".include {header}", f".include {netlist}"]
-    waves = {cell.driver: clock_points(timings, vdd)}
+    waves = {cell.driver: clock_points(timings, vdd, piece_ps)}
     for pin in cell.data:
         waves[pin] = input_points(timings, pin, vdd)
     probes = []
@@ -335,8 +348,8 @@ def deck(cell, header, netlist, ports, vdd, timings, loads_ff, wave, title, tmax
         probes += [f"v(y{suffix})", f"i(VSUP{suffix})"]
         if not cell.static:
             probes.append(f"v(xdut{suffix}.dyn)")
-    step = min(t.section.edge_ps for t in timings) / 10
-    lines += transient(step * step_scale, timings[-1].end, tmax_ps * step_scale, wave, probes)
+    step = min(min(t.section.edge_ps for t in timings) / 10, tmax_ps)
+    lines += transient(step * step_scale, timings[-1].end, tmax_ps * step_scale, wave, probes, reltol)
     return "\n".join(lines) + "\n"
 
 
@@ -345,9 +358,9 @@ def tag(load_ff):
     return f"{load_ff:g}".replace(".", "p")
 
 
-def transient(step_ps, stop_ps, tmax_ps, wave, probes):
+def transient(step_ps, stop_ps, tmax_ps, wave, probes, reltol=RELTOL):
     """Options and control block of a bench deck: one thread, one transient, a waveform table."""
-    return [f".option {OPTIONS}",
+    return [f".option {OPTIONS if reltol == RELTOL else f'reltol={reltol:g} trtol=1'}",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -694,15 +707,46 @@ def check_scale(step_scale):
     return float(step_scale)
 
 
-def run_edges(cell, header, netlist, vdd, folder, loads_ff=LOADS_FF, step_scale=1.0):
-    """One deck for the five edges and one for the slow square wave (ANT cells)."""
+def check_reltol(reltol):
+    if not (isinstance(reltol, (int, float)) and 0 < reltol <= RELTOL):
+        raise BenchError(f"reltol {reltol!r} is not in (0, {RELTOL:g}]")
+    return float(reltol)
+
+
+def check_sections(cell, names):
+    """The named sections of CELL's bench, all of them for None."""
+    known = [section.name for _, chosen, _, _ in cell.groups() for section in chosen]
+    if names is None:
+        return known
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise BenchError(f"{cell.name}: no section {', '.join(unknown) or 'named'}; it has {', '.join(known)}")
+    return list(names)
+
+
+def run_edges(cell, header, netlist, vdd, folder, loads_ff=LOADS_FF, step_scale=1.0, reltol=RELTOL,
+              largest_ps=None, names=None, piece_ps=EDGE_PIECE_PS):
+    """One deck for the five edges and one for the slow square wave (ANT cells), or for the
+    sections NAMES. LARGEST_PS sets every deck's largest step (and caps its first) in place of
+    its own times STEP_SCALE; PIECE_PS is the longest piece of CLK's ramps."""
     step_scale = check_scale(step_scale)
+    reltol = check_reltol(reltol)
+    if not (isinstance(piece_ps, (int, float)) and 0 < piece_ps <= EDGE_PIECE_PS):
+        raise BenchError(f"ramp piece {piece_ps!r} ps is not in (0, {EDGE_PIECE_PS}]")
+    if largest_ps is not None and not (isinstance(largest_ps, (int, float)) and 0 < largest_ps <= SLOW_TMAX_PS):
+        raise BenchError(f"largest step {largest_ps!r} ps is not in (0, {SLOW_TMAX_PS}]")
+    names = check_sections(cell, names)
     ports = netlist_ports(netlist, cell.name)
     figures = []
     for name, chosen, cycles, tmax in cell.groups():
+        chosen = [section for section in chosen if section.name in names]
+        if not chosen:
+            continue
         timings = plan(cycles, chosen)
         text = deck(cell, Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timings,
-                    loads_ff, f"edges_{name}.wave", f"edge bench, {name}", tmax, step_scale=step_scale)
+                    loads_ff, f"edges_{name}.wave", f"edge bench, {name}",
+                    tmax if largest_ps is None else largest_ps,
+                    step_scale=step_scale if largest_ps is None else 1.0, reltol=reltol, piece_ps=piece_ps)
         wave = run_deck(text, folder, f"edges_{name}")
         figures += [measure(cell, wave, timing, load, vdd) for load in loads_ff for timing in timings]
     order = {section.name: n for n, section in enumerate(sections())}

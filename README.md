@@ -47,9 +47,12 @@ and `dip_pct` for every section and load. signoff runs it on the extracted netli
 where the spread, droop and dip rows judge it. The energy bench (`usher bench energy NAME`)
 gives the energy a clock cycle at 5 fF from VDD and the input drivers; `signoff sim
 signoff/usher.toml energy_NAME --corner tt` runs it. `--step-scale S` scales the time steps of
-either bench. At its own steps the edge bench reads a dip up to 1.1 % of VDD shallow at the 1 ns
-periods and up to 2.8 % in the slow wave. The states, windows, time steps and that error are in
-Changes to the plan (Benches).
+either bench; `--largest-step`, `--reltol`, `--sections` and `--loads` set an edge-bench run apart.
+CLK's ramps are cut into 20 ps pieces that ngspice steps to. Against a converged run (1 ps largest
+step, reltol 1e-5), the edge bench reads no function figure of the committed cells better by more
+than 1.13 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
+each spread within 0.3 points (`benches/edge_convergence.py`, `runs/bench/edge_convergence.txt`).
+The states, windows, time steps and that error are in Changes to the plan (Benches).
 
 `usher size NAME --starts 3 --limit 70 --jobs 3` sizes one cell by Nelder-Mead in log width from
 fixed starts: the widths of `cells/NAME.toml` and two more drawn from them with fixed seeds. Every
@@ -57,37 +60,42 @@ candidate is drawn and extracted in its own folder under `build/size/NAME`, both
 tt and ss, and the candidate must pass the function judge before its spread, energy and area
 count. The judge asks Y to be within 10 % of its rail at the end of evaluation and while it
 floats, dyn not under 0.9 VDD while it floats high and a dip under 50 %, each by more than the
-bench's step error for that section (a guard of 1 to 3 % of VDD). The chosen widths go to
+bench's step error for that section (a guard of 1 or 1.5 % of VDD at 10 to 100 ps edges, 0.5 %
+at the others). The chosen widths go to
 `cells/NAME.toml` and every candidate to `runs/size/NAME.json`. The cells were sized in two
 passes, the first from the sizing of the earlier floor plan (its records are
-`runs/size/NAME.first.json`), the second from the first's choice. From those records, at tt and
-ss:
+`runs/size/NAME.first.json`), the second from the first's choice. ANT_OR2_X1's second choice
+(`runs/size/ANT_OR2_X1.second.json`) dips 51.0 % in the slow wave with A alone at tt, so its
+widths are a hand step on it (N3 0.15, NA 0.45, NB 0.5, P2 1.7 and P3 0.4 um), judged by the loop
+in one evaluation. The start and chosen columns are from those records; the nearest limit is the
+edge bench's on the committed cells with today's guards (`runs/bench/edge_convergence.txt`):
 
 | cell | start: function | start: spread, energy, area | chosen: spread, energy, area | nearest limit of the chosen | evaluations |
 |---|---|---|---|---|---|
-| ANT_BUF_X1 | works | 36.7 %, 21.1 fJ, 17.7 um2 | 27.5 %, 22.4 fJ, 19.4 um2 | dip 48.1 % at tt, 10 ps, 1 fF (guard 1.5) | 189 + 210 |
-| ANT_OR2_X1 | dyn sags 8.0 % at ss (guard 3) | | 30.8 %, 22.1 fJ, 22.6 um2 | dip 47.4 % at tt, 1000 ps, 1 fF (guard 2.5) | 210 + 210 |
-| ANT_AND2_X1 | dyn sags 9.5 % at ss (guard 2) | | 32.0 %, 35.0 fJ, 32.3 um2 | dip 47.0 % at tt, 1000 ps, 1 fF (guard 2.5) | 210 + 210 |
+| ANT_BUF_X1 | works | 36.7 %, 21.1 fJ, 17.7 um2 | 27.5 %, 22.4 fJ, 19.4 um2 | dip 48.1 % at tt, 10 ps, 1 fF (guard 1) | 189 + 210 |
+| ANT_OR2_X1 | dyn sags 8.0 % at ss | | 32.8 %, 22.8 fJ, 22.6 um2 | dip 49.2 % at tt, slow wave, 1 fF (guard 0.5) | 210 + 210 + 1 |
+| ANT_AND2_X1 | dyn sags 9.5 % at ss | | 32.0 %, 35.0 fJ, 32.3 um2 | dip 49.1 % at tt, slow wave, 1 fF (guard 0.5) | 210 + 210 |
 | INV_X1 | works | 13.7 %, 15.4 fJ, 6.5 um2 | 9.2 %, 15.3 fJ, 6.5 um2 | | 45 + 47 |
 
 Spread is the worst over both corners and the five edges at 5 fF, energy the worse corner (tt).
-INV_X1 meets the 10 % of the specification. The ANT cells miss it, as signoff's spec check and
-the edge bench on build/extracted give them:
+INV_X1 meets the 10 % of the specification. The ANT cells miss it, as the edge bench on
+build/extracted gives them (`runs/bench/edge_convergence.txt`):
 
 | cell | spread at 10 to 1000 ps, tt (%) | spread at 10 to 1000 ps, ss (%) | edges over 10 % |
 |---|---|---|---|
-| ANT_BUF_X1 | 21.6, 21.5, 19.9, 24.9, 25.1 | 24.7, 25.1, 23.3, 20.8, 27.5 | all ten |
-| ANT_OR2_X1 | 10.9, 8.0, 4.9, 23.8, 30.8 | 9.5, 9.1, 1.0, 15.1, 27.5 | 10 ps at tt, 300 and 1000 ps at both |
-| ANT_AND2_X1 | 18.9, 21.1, 21.6, 28.7, 28.4 | 19.8, 22.9, 24.3, 23.4, 32.0 | all ten |
-| INV_X1 | 9.1, 5.9, 2.4, 1.7, 9.2 | 5.4, 3.9, 2.3, 0.1, 4.4 | none |
+| ANT_BUF_X1 | 21.6, 21.6, 19.6, 24.6, 24.7 | 24.7, 25.0, 23.0, 20.4, 27.4 | all ten |
+| ANT_OR2_X1 | 3.8, 4.5, 14.0, 27.7, 32.8 | 6.5, 5.6, 10.7, 21.0, 29.8 | 100, 300 and 1000 ps at both |
+| ANT_AND2_X1 | 18.9, 20.8, 21.3, 28.6, 28.4 | 19.8, 22.9, 23.9, 22.9, 32.0 | all ten |
+| INV_X1 | 9.1, 5.8, 2.4, 1.7, 9.4 | 5.4, 4.2, 2.3, 0.3, 4.4 | none |
 
-Each miss stands in `signoff/pending`. The fall is the slower arc, and every chosen ANT cell is
-held by its dip at 1 fF. Run again at a hundredth of the step (`runs/bench/step_check.txt`), the
-chosen ANT_BUF_X1 dips 48.7 % (tt, 10 ps, against 48.1 % at its own step) and its worst spread is
-27.4 % (against 27.5 %), and INV_X1's worst spread is 9.4 % (against 9.2 %).
+Each miss stands in `signoff/pending`. Every chosen ANT cell is held by its dip at 1 fF. In the
+converged run the committed cells dip at most 48.7 % (ANT_BUF_X1, tt, 10 ps), 49.3 %
+(ANT_OR2_X1, tt, slow wave) and 49.3 % (ANT_AND2_X1, tt, slow wave) at 1 fF, and
+`dip_converged.ANT_OR2_X1` reads ANT_OR2_X1's at that step in signoff.
 
 `usher nodes NAME ... --corner tt,ss` sets each ANT cell's capacitance on fb and Y beside the
-charge-sharing estimate of the first dip and the bench's dip at 1 fF. In `runs/nodes`, at tt:
+charge-sharing estimate of the first dip and the bench's dip at 1 fF, before the bench's CLK
+pieces. In `runs/nodes`, at tt:
 
 | cell | layout, sizing | fb wiring, total (fF) | Y total (fF) | estimate, bench dip (%) |
 |---|---|---|---|---|
@@ -98,7 +106,7 @@ charge-sharing estimate of the first dip and the bench's dip at 1 fF. In `runs/n
 | ANT_AND2_X1 | earlier floor plan, earlier sizing | 1.41, 2.57 | 3.65 | 35.2, 43.4 |
 | ANT_AND2_X1 | new floor plan, earlier sizing | 0.95, 2.12 | 4.21 | 27.9, 38.4 |
 | ANT_BUF_X1 | new floor plan, committed sizing (`sized.txt`) | 1.02, 2.69 | 2.55 | 42.9, 48.1 |
-| ANT_OR2_X1 | new floor plan, committed sizing | 1.21, 2.94 | 2.72 | 43.7, 47.4 |
+| ANT_OR2_X1 | new floor plan, second pass's sizing | 1.21, 2.94 | 2.72 | 43.7, 47.4 |
 | ANT_AND2_X1 | new floor plan, committed sizing | 0.95, 2.15 | 3.09 | 33.9, 47.7 |
 
 The earlier floor plan's figures were taken on the layouts of commit d798c99. At the same widths
@@ -184,8 +192,8 @@ edges and the table's middle load):
 |---|---|---|---|---|---|
 | ANT_BUF_X1 | tt | 9.13 fF | 101.1, 106.2 ps at 3.02 fF | 500.00, 387.0 ps | 5.0 fF |
 | ANT_BUF_X1 | ss | 3.84 fF | 143.3, 136.9 ps at 1.96 fF | 500.00, 427.0 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 15.25 fF | 96.5, 92.8 ps at 3.91 fF | 500.00, 459.0 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.48 fF | 148.0, 119.5 ps at 2.73 fF | 500.00, 512.0 ps | 5.5 fF |
+| ANT_OR2_X1 | tt | 14.90 fF | 90.3, 94.9 ps at 3.86 fF | 500.00, 469.0 ps | 5.8 fF |
+| ANT_OR2_X1 | ss | 7.18 fF | 136.3, 122.7 ps at 2.68 fF | 500.00, 523.0 ps | 5.6 fF |
 | ANT_AND2_X1 | tt | 8.08 fF | 113.8, 118.0 ps at 2.84 fF | 500.00, 358.0 ps | 8.1 fF |
 | ANT_AND2_X1 | ss | 2.99 fF | 168.6, 155.0 ps at 1.73 fF | 500.00, 397.0 ps | 7.7 fF |
 | INV_X1 | tt | 22.77 fF | 58.4, 57.0 ps at 4.77 fF | |  |
@@ -201,25 +209,27 @@ bounds wrote `runs/char/budget_cold.txt`:
 
 | kind | transients from the bounds | transients from lib | ngspice CPU from lib (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 3.9 |
-| clock_arcs | 200 | 200 | 106.0 |
-| data_arcs | 250 | 250 | 86.4 |
-| hold_falling | 750 | 270 | 59.1 |
-| hold_rising | 738 | 272 | 59.7 |
-| leakage | 67 | 67 | 15.5 |
-| max_capacitance | 253 | 16 | 17.9 |
-| min_pulse_width_low | 129 | 66 | 10.5 |
-| pin_energy | 50 | 50 | 7.5 |
-| setup_falling | 633 | 270 | 59.1 |
-| setup_rising | 760 | 270 | 59.1 |
-| states | 20 | 20 | 6.3 |
-| all | 3,890 | 1,791 | 491.1 |
+| capacitance | 40 | 40 | 4.0 |
+| clock_arcs | 200 | 200 | 114.4 |
+| data_arcs | 250 | 250 | 93.1 |
+| hold_falling | 750 | 270 | 64.9 |
+| hold_rising | 738 | 272 | 65.7 |
+| leakage | 67 | 67 | 17.1 |
+| max_capacitance | 253 | 16 | 19.5 |
+| min_pulse_width_low | 129 | 66 | 12.5 |
+| pin_energy | 50 | 50 | 8.0 |
+| setup_falling | 633 | 270 | 64.9 |
+| setup_rising | 760 | 270 | 64.9 |
+| states | 20 | 20 | 6.7 |
+| all | 3,890 | 1,791 | 535.8 |
 
-`make lib` took 1,791 transients and 8.43 CPU-minutes (134 s with 6 jobs), within the budget's
+`make lib` took 1,791 transients and 9.20 CPU-minutes (190 s with 5 jobs), within the budget's
 2,500 transients and 10 CPU-minutes; all 374 searches were confirmed at their figures. The
-build from the bounds took 3,890 transients and 19.1 CPU-minutes (383 s with 4 jobs), and a new or
-resized cell pays that once, where its views are made (`signoff/pending`). max_capacitance's
-settle probes run at a 2 ps step (above), so they cost 18 s from lib and 263 s from the bounds.
+build from the bounds, on the cells before ANT_OR2_X1's hand step, took 3,890 transients and 19.1
+CPU-minutes (383 s with 4 jobs), and a new or resized cell pays its part once, where its views are
+made (`signoff/pending`): the hand step cost 2,815 transients and 12.2 CPU-minutes from the
+earlier library, 142 of the 374 searches run again. max_capacitance's
+settle probes run at a 2 ps step (above), so they cost 20 s from lib and 263 s from the bounds.
 CPU time depends on what else the machine runs: both builds shared it with other runs.
 Each cell and corner runs in one ngspice process, which holds the cell and alters its sources
 for each transient, and the leakage states share one operating-point deck.
@@ -239,12 +249,12 @@ three of the four cells:
 | cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
 |---|---|---|---|---|
 | ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 2.99 fF |
-| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.84 fF |
-| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.48 fF |
-| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 15.1 fF | 12.03 fF |
+| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.9 fF | 3.84 fF |
+| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.18 fF |
+| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.9 to 17.1 fF | 12.03 fF |
 
-The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.76 fF at ss.
-The low time of ANT_OR2_X1 (459.0 ps at tt, 512.0 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
+The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.86 fF at ss.
+The low time of ANT_OR2_X1 (469.0 ps at tt, 523.0 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
 is over the loop's 400 ps.
 
 ## Adder block
@@ -273,7 +283,7 @@ choices are in Changes to the plan (Adder block).
 | logic cells | 11 with the clock inverter (183.9 um2, 55 % of the core), and 47 TAP cells as row ends and fill |
 | transistors | 68, against 67 from equation (4) at n = 1 |
 | shortest period, tt | 1.014 ns, set by the high pulse of the three ANT cells on CLKB (min_pulse_width_high 0.500 ns, less CLKB's skew from the clock inverter) |
-| shortest period, ss | 1.024 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.512 ns), with three outputs over max_capacitance |
+| shortest period, ss | 1.046 ns, set by the low pulse of the ANT_OR2_X1 cells on CLK (min_pulse_width_low 0.523 ns), with three outputs over max_capacitance |
 
 The count, with each difference from equation (4), and the timing reports are in `runs/block`.
 The period is the shortest at which setup, hold and pulse width are met and no ANT input
