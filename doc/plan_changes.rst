@@ -379,7 +379,7 @@ Benches
   each of CLK's ramps into PWL points at most 20 ps apart, and ngspice steps to each: without them
   it read ANT_OR2_X1's dip at tt 2.8 % of VDD shallow at 1000 ps edges. ``usher bench edges
   --step-scale S`` scales both steps of every deck, and ``--largest-step``, ``--reltol``,
-  ``--sections`` and ``--loads`` set a run apart. ``benches/edge_convergence.py`` runs the bench
+  ``--piece``, ``--sections`` and ``--loads`` set a run apart. ``benches/edge_convergence.py`` runs the bench
   on the committed cells at tt and ss against a converged run (1 ps largest step and reltol 1e-5
   in both decks), which is within 0.05 % of VDD of 0.5 ps and 1e-6 in ANT_OR2_X1's 1000 ps and
   slow-wave dips at tt. The bench reads no function figure better than the converged run by more

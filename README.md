@@ -47,8 +47,8 @@ and `dip_pct` for every section and load. signoff runs it on the extracted netli
 where the spread, droop and dip rows judge it. The energy bench (`usher bench energy NAME`)
 gives the energy a clock cycle at 5 fF from VDD and the input drivers; `signoff sim
 signoff/usher.toml energy_NAME --corner tt` runs it. `--step-scale S` scales the time steps of
-either bench; `--largest-step`, `--reltol`, `--sections` and `--loads` set an edge-bench run apart.
-CLK's ramps are cut into 20 ps pieces that ngspice steps to. Against a converged run (1 ps largest
+either bench; `--largest-step`, `--reltol`, `--piece`, `--sections` and `--loads` set an edge-bench
+run apart. CLK's ramps are cut into 20 ps pieces that ngspice steps to. Against a converged run (1 ps largest
 step, reltol 1e-5), the edge bench reads no function figure of the committed cells better by more
 than 1.13 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
 each spread within 0.3 points (`benches/edge_convergence.py`, `runs/bench/edge_convergence.txt`).
