@@ -63,7 +63,7 @@ def run(cell, corner, settings, netlists, work, names=None, loads=None, again=Tr
         command += ["--loads", ",".join(f"{load:g}" for load in loads)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
-        raise Unread(f"{cell} {corner.name} {tag}: {done.stderr.strip()[-500:]}")
+        raise Unread(f"{folder}: {done.stderr.strip()[-500:]}")
     return figures(folder / "edges.json")
 
 

@@ -109,3 +109,9 @@ def test_the_guards_are_those_of_the_committed_run():
 def test_a_report_without_its_runs_fails(tmp_path):
     with pytest.raises(convergence.Unread, match="edges.json"):
         convergence.main(["--report-only", "--work", str(tmp_path), "--cells", "ANT_BUF_X1", "--corner", "tt"])
+
+
+def test_a_failed_bench_run_is_refused(tmp_path):
+    corner = convergence.size.corners(["tt"])[0]
+    with pytest.raises(convergence.Unread, match="ANT_BUF_X1_tt_bench"):
+        convergence.run("ANT_BUF_X1", corner, {}, tmp_path / "none", tmp_path)

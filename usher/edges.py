@@ -701,16 +701,11 @@ class EdgeResult:
         return out
 
 
-def check_scale(step_scale):
-    if not (isinstance(step_scale, (int, float)) and 0 < step_scale <= 1):
-        raise BenchError(f"step scale {step_scale!r} is not in (0, 1]")
-    return float(step_scale)
-
-
-def check_reltol(reltol):
-    if not (isinstance(reltol, (int, float)) and 0 < reltol <= RELTOL):
-        raise BenchError(f"reltol {reltol!r} is not in (0, {RELTOL:g}]")
-    return float(reltol)
+def within(value, top, what):
+    """VALUE as a float, where it lies in (0, TOP]; else BenchError naming WHAT."""
+    if not (isinstance(value, (int, float)) and 0 < value <= top):
+        raise BenchError(f"{what} {value!r} is not in (0, {top:g}]")
+    return float(value)
 
 
 def check_sections(cell, names):
@@ -729,12 +724,11 @@ def run_edges(cell, header, netlist, vdd, folder, loads_ff=LOADS_FF, step_scale=
     """One deck for the five edges and one for the slow square wave (ANT cells), or for the
     sections NAMES. LARGEST_PS sets every deck's largest step (and caps its first) in place of
     its own times STEP_SCALE; PIECE_PS is the longest piece of CLK's ramps."""
-    step_scale = check_scale(step_scale)
-    reltol = check_reltol(reltol)
-    if not (isinstance(piece_ps, (int, float)) and 0 < piece_ps <= EDGE_PIECE_PS):
-        raise BenchError(f"ramp piece {piece_ps!r} ps is not in (0, {EDGE_PIECE_PS}]")
-    if largest_ps is not None and not (isinstance(largest_ps, (int, float)) and 0 < largest_ps <= SLOW_TMAX_PS):
-        raise BenchError(f"largest step {largest_ps!r} ps is not in (0, {SLOW_TMAX_PS}]")
+    step_scale = within(step_scale, 1, "step scale")
+    reltol = within(reltol, RELTOL, "reltol")
+    piece_ps = within(piece_ps, EDGE_PIECE_PS, "ramp piece (ps)")
+    if largest_ps is not None:
+        largest_ps = within(largest_ps, SLOW_TMAX_PS, "largest step (ps)")
     names = check_sections(cell, names)
     ports = netlist_ports(netlist, cell.name)
     figures = []
@@ -771,7 +765,7 @@ def energy_cycles(cell):
 def run_energy(cell, header, netlist, vdd, folder, loads_ff=(BENCH_LOAD_FF,), step_scale=1.0):
     """Energy per clock cycle in fJ at each load: what VDD gives, and what the drivers of CLK
     and the inputs would draw from VDD (the charge each source delivers, times VDD)."""
-    step_scale = check_scale(step_scale)
+    step_scale = within(step_scale, 1, "step scale")
     ports = netlist_ports(netlist, cell.name)
     timings = plan(energy_cycles(cell), [ENERGY_SECTION])
     text = deck(cell, Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timings,
