@@ -695,6 +695,13 @@ with lumped capacitors (dip 42.6 % of VDD at its baseline). The other cases are 
      - low
      - Stated. CLK's pin capacitance before and after is in the README.
      - The Liberty.
+   * - J13
+     - After the review, ranking by the worst edge let the dip's hand step lift ANT_OR2_X1's
+       100 ps spread from 4.9 to 14.0 %.
+     - tt, 5 fF: rise 90.9, fall 104.6 ps.
+     - medium
+     - Adopted: five widths resized.
+     - ``spread_fast.ANT_OR2_X1``
 
 Review of the first routed block
 --------------------------------

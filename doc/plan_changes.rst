@@ -372,7 +372,9 @@ Benches
   while it floats, from the end of CLK's falling edge to the start of its next rising edge. A sag
   is one-sided, so an overshoot past the rail counts as none. dip_pct is the depth of Y in a pass
   after a pass, (VDD - least Y) / VDD x 100. Both are printed for every section and both loads.
-  Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6).
+  Every ANT cell has a dip row (max 50) in ``signoff/usher.toml`` (C6). ANT_OR2_X1, which meets
+  the 10 % spread at 10, 30 and 100 ps edges, has a row that holds it there
+  (``spread_fast.ANT_OR2_X1``, its bench run with ``--sections e10,e30,e100``).
 - Every deck of the benches, the energy deck too, uses ``reltol=1e-4 trtol=1`` and a largest step
   of 100 ps (edges, energy) or 500 ps (slow wave). A 1 ns step through the slow wave gave a wrong
   stop in ANT_OR2_X1 at ss, and the default trtol missed up to 5 % of a dip. The edge bench cuts
@@ -383,7 +385,7 @@ Benches
   on the committed cells at tt and ss against a converged run (1 ps largest step and reltol 1e-5
   in both decks), which is within 0.05 % of VDD of 0.5 ps and 1e-6 in ANT_OR2_X1's 1000 ps and
   slow-wave dips at tt. The bench reads no function figure better than the converged run by more
-  than 0.87 % of VDD at 10 ps, 1.13 % at 30 ps, 0.86 % at 100 ps, 0.50 % at 300 ps, 0.19 % at
+  than 0.93 % of VDD at 10 ps, 0.87 % at 30 ps, 0.86 % at 100 ps, 0.50 % at 300 ps, 0.19 % at
   1000 ps and 0.21 % in the slow wave, all dips at 1 fF, and each spread within 0.3 points
   (``runs/bench/edge_convergence.txt``). The slow wave runs every passing state: with only all
   inputs high it missed ANT_OR2_X1's deepest dip, with A alone.
@@ -503,12 +505,13 @@ Sign-off
   evaluations before its first step. The first pass's records are kept beside the second's as
   ``runs/size/NAME.first.json``. ANT_OR2_X1's second choice dipped 51.0 % of VDD in the slow
   wave with A alone once the bench ran that state at its new steps (51.2 % converged); its widths
-  are now a hand step on that choice (N3 0.15, NA 0.45, NB 0.5, P2 1.7 and P3 0.4 um), which the
-  loop judges in one evaluation (``usher size ... --method pattern --limit 1``), and the second
+  are now hand steps on that choice (N2 0.235, N3 0.15, NA 0.42, NB 0.42, P1 0.63, P2 1.7 and
+  P3 0.28 um), which the loop judges in one evaluation (``usher size ... --method pattern
+  --limit 1``) and which also hold its spread within 10 % at 10 to 100 ps edges. The second
   pass's record is ``runs/size/ANT_OR2_X1.second.json``.
 - Every function figure must clear its limit by more than its section's guard, the bench's
-  worst error against the converged run above, rounded up to 0.5 % of VDD: 1 % at 10 and 100 ps
-  edges, 1.5 % at 30 ps and 0.5 % at 300 ps, 1000 ps and in the slow wave. The error is one-sided (the
+  worst error against the converged run above, rounded up to 0.5 % of VDD: 1 % at 10 to 100 ps
+  edges and 0.5 % at 300 ps, 1000 ps and in the slow wave. The error is one-sided (the
   bench reads dips shallow), so the guard is taken off the limit. The signoff rows are unchanged,
   and ``dip_converged.ANT_OR2_X1`` reads ANT_OR2_X1's dip at 1000 ps and in the slow wave at 1 fF
   and tt with CLK's ramps in 2 ps pieces and reltol 1e-5, which gives the converged run's dips.

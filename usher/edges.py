@@ -23,7 +23,7 @@ WARM_CYCLES = 2
 # and ngspice steps to each: without them the largest steps read ANT_OR2_X1's dip at tt 2.8 % of
 # VDD shallow at 1000 ps edges. Against a converged run (1 ps, reltol 1e-5, itself within 0.05 %
 # of 0.5 ps and reltol 1e-6), the bench reads no figure of the committed cells better by more than
-# 1.13 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
+# 0.93 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
 # spreads within 0.3 points (runs/bench/edge_convergence.txt).
 FAST_TMAX_PS = 100
 SLOW_TMAX_PS = 500
@@ -36,7 +36,7 @@ RAIL_BAND = 0.10
 DIP_LIMIT = 0.50
 # A figure must clear its limit by more than the guard of its section, the measured error above
 # rounded up to 0.5 % of VDD, so that no cell passes by less than the bench resolves.
-GUARD = {"e10": 0.01, "e30": 0.015, "e100": 0.01, "e300": 0.005, "e1000": 0.005, "slow": 0.005}
+GUARD = {"e10": 0.01, "e30": 0.01, "e100": 0.01, "e300": 0.005, "e1000": 0.005, "slow": 0.005}
 
 
 class BenchError(RuntimeError):

@@ -17,16 +17,16 @@ module ANT_OR2_X1 (CLK, A, B, Y);
   assign Y = iq;
 
   specify
-    (posedge CLK => (Y +: A | B)) = (0.090341, 0.0948978);
-    (A => Y) = (0.106057, 0.106057);
-    (B => Y) = (0.102432, 0.102432);
-    $setup(negedge A, posedge CLK, 0.06);
-    $hold(posedge CLK, negedge A, 0.132);
-    $setup(posedge A, negedge CLK, 0.124);
-    $hold(negedge CLK, posedge A, -0.054);
-    $setup(negedge B, posedge CLK, 0.065);
-    $hold(posedge CLK, negedge B, 0.125);
-    $setup(posedge B, negedge CLK, 0.12);
+    (posedge CLK => (Y +: A | B)) = (0.0915797, 0.0922429);
+    (A => Y) = (0.108107, 0.108107);
+    (B => Y) = (0.108318, 0.108318);
+    $setup(negedge A, posedge CLK, 0.068);
+    $hold(posedge CLK, negedge A, 0.133);
+    $setup(posedge A, negedge CLK, 0.128);
+    $hold(negedge CLK, posedge A, -0.053);
+    $setup(negedge B, posedge CLK, 0.073);
+    $hold(posedge CLK, negedge B, 0.132);
+    $setup(posedge B, negedge CLK, 0.128);
     $hold(negedge CLK, posedge B, -0.053);
   endspecify
 endmodule

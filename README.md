@@ -50,7 +50,7 @@ signoff/usher.toml energy_NAME --corner tt` runs it. `--step-scale S` scales the
 either bench; `--largest-step`, `--reltol`, `--piece`, `--sections` and `--loads` set an edge-bench
 run apart. CLK's ramps are cut into 20 ps pieces that ngspice steps to. Against a converged run (1 ps largest
 step, reltol 1e-5), the edge bench reads no function figure of the committed cells better by more
-than 1.13 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
+than 0.93 % of VDD at 10 to 100 ps edges and 0.5 % at 300 ps, 1000 ps and in the slow wave, and
 each spread within 0.3 points (`benches/edge_convergence.py`, `runs/bench/edge_convergence.txt`).
 The states, windows, time steps and that error are in Changes to the plan (Benches).
 
@@ -60,36 +60,38 @@ candidate is drawn and extracted in its own folder under `build/size/NAME`, both
 tt and ss, and the candidate must pass the function judge before its spread, energy and area
 count. The judge asks Y to be within 10 % of its rail at the end of evaluation and while it
 floats, dyn not under 0.9 VDD while it floats high and a dip under 50 %, each by more than the
-bench's step error for that section (a guard of 1 or 1.5 % of VDD at 10 to 100 ps edges, 0.5 %
+bench's step error for that section (a guard of 1 % of VDD at 10 to 100 ps edges, 0.5 %
 at the others). The chosen widths go to
 `cells/NAME.toml` and every candidate to `runs/size/NAME.json`. The cells were sized in two
 passes, the first from the sizing of the earlier floor plan (its records are
 `runs/size/NAME.first.json`), the second from the first's choice. ANT_OR2_X1's second choice
 (`runs/size/ANT_OR2_X1.second.json`) dips 51.0 % in the slow wave with A alone at tt, so its
-widths are a hand step on it (N3 0.15, NA 0.45, NB 0.5, P2 1.7 and P3 0.4 um), judged by the loop
-in one evaluation. The start and chosen columns are from those records; the nearest limit is the
+widths are hand steps on it (N2 0.235, N3 0.15, NA 0.42, NB 0.42, P1 0.63, P2 1.7 and P3 0.28 um)
+that also hold its spread within 10 % at 10 to 100 ps edges, judged by the loop in one
+evaluation. The start and chosen columns are from those records; the nearest limit is the
 edge bench's on the committed cells with today's guards (`runs/bench/edge_convergence.txt`):
 
 | cell | start: function | start: spread, energy, area | chosen: spread, energy, area | nearest limit of the chosen | evaluations |
 |---|---|---|---|---|---|
 | ANT_BUF_X1 | works | 36.7 %, 21.1 fJ, 17.7 um2 | 27.5 %, 22.4 fJ, 19.4 um2 | dip 48.1 % at tt, 10 ps, 1 fF (guard 1) | 189 + 210 |
-| ANT_OR2_X1 | dyn sags 8.0 % at ss | | 32.8 %, 22.8 fJ, 22.6 um2 | dip 49.2 % at tt, slow wave, 1 fF (guard 0.5) | 210 + 210 + 1 |
+| ANT_OR2_X1 | dyn sags 8.0 % at ss | | 32.1 %, 22.4 fJ, 22.6 um2 | dip 49.2 % at tt, slow wave, 1 fF (guard 0.5) | 210 + 210 + 1 |
 | ANT_AND2_X1 | dyn sags 9.5 % at ss | | 32.0 %, 35.0 fJ, 32.3 um2 | dip 49.1 % at tt, slow wave, 1 fF (guard 0.5) | 210 + 210 |
 | INV_X1 | works | 13.7 %, 15.4 fJ, 6.5 um2 | 9.2 %, 15.3 fJ, 6.5 um2 | | 45 + 47 |
 
 Spread is the worst over both corners and the five edges at 5 fF, energy the worse corner (tt).
 INV_X1 meets the 10 % of the specification. The ANT cells miss it, as the edge bench on
-build/extracted gives them (`runs/bench/edge_convergence.txt`):
+build/extracted gives them (`runs/bench/edge_convergence.txt`); ANT_OR2_X1 meets it at 10 to
+100 ps edges, where the row `spread_fast.ANT_OR2_X1` holds it:
 
 | cell | spread at 10 to 1000 ps, tt (%) | spread at 10 to 1000 ps, ss (%) | edges over 10 % |
 |---|---|---|---|
 | ANT_BUF_X1 | 21.6, 21.6, 19.6, 24.6, 24.7 | 24.7, 25.0, 23.0, 20.4, 27.4 | all ten |
-| ANT_OR2_X1 | 3.8, 4.5, 14.0, 27.7, 32.8 | 6.5, 5.6, 10.7, 21.0, 29.8 | 100, 300 and 1000 ps at both |
+| ANT_OR2_X1 | 6.9, 4.5, 8.1, 25.1, 32.1 | 4.4, 4.3, 3.2, 17.3, 28.3 | 300 and 1000 ps at both |
 | ANT_AND2_X1 | 18.9, 20.8, 21.3, 28.6, 28.4 | 19.8, 22.9, 23.9, 22.9, 32.0 | all ten |
 | INV_X1 | 9.1, 5.8, 2.4, 1.7, 9.4 | 5.4, 4.2, 2.3, 0.3, 4.4 | none |
 
 Each miss stands in `signoff/pending`. Every chosen ANT cell is held by its dip at 1 fF. In the
-converged run the committed cells dip at most 48.7 % (ANT_BUF_X1, tt, 10 ps), 49.3 %
+converged run the committed cells dip at most 48.7 % (ANT_BUF_X1, tt, 10 ps), 49.4 %
 (ANT_OR2_X1, tt, slow wave) and 49.3 % (ANT_AND2_X1, tt, slow wave) at 1 fF, and
 `dip_converged.ANT_OR2_X1` reads ANT_OR2_X1's at that step in signoff.
 
@@ -122,8 +124,8 @@ clock edges and 5 us floating phases, on the netlists that `signoff extract sign
 --to build/extracted` writes. Its records are in `runs/hold`. In the committed sizing, Y at 1 fF
 leaves its 10 % band during CLK's falling edge after a pass in all three cells, so no phase
 length keeps every node in its band and there is no lowest clock frequency to state. Y held low
-at 1 fF leaves its band after 15.6 ns (ANT_BUF_X1), 29.5 ns (ANT_OR2_X1) and 11.6 ns
-(ANT_AND2_X1), and dyn in ANT_OR2_X1 after 193 ns. ff is not a signed-off corner, and it stays
+at 1 fF leaves its band after 15.6 ns (ANT_BUF_X1), 26.6 ns (ANT_OR2_X1) and 11.6 ns
+(ANT_AND2_X1), and dyn in ANT_OR2_X1 after 163 ns. ff is not a signed-off corner, and it stays
 on the pending list.
 
 ## Liberty and Verilog
@@ -192,8 +194,8 @@ edges and the table's middle load):
 |---|---|---|---|---|---|
 | ANT_BUF_X1 | tt | 9.13 fF | 101.1, 106.2 ps at 3.02 fF | 500.00, 387.0 ps | 5.0 fF |
 | ANT_BUF_X1 | ss | 3.84 fF | 143.3, 136.9 ps at 1.96 fF | 500.00, 427.0 ps | 4.8 fF |
-| ANT_OR2_X1 | tt | 14.90 fF | 90.3, 94.9 ps at 3.86 fF | 500.00, 469.0 ps | 5.8 fF |
-| ANT_OR2_X1 | ss | 7.18 fF | 136.3, 122.7 ps at 2.68 fF | 500.00, 523.0 ps | 5.6 fF |
+| ANT_OR2_X1 | tt | 16.12 fF | 91.6, 92.2 ps at 4.02 fF | 500.00, 469.0 ps | 5.7 fF |
+| ANT_OR2_X1 | ss | 7.89 fF | 138.6, 118.4 ps at 2.81 fF | 500.00, 523.0 ps | 5.5 fF |
 | ANT_AND2_X1 | tt | 8.08 fF | 113.8, 118.0 ps at 2.84 fF | 500.00, 358.0 ps | 8.1 fF |
 | ANT_AND2_X1 | ss | 2.99 fF | 168.6, 155.0 ps at 1.73 fF | 500.00, 397.0 ps | 7.7 fF |
 | INV_X1 | tt | 22.77 fF | 58.4, 57.0 ps at 4.77 fF | |  |
@@ -209,27 +211,27 @@ bounds wrote `runs/char/budget_cold.txt`:
 
 | kind | transients from the bounds | transients from lib | ngspice CPU from lib (s) |
 |---|---|---|---|
-| capacitance | 40 | 40 | 4.0 |
-| clock_arcs | 200 | 200 | 114.4 |
-| data_arcs | 250 | 250 | 93.1 |
-| hold_falling | 750 | 270 | 64.9 |
-| hold_rising | 738 | 272 | 65.7 |
-| leakage | 67 | 67 | 17.1 |
-| max_capacitance | 253 | 16 | 19.5 |
-| min_pulse_width_low | 129 | 66 | 12.5 |
-| pin_energy | 50 | 50 | 8.0 |
-| setup_falling | 633 | 270 | 64.9 |
-| setup_rising | 760 | 270 | 64.9 |
-| states | 20 | 20 | 6.7 |
-| all | 3,890 | 1,791 | 535.8 |
+| capacitance | 40 | 40 | 2.6 |
+| clock_arcs | 200 | 200 | 73.7 |
+| data_arcs | 250 | 250 | 56.9 |
+| hold_falling | 750 | 270 | 45.0 |
+| hold_rising | 738 | 272 | 45.6 |
+| leakage | 67 | 67 | 10.5 |
+| max_capacitance | 253 | 16 | 13.3 |
+| min_pulse_width_low | 129 | 66 | 8.5 |
+| pin_energy | 50 | 50 | 5.4 |
+| setup_falling | 633 | 270 | 45.0 |
+| setup_rising | 760 | 270 | 45.0 |
+| states | 20 | 20 | 4.4 |
+| all | 3,890 | 1,791 | 355.8 |
 
-`make lib` took 1,791 transients and 9.20 CPU-minutes (190 s with 5 jobs), within the budget's
+`make lib` took 1,791 transients and 6.11 CPU-minutes (132 s with 4 jobs), within the budget's
 2,500 transients and 10 CPU-minutes; all 374 searches were confirmed at their figures. The
-build from the bounds, on the cells before ANT_OR2_X1's hand step, took 3,890 transients and 19.1
+build from the bounds, on the cells before ANT_OR2_X1's hand steps, took 3,890 transients and 19.1
 CPU-minutes (383 s with 4 jobs), and a new or resized cell pays its part once, where its views are
-made (`signoff/pending`): the hand step cost 2,815 transients and 12.2 CPU-minutes from the
-earlier library, 142 of the 374 searches run again. max_capacitance's
-settle probes run at a 2 ps step (above), so they cost 20 s from lib and 263 s from the bounds.
+made (`signoff/pending`): ANT_OR2_X1's latest widths cost 2,721 transients and 8.52 CPU-minutes
+from the earlier library, 135 of the 374 searches run again. max_capacitance's
+settle probes run at a 2 ps step (above), so they cost 13 s from lib and 263 s from the bounds.
 CPU time depends on what else the machine runs: both builds shared it with other runs.
 Each cell and corner runs in one ngspice process, which holds the cell and alters its sources
 for each transient, and the leakage states share one operating-point deck.
@@ -249,11 +251,11 @@ three of the four cells:
 | cell | output in the adder | pins it drives | load at ss | max_capacitance at ss |
 |---|---|---|---|---|
 | ANT_AND2_X1 | G_i, phase 1 | INV_X1 A (the first plane's !G), ANT_BUF_X1 A (G retimed) | 4.8 fF | 2.99 fF |
-| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.9 fF | 3.84 fF |
-| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.18 fF |
-| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.9 to 17.1 fF | 12.03 fF |
+| ANT_BUF_X1 | G, P and C_0 retimed | INV_X1 A and ANT_BUF_X1 A, or one ANT_ORk input of the second plane | 4.8 fF or 0.8 fF | 3.84 fF |
+| ANT_OR2_X1 | a first-plane term; P_0 = A + B in the carry-only adder | INV_X1 A, and ANT_BUF_X1 A for P_0 | 3.3 to 4.8 fF | 7.89 fF |
+| INV_X1 | inverted literals and terms | one ANT_ORk input each term that uses them, 20 for inverted P_3 at n = 8 | 0.8 to 16.5 fF | 12.03 fF |
 
-The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.86 fF at ss.
+The pin capacitances are INV_X1 A 3.30 fF, ANT_BUF_X1 A 1.51 fF and ANT_OR2_X1 A 0.83 fF at ss.
 The low time of ANT_OR2_X1 (469.0 ps at tt, 523.0 ps at ss) and of ANT_BUF_X1 at ss (427.0 ps)
 is over the loop's 400 ps.
 
