@@ -90,10 +90,8 @@ def errors(bench, reference, static):
         raise Unread(f"the runs hold different sections or loads: {sorted(set(bench) ^ set(reference))}")
     out = {}
     for key in bench:
-        for kind in (KINDS[:1] if static else KINDS):
-            error = reference[key][kind] - bench[key][kind]
-            slot = (key[0], kind)
-            out[slot] = max(out.get(slot, -math.inf), error)
+        merge(out, {(key[0], kind): reference[key][kind] - bench[key][kind]
+                    for kind in (KINDS[:1] if static else KINDS)})
     return out
 
 
